@@ -1,0 +1,156 @@
+comparator path: lowpass, swap and strongarm decisions, kickback and noise estimate
+
+.param vcm=0.8 vdiff=100u rsource=20k
+.param lsb_uv=160 amp_noise_nv=520
+.csparam lsb_uv={lsb_uv} amp_noise_nv={amp_noise_nv}
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
+
+* a 100 uV decision is lost in the solver error at the default reltol of 1e-3
+vdd vdd 0 {vdd}
+vddcomp vddcomp 0 {vdd}
+
+* amplifier outputs: closed-loop output resistance 1/(beta gm1) and the adc capacitors
+vtp tsrcp 0 pwl(0 {vcm+vdiff/2} 6.2u {vcm+vdiff/2} 6.201u {vcm-vdiff/2})
+vtn tsrcn 0 pwl(0 {vcm-vdiff/2} 6.2u {vcm-vdiff/2} 6.201u {vcm+vdiff/2})
+rtp tsrcp tampp {rsource}
+rtn tsrcn tampn {rsource}
+ctp tampp 0 2p
+ctn tampn 0 2p
+
+* clock and swap through kit cells
+vclk clkin 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u 16)
+xclkbuf clkin 0 0 vdd vdd tclk sky130_fd_sc_hd__buf_2
+vswap swapin 0 pwl(0 0 3.2u 0 3.201u {vdd} 11.2u {vdd} 11.201u 0 14.2u 0 14.201u {vdd})
+xswapbuf swapin 0 0 vdd vdd tswap sky130_fd_sc_hd__buf_2
+xswapinv swapin 0 0 vdd vdd tswapb sky130_fd_sc_hd__inv_2
+
+* decision path
+xtlp 0 tampp tampn tfilta tfiltb sda_lowpass
+xtsw vdd 0 tfilta tfiltb tswap tswapb tcmpp tcmpn sda_swap
+xtsa vddcomp 0 tcmpp tcmpn tclk tdout sda_strongarm
+xtload tdout 0 0 vdd vdd tdoutbuf sky130_fd_sc_hd__buf_2
+
+* noise copy, held in its integration phase
+* clk is high, the latch outputs sit at vdd and the drains are held at the middle of
+* their fall before the latch takes over, so the input pair integrates into the
+* drain sources and hsense turns the differential drain current into a voltage
+vnp nsrcp 0 dc {vcm} ac 0.5
+vnn nsrcn 0 dc {vcm} ac 0.5 180
+rnp nsrcp nampp {rsource}
+rnn nsrcn nampn {rsource}
+cnp nampp 0 2p
+cnn nampn 0 2p
+xnclkbuf vdd 0 0 vdd vdd nclk sky130_fd_sc_hd__buf_2
+xnswapbuf 0 0 0 vdd vdd nswap sky130_fd_sc_hd__buf_2
+xnswapinv 0 0 0 vdd vdd nswapb sky130_fd_sc_hd__inv_2
+xnlp 0 nampp nampn nfilta nfiltb sda_lowpass
+xnsw vdd 0 nfilta nfiltb nswap nswapb ncmpp ncmpn sda_swap
+xnsa vdd 0 ncmpp ncmpn nclk ndout sda_strongarm
+xnload ndout 0 0 vdd vdd ndoutbuf sky130_fd_sc_hd__buf_2
+vforcep xnsa.drainp 0 dc {vdd-0.3}
+vforcen xnsa.drainn 0 dc {vdd-0.3}
+vholdp xnsa.latchp 0 dc {vdd}
+vholdn xnsa.latchn 0 dc {vdd}
+hsensep sensep 0 vforcep 1
+hsensen sensen 0 vforcen 1
+
+.control
+save vdd tclk tdout tsrcp tsrcn tfilta tfiltb tcmpp tcmpn vddcomp#branch xtsa.latchp xtsa.latchn xtsa.drainp xtsa.drainn
+tran 0.1n 20u 0 1n
+set decided = $curplot
+let supply = v(vdd)[0]
+let half = supply/2
+let onset = supply - 0.05
+
+* decisions, read half a period after each rising edge
+meas tran straight_plus find v(tdout) at=3u
+meas tran swapped_plus find v(tdout) at=6u
+meas tran swapped_minus find v(tdout) at=11u
+meas tran straight_minus find v(tdout) at=14u
+meas tran swapped_again find v(tdout) at=16u
+let decision_errors = (straight_plus lt half) + (swapped_plus gt half) + (swapped_minus lt half) + (straight_minus gt half) + (swapped_again lt half)
+echo decision_errors = $&decision_errors
+
+* delay from the clock at the latch to dout, after each swap edge
+meas tran delay_fall trig v(tclk) val=$&half td=3.4u rise=1 targ v(tdout) val=$&half td=3.4u fall=1
+meas tran delay_rise trig v(tclk) val=$&half td=14.4u rise=1 targ v(tdout) val=$&half td=14.4u rise=1
+let decision_delay_ns = 1e9*(delay_fall + delay_rise + abs(delay_fall - delay_rise))/2
+echo decision_delay_ns = $&decision_delay_ns
+
+* kickback at the lowpass output over one steady period
+let kick = v(tfilta) - v(tsrcp)
+meas tran kick_high max kick from=9.5u to=10.5u
+meas tran kick_low min kick from=9.5u to=10.5u
+let kickback_mv = 1e3*(abs(kick_high) + abs(kick_low) + abs(abs(kick_high) - abs(kick_low)))/2
+echo kickback_mv = $&kickback_mv
+let residue = v(tcmpp) - v(tcmpn) - (v(tsrcn) - v(tsrcp))
+meas tran residue_before find residue at=10.499u
+let kickback_offset_uv = 1e6*residue_before
+echo kickback_offset_uv = $&kickback_offset_uv
+
+* static current of the comparator with the clock stopped low, and with clk high
+meas tran idle_low avg i(vddcomp) from=19u to=20u
+meas tran idle_high avg i(vddcomp) from=9.6u to=9.95u
+let idle_low_na = -1e9*idle_low
+let idle_high_na = -1e9*idle_high
+echo idle_low_na = $&idle_low_na
+echo idle_high_na = $&idle_high_na
+
+* integration window: clock edge to the latch outputs leaving vdd
+let latchcm = (v(xtsa.latchp) + v(xtsa.latchn))/2
+let draincm = (v(xtsa.drainp) + v(xtsa.drainn))/2
+meas tran edge when v(tclk)=$&half rise=1 td=10.4u
+meas tran takeover when latchcm=$&onset fall=1 td=10.4u
+meas tran drain_takeover find draincm at=$&takeover
+let window = takeover - edge
+let integration_ns = 1e9*window
+echo integration_ns = $&integration_ns
+let held = (supply + drain_takeover)/2
+
+* The comparator noise is an estimate: ngspice has no periodic noise analysis and its
+* devices are silent in transient. The input-referred density of the integrating phase,
+* from .noise at the held operating point, is weighted by the transfer of a rectangular
+* window of the measured length, sinc^2(pi f window), and integrated from 1 kHz (flicker
+* over one calibration) up. The lowpass output's own noise (its kT/C) is taken out of that
+* density and printed apart. Noise of the latch after the takeover is divided by the
+* integration gain and left out.
+delete all
+alter vforcep dc = $&held
+alter vforcen dc = $&held
+noise v(sensep,sensen) vnp dec 20 1k 100g
+setplot previous
+set sensed = $curplot
+noise v(nfilta,nfiltb) vnp dec 20 1k 100g
+setplot previous
+set filtered = $curplot
+save sensep sensen nfilta nfiltb nampp nampn
+ac dec 20 1k 100g
+let transfer = mag((v(sensep) - v(sensen))/(v(nfilta) - v(nfiltb)))^2
+let lowpass = mag((v(nfilta) - v(nfiltb))/(v(nampp) - v(nampn)))
+meas ac corner when lowpass=0.7071068 fall=1
+set transferred = $curplot
+let lowpass_tau_us = 1e6/(2*pi*corner)
+let lowpass_nbw_khz = 1e-3*corner*pi/2
+echo lowpass_tau_us = $&lowpass_tau_us
+echo lowpass_nbw_khz = $&lowpass_nbw_khz
+
+setplot $sensed
+let f = frequency
+let lowpassnoise = {$filtered}.onoise_spectrum^2
+let own = onoise_spectrum^2/{$transferred}.transfer - lowpassnoise
+let x = pi*f*{$decided}.window
+let weight = (sin(x)/x)^2
+let step = ln(10)/20
+let comp_noise_uv = 1e6*sqrt(mean(own*weight*f)*length(f)*step)
+let lowpass_ktc_uv = 1e6*sqrt(mean(lowpassnoise*weight*f)*length(f)*step)
+echo comp_noise_uv = $&comp_noise_uv
+echo lowpass_ktc_uv = $&lowpass_ktc_uv
+let noise_per_step = comp_noise_uv/4/lsb_uv
+echo noise_per_step = $&noise_per_step
+
+* with the amplifier's differential output density, a placeholder until it is measured
+let amp_uv = amp_noise_nv*1e-3*sqrt(1e3*{$transferred}.lowpass_nbw_khz)
+let decision_noise_per_step = sqrt(amp_uv^2 + lowpass_ktc_uv^2 + comp_noise_uv^2)/4/lsb_uv
+echo decision_noise_per_step = $&decision_noise_per_step
+.endc
+.end

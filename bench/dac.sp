@@ -1,0 +1,145 @@
+sda_trim_dac monotonicity over all 512 codes, into the folding nodes of the core
+
+.param vicm=0.5
+.include ../spice/sda_core.spice
+
+vsupply vdd 0 {vdd}
+venable en 0 {vdd}
+
+* reference current from a cascoded source of about 50 MOhm
+ireference vdd iref 5u
+rreference vdd iref 50meg
+vreference vref_source 0 0.8
+rvref vref_source vref 1k
+
+* inputs shorted to the common mode
+vcommon common 0 {vicm}
+rsourcep common inp 200
+rsourcen common inn 200
+
+xbias vdd 0 iref en vbp vbpc vbnc vbn vbdac sda_bias
+xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* current sense between the dac and the folding nodes
+vsense_p dac_p foldp 0
+vsense_n dac_n foldn 0
+
+xdac vdd 0 dac_p dac_n vbdac
++ therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
++ therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11
++ therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
++ bin3 bin2 bin1 bin0 sda_trim_dac
+
+* control bits, switched by alter
+vtherm30 therm30 0 0
+vtherm29 therm29 0 0
+vtherm28 therm28 0 0
+vtherm27 therm27 0 0
+vtherm26 therm26 0 0
+vtherm25 therm25 0 0
+vtherm24 therm24 0 0
+vtherm23 therm23 0 0
+vtherm22 therm22 0 0
+vtherm21 therm21 0 0
+vtherm20 therm20 0 0
+vtherm19 therm19 0 0
+vtherm18 therm18 0 0
+vtherm17 therm17 0 0
+vtherm16 therm16 0 0
+vtherm15 therm15 0 0
+vtherm14 therm14 0 0
+vtherm13 therm13 0 0
+vtherm12 therm12 0 0
+vtherm11 therm11 0 0
+vtherm10 therm10 0 0
+vtherm9 therm9 0 0
+vtherm8 therm8 0 0
+vtherm7 therm7 0 0
+vtherm6 therm6 0 0
+vtherm5 therm5 0 0
+vtherm4 therm4 0 0
+vtherm3 therm3 0 0
+vtherm2 therm2 0 0
+vtherm1 therm1 0 0
+vtherm0 therm0 0 0
+vbin3 bin3 0 0
+vbin2 bin2 0 0
+vbin1 bin1 0 0
+vbin0 bin0 0 0
+
+.control
+let differential = vector(512)
+let total = vector(512)
+let fold_low = vector(512)
+let fold_high = vector(512)
+let high = @vsupply[dc]
+let code = 0
+
+* therm[k] is high for k below code/16 and bin holds code mod 16; bin1 and bin0 are swept,
+* because the points of a dc sweep start from the last solution and a fresh op costs ten times more
+while code < 512
+  let binary = code % 16
+  let units = floor(code / 16)
+  if code > 0
+    if binary = 0
+      let cell = units - 1
+      alter vtherm$&cell dc = high
+    end
+  end
+  alter vbin3 dc = high * floor(binary / 8)
+  alter vbin2 dc = high * (floor(binary / 4) % 2)
+
+  dc vbin0 0 $&high $&high vbin1 0 $&high $&high
+  let value_p = i(vsense_p)
+  let value_n = i(vsense_n)
+  let node_low = (v(foldp) + v(foldn) - abs(v(foldp) - v(foldn))) / 2
+  let node_high = (v(foldp) + v(foldn) + abs(v(foldp) - v(foldn))) / 2
+  set result = $curplot
+  setplot const
+
+  * each plot is destroyed once read, so no code can read an older solution
+  let point = 0
+  while point < 4
+    let differential[code + point] = {$result}.value_p[point] - {$result}.value_n[point]
+    let total[code + point] = {$result}.value_p[point] + {$result}.value_n[point]
+    let fold_low[code + point] = {$result}.node_low[point]
+    let fold_high[code + point] = {$result}.node_high[point]
+    let point = point + 1
+  end
+  destroy $result
+  let code = code + 4
+end
+
+* smallest step and its code
+let average = (differential[511] - differential[0]) / 511
+let smallest = differential[1] - differential[0]
+let smallest_code = 1
+let code = 2
+while code < 512
+  let step = differential[code] - differential[code - 1]
+  if step < smallest
+    let smallest = step
+    let smallest_code = code
+  end
+  let code = code + 1
+end
+
+let spread = (vecmax(total) - vecmin(total)) / mean(total)
+let full_scale_ua = (differential[511] - differential[0]) / 2 * 1e6
+let min_step_lsb = smallest / average
+let min_step_code = smallest_code
+let fold_min_v = vecmin(fold_low)
+let fold_max_v = vecmax(fold_high)
+let total_spread_ppm = spread * 1e6
+
+* a total that moves with the code means a cell left saturation or an operating point went wrong
+if spread < 1e-3
+  if average > 0
+    print full_scale_ua min_step_lsb min_step_code fold_min_v fold_max_v total_spread_ppm
+  end
+end
+.endc
+
+.end

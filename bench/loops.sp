@@ -1,0 +1,72 @@
+loops: differential and common-mode loop gain, broken at the OTA outputs by series probes
+
+.param vdd=1.8 vicm=0.5 code=256
+.include amplifier.inc
+.include ../spice/sda_core_wires.spice
+
+* sda_core with its outputs brought out through the probes
+xota vdd 0 vinp vinn otap otan foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
+xcmfb vdd 0 outp outn vref cmctl vbn sda_cmfb
+xfeedback inp inn vinp vinn outp outn 0 sda_feedback
+xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
+vprobep outp otap dc 0 ac 0
+vproben outn otan dc 0 ac 0
+iinjectp 0 otap dc 0 ac 0
+iinjectn 0 otan dc 0 ac 0
+
+vcommon common 0 {vicm}
+rsourcep common inp 200
+rsourcen common inn 200
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(otap) v(otan) v(outp) v(outn) i(vprobep) i(vproben)
+
+* differential: voltage probe, then current injection
+alter vprobep acmag=1
+alter vproben acmag=1
+alter vproben acphase=180
+ac dec 20 1k 1g
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iinjectp acmag=1
+alter iinjectn acmag=1
+alter iinjectn acphase=180
+ac dec 20 1k 1g
+let vx = (ac1.v(otap) - ac1.v(otan)) / 2
+let vy = (ac1.v(outp) - ac1.v(outn)) / 2
+let ip = (ac2.i(vproben) - ac2.i(vprobep)) / 2
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+wrdata dm.txt vx_re vx_im vy_re vy_im ip_re ip_im
+
+* common mode: the same with both sides in phase
+alter iinjectp acmag=0
+alter iinjectn acmag=0
+alter vprobep acmag=1
+alter vproben acmag=1
+alter vproben acphase=0
+ac dec 20 1k 1g
+alter vprobep acmag=0
+alter vproben acmag=0
+alter iinjectp acmag=1
+alter iinjectn acmag=1
+alter iinjectn acphase=0
+ac dec 20 1k 1g
+let vx = (ac3.v(otap) + ac3.v(otan)) / 2
+let vy = (ac3.v(outp) + ac3.v(outn)) / 2
+let ip = -(ac4.i(vproben) + ac4.i(vprobep)) / 2
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+wrdata cm.txt vx_re vx_im vy_re vy_im ip_re ip_im
+.endc
+.end

@@ -1,0 +1,30 @@
+tb: enable, an interrupted calibration, a full calibration, clock stop, then the 10 kHz tone
+
+.param vdd=1.8 vicm=0.5
+.param tone_amplitude=62.5m
+.include chip.inc
+vsupply vdd 0 {vdd}
+
+* multiplexer: both inputs held at vicm until the tone starts at 300 us
+vsourcep sourcep 0 sin({vicm} {tone_amplitude} 10k 300u)
+vsourcen sourcen 0 sin({vicm} {-tone_amplitude} 10k 300u)
+
+* en falls during the first calibration and rises again
+venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd} 60u {vdd} 60.005u 0 70.2u 0 70.205u {vdd})
+
+.save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.clk_cmp) v(xdut.bias_en) i(vsupply)
+.tran 20n 410u
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let output = v(outp) - v(outn)
+let input = v(inp) - v(inn)
+let done = v(done)
+let clock = v(xdut.clk_cmp)
+let bias = v(xdut.bias_en)
+let current = i(vsupply)
+wrdata tb.txt output input done clock bias current
+.endc
+.end

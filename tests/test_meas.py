@@ -1,0 +1,209 @@
+import cmath
+import math
+from pathlib import Path
+
+import pytest
+
+from meas import conversion, function, loops, offset, settle, table, thd, trim, waveform
+
+CASES = Path(__file__).parent / "cases"
+
+
+def write(path, columns, rows):
+    path.write_text(" ".join(columns) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def sampled(frequency, periods, per_period, parts, start=0.0):
+    times = [start + index / (frequency * per_period) for index in range(periods * per_period)]
+    values = [sum(amplitude * math.sin(2 * math.pi * order * frequency * (time - start)) for order, amplitude in parts) for time in times]
+    return times, values
+
+
+def test_thd_of_known_harmonics():
+    times, values = sampled(10e3, 4, 400, [(1, 0.5), (2, 1e-3), (3, 5e-4)])
+    amplitudes = thd.harmonics(times, values, 10e3, 0.0, 4, 9)
+    assert amplitudes[0] == pytest.approx(0.5, rel=1e-6)
+    assert thd.thd_dbc(amplitudes) == pytest.approx(20 * math.log10(math.hypot(1e-3, 5e-4) / 0.5), abs=0.01)
+
+
+def test_thd_fundamental_peak_to_peak(tmp_path, capsys):
+    times, values = sampled(10e3, 4, 400, [(1, 0.5), (2, 5e-4)])
+    write(tmp_path / "thd.txt", ["time", "output"], zip(times, values))
+    thd.main([str(tmp_path / "thd.txt"), "--frequency", "10e3", "--start", "0", "--periods", "4"])
+    printed = capsys.readouterr().out
+    assert "fundamental_vpp = 1\n" in printed
+    assert "thd_dbc = -60.0000" in printed
+
+
+def test_thd_refuses_missing_and_garbled_input(tmp_path):
+    with pytest.raises(SystemExit):
+        thd.main([str(tmp_path / "absent.txt"), "--frequency", "10e3", "--start", "0", "--periods", "4"])
+    with pytest.raises(SystemExit):
+        thd.main([str(CASES / "ragged_wave.txt"), "--frequency", "10e3", "--start", "0", "--periods", "1"])
+
+
+def measured(loop_gain, load=1e-6, drive=2e-6):
+    """The two probe runs that a circuit with this loop gain gives."""
+    forward = -loop_gain * (drive + load)
+    vx = (forward - load) / (drive + load - forward)
+    ip = load / (drive + load - forward)
+    return vx, vx + 1, ip
+
+
+def two_pole(frequency, gain=100.0, first=10e3, second=2e6):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first)) * (1 + s / (2 * math.pi * second)))
+
+
+def analytic_margins(gain=100.0, first=10e3, second=2e6):
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_pole(middle, gain, first, second)) > 1 else (low, middle)
+    return low, 180 + math.degrees(cmath.phase(two_pole(low, gain, first, second)))
+
+
+def test_loop_margins_of_two_poles():
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(241)]
+    loop = [loops.return_ratio(*measured(two_pole(frequency))) for frequency in frequencies]
+    assert loop[0] == pytest.approx(two_pole(frequencies[0]), rel=1e-9)
+    ugf, margin, gain = loops.margins(frequencies, loop)
+    expected_ugf, expected_margin = analytic_margins()
+    assert ugf == pytest.approx(expected_ugf, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.5)
+    assert gain == pytest.approx(100, rel=0.01)
+
+
+def test_loop_sign_is_caught():
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(241)]
+    positive = [loops.return_ratio(*measured(-two_pole(frequency))) for frequency in frequencies]
+    _, margin, _ = loops.margins(frequencies, positive)
+    assert abs(margin - analytic_margins()[1]) > 90
+
+
+def test_loop_refuses_garbled_and_flat_input(tmp_path):
+    with pytest.raises(table.BadData):
+        loops.sweep(CASES / "garbled_loop.txt")
+    with pytest.raises(table.BadData):
+        loops.margins([1e3, 1e4, 1e5], [0.5, 0.4, 0.3])
+
+
+def test_loops_main_prints_ratio(tmp_path, capsys):
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(241)]
+    for name, second in (("dm", 2e6), ("cm", 4e6)):
+        rows = []
+        for frequency in frequencies:
+            vx, vy, ip = measured(two_pole(frequency, second=second))
+            rows.append((frequency, vx.real, vx.imag, vy.real, vy.imag, ip.real, ip.imag))
+        write(tmp_path / f"{name}.txt", loops.COLUMNS, rows)
+    loops.main([str(tmp_path / "dm.txt"), str(tmp_path / "cm.txt")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    dm, cm = analytic_margins(second=2e6)[0], analytic_margins(second=4e6)[0]
+    assert float(printed["ugf_ratio"]) == pytest.approx(cm / dm, rel=0.01)
+
+
+def test_settling_of_exponentials_from_either_side():
+    times = [index * 1e-8 for index in range(3001)]
+    for sign in (1, -1):
+        values = [0.8 + sign * 0.8 * math.exp(-max(0.0, time - 1e-6) / 2e-6) for time in times]
+        expected = 2e-6 * math.log(0.8 / 0.015)
+        assert settle.settling_time(times, values, 0.8, 0.015, 1e-6) == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_refuses_a_signal_that_never_settles():
+    with pytest.raises(table.BadData):
+        settle.settling_time([0, 1e-6, 2e-6], [0.0, 0.5, 0.7], 0.8, 0.015, 0.0)
+
+
+def test_settle_main_takes_the_worst_in_either_order(tmp_path, capsys):
+    times = [index * 1e-8 for index in range(3001)]
+    fast = [(time, 0.8 + 0.2 * math.exp(-time / 1e-6), 0.0) for time in times]
+    slow = [(time, 0.8 - 0.2 * math.exp(-time / 3e-6), 0.0) for time in times]
+    write(tmp_path / "fast.txt", ["time", "common", "difference"], fast)
+    write(tmp_path / "slow.txt", ["time", "common", "difference"], slow)
+    for order in (("fast.txt", "slow.txt"), ("slow.txt", "fast.txt")):
+        settle.main([str(tmp_path / name) for name in order] + ["--starts", "0", "0", "--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"])
+        name, value = capsys.readouterr().out.splitlines()[-1].split(" = ")
+        assert name == "settle_us"
+        assert float(value) == pytest.approx(3 * math.log(0.2 / 0.015), rel=2e-3)
+
+
+def test_settle_main_needs_a_start_for_each_file(tmp_path):
+    times = [index * 1e-8 for index in range(300)]
+    write(tmp_path / "one.txt", ["time", "common", "difference"], [(time, 0.8, 0.0) for time in times])
+    with pytest.raises(SystemExit):
+        settle.main([str(tmp_path / "one.txt"), str(tmp_path / "one.txt"), "--starts", "0", "--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"])
+
+
+def test_conversion_gain():
+    assert conversion.conversion_db(complex(1e-3, 0), complex(0, 1)) == pytest.approx(-60)
+    assert conversion.conversion_db(complex(-2e-3, 0), complex(1, 0)) == pytest.approx(-53.979, abs=1e-3)
+    with pytest.raises(table.BadData):
+        conversion.conversion_db(0, 1)
+
+
+def test_conversion_refuses_a_missing_file(tmp_path):
+    with pytest.raises(SystemExit):
+        conversion.main([str(tmp_path / "absent.txt")])
+
+
+def test_offset_takes_the_worst_common_mode_in_either_order(capsys):
+    for name in ("offsets_low_worst.txt", "offsets_high_worst.txt"):
+        worst, untrimmed = offset.offsets(table.read(CASES / name, offset.COLUMNS), 234e-6)
+        assert worst == pytest.approx(275)
+        assert untrimmed == pytest.approx(3000)
+
+
+def test_offset_refuses_a_late_done():
+    with pytest.raises(table.BadData):
+        offset.offsets(table.read(CASES / "offsets_low_worst.txt", offset.COLUMNS), 200e-6)
+
+
+def test_trim_span_is_the_smaller_end_in_either_order():
+    assert trim.span(-0.1, 0.0, 0.12) == (pytest.approx(25), pytest.approx(0.22 / 511 / 4 * 1e6))
+    assert trim.span(-0.12, 0.0, 0.1) == (pytest.approx(25), pytest.approx(0.22 / 511 / 4 * 1e6))
+    with pytest.raises(table.BadData):
+        trim.span(0.1, 0.0, 0.12)
+
+
+def test_trim_refuses_an_empty_file():
+    with pytest.raises(SystemExit):
+        trim.main([str(CASES / "empty_trim.txt")])
+
+
+def whole_run(done_at=250e-6, clock_stops=True, gain=4.0):
+    times = [index * 0.1e-6 for index in range(4101)]
+    rows = []
+    for time in times:
+        tone = 0.0625 * math.sin(2 * math.pi * 10e3 * (time - 300e-6)) if time >= 300e-6 else 0.0
+        done = 1.8 if time >= done_at else 0.0
+        clocking = time < done_at or not clock_stops
+        clock = 1.8 if clocking and (time * 1e6) % 1 >= 0.5 else 0.0
+        bias = 0.0 if 60e-6 <= time < 72e-6 else 1.8
+        rows.append((time, -2 * gain * tone, 2 * tone, done, clock, bias, -100e-6))
+    return {column: [row[index] for row in rows] for index, column in enumerate(function.COLUMNS)}
+
+
+def test_function_of_a_good_run():
+    errors, figures = function.judge(whole_run(), 1.8, 60e-6, 70.2e-6, 300e-6)
+    assert errors == []
+    assert figures["tone_gain"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["power_uw"] == pytest.approx(180, rel=1e-6)
+    assert figures["done_us"] == pytest.approx(250, abs=0.2)
+
+
+def test_function_counts_each_fault():
+    assert len(function.judge(whole_run(done_at=320e-6), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
+    assert len(function.judge(whole_run(clock_stops=False), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
+    assert len(function.judge(whole_run(gain=2.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
+    assert function.judge(whole_run(done_at=1.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0] == ["done never rose after en"]
+
+
+def test_waveform_average_and_crossings():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert waveform.average(times, [0.0, 2.0, 2.0, 0.0], 0.0, 3.0) == pytest.approx(4 / 3)
+    assert waveform.crossings(times, [0.0, 2.0, 2.0, 0.0], 1.0) == [0.5]
+    assert waveform.crossings(times, [0.0, 2.0, 2.0, 0.0], 1.0, rising=False) == [2.5]
+    with pytest.raises(table.BadData):
+        waveform.average(times, [0.0] * 4, 1.0, 5.0)
