@@ -3,16 +3,64 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := sda_ota sda_cmfb sda_feedback sda_bias sda_trim_dac sda_lowpass sda_swap sda_strongarm
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
-CORNER ?= tt_1v80_27
+CAL_LIBRARY := build/cal/sda_cal_cosim.so
 CONFIG := signoff/sokdiagamp.toml
+CORNER ?= tt_1v80_27
+SAMPLES ?= 6
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout sweep clean
+all: netlists $(CAL_LIBRARY)
 
 netlists: $(NETLISTS)
+
+sch/sda_feedback.sch: sch/sda_feedback.py
+	cd sch && python3 sda_feedback.py
+
+sch/sda_trim_dac.sch: sch/sda_trim_dac.py
+	cd sch && python3 sda_trim_dac.py
 
 # xschem comments out the top cell's .subckt, so it is restored for plain ngspice runs
 build/sch/%.spice: sch/%.sch
 	@mkdir -p build/sch/raw "$${HOME:-/tmp}/.xschem"
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/sch/raw $<
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/sch/raw $< > /dev/null
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sch/raw/$*.spice > $@
+
+# vlnggen names its library after a .v source only, so the .sv build comes out as .so and is renamed.
+# The test stops the build if verilator orders the two output ports otherwise than the node list in
+# spice/sda_logic.spice. Clearing the flag variables keeps -march=native out of verilator's make.
+$(CAL_LIBRARY): rtl/sda_cal_cosim.sv rtl/sda_cal.sv
+	rm -rf build/cal
+	mkdir -p build/cal
+	cd build/cal && env -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS ngspice vlnggen -- --top-module sda_cal_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
+	test "$$(grep VL_DATA build/cal/_obj_dir/outputs.h | tr '\n' ' ')" = "VL_DATA(8,control,7,0) VL_DATA(,therm,30,0) "
+	mv build/cal/.so $@
+
+tb: all
+	signoff sim $(CONFIG) tb --corner $(CORNER)
+
+mc: all
+	signoff sim $(CONFIG) cal cm conversion --corner $(CORNER) --samples $(SAMPLES)
+
+loops: all
+	signoff sim $(CONFIG) loops --corner $(CORNER)
+
+cal-tb:
+	tests/run_cal_tb.sh
+
+cal-cosim: $(CAL_LIBRARY)
+	tests/run_cal_cosim.sh
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: all unit cal-tb cal-cosim signoff
+
+layout sweep:
+	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+clean:
+	rm -rf build

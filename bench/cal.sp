@@ -16,10 +16,11 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 let done_time = 1
 run
 meas tran done_time when v(done)=0.9 rise=1
-meas tran untrimmed avg v(outp,outn) from=25u to=37u
-meas tran middle avg v(outp,outn) from=235u to=244u
-meas tran low avg v(outp,outn) from=260u to=269u
-meas tran high avg v(outp,outn) from=285u to=294u
+let difference = v(outp) - v(outn)
+meas tran untrimmed avg difference from=25u to=37u
+meas tran middle avg difference from=235u to=244u
+meas tran low avg difference from=260u to=269u
+meas tran high avg difference from=285u to=294u
 echo "done untrimmed middle low high" > cal.txt
 echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
 .endc

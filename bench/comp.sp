@@ -1,11 +1,15 @@
 comparator path: lowpass, swap and strongarm decisions, kickback and noise estimate
 
 .param vcm=0.8 vdiff=100u rsource=20k
+
+* trim step at the amplifier input and the amplifier's differential output density,
+* placeholders until the trim and noise benches measure them
 .param lsb_uv=160 amp_noise_nv=520
 .csparam lsb_uv={lsb_uv} amp_noise_nv={amp_noise_nv}
+
+* at the default reltol of 1e-3 the solver error flips 100 uV decisions
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
 
-* a 100 uV decision is lost in the solver error at the default reltol of 1e-3
 vdd vdd 0 {vdd}
 vddcomp vddcomp 0 {vdd}
 
@@ -31,9 +35,8 @@ xtsa vddcomp 0 tcmpp tcmpn tclk tdout sda_strongarm
 xtload tdout 0 0 vdd vdd tdoutbuf sky130_fd_sc_hd__buf_2
 
 * noise copy, held in its integration phase
-* clk is high, the latch outputs sit at vdd and the drains are held at the middle of
-* their fall before the latch takes over, so the input pair integrates into the
-* drain sources and hsense turns the differential drain current into a voltage
+* clk is high, the latch nodes are held at vdd and the drains halfway down to where the
+* latch takes over, so the pair's drain currents flow into vforce and hsense reads them
 vnp nsrcp 0 dc {vcm} ac 0.5
 vnn nsrcn 0 dc {vcm} ac 0.5 180
 rnp nsrcp nampp {rsource}
@@ -62,13 +65,20 @@ let supply = v(vdd)[0]
 let half = supply/2
 let onset = supply - 0.05
 
-* decisions, read half a period after each rising edge
+* decisions, read half a period after each rising edge and again at the end of the reset
 meas tran straight_plus find v(tdout) at=3u
+meas tran straight_plus_held find v(tdout) at=3.45u
 meas tran swapped_plus find v(tdout) at=6u
+meas tran swapped_plus_held find v(tdout) at=6.45u
 meas tran swapped_minus find v(tdout) at=11u
+meas tran swapped_minus_held find v(tdout) at=11.45u
 meas tran straight_minus find v(tdout) at=14u
+meas tran straight_minus_held find v(tdout) at=14.45u
 meas tran swapped_again find v(tdout) at=16u
-let decision_errors = (straight_plus lt half) + (swapped_plus gt half) + (swapped_minus lt half) + (straight_minus gt half) + (swapped_again lt half)
+meas tran swapped_again_held find v(tdout) at=19.9u
+let high_errors = (straight_plus lt half) + (straight_plus_held lt half) + (swapped_minus lt half) + (swapped_minus_held lt half) + (swapped_again lt half) + (swapped_again_held lt half)
+let low_errors = (swapped_plus gt half) + (swapped_plus_held gt half) + (straight_minus gt half) + (straight_minus_held gt half)
+let decision_errors = high_errors + low_errors
 echo decision_errors = $&decision_errors
 
 * delay from the clock at the latch to dout, after each swap edge
@@ -83,6 +93,8 @@ meas tran kick_high max kick from=9.5u to=10.5u
 meas tran kick_low min kick from=9.5u to=10.5u
 let kickback_mv = 1e3*(abs(kick_high) + abs(kick_low) + abs(abs(kick_high) - abs(kick_low)))/2
 echo kickback_mv = $&kickback_mv
+
+* differential error at the comparator input just before a decision, swapped here
 let residue = v(tcmpp) - v(tcmpn) - (v(tsrcn) - v(tsrcp))
 meas tran residue_before find residue at=10.499u
 let kickback_offset_uv = 1e6*residue_before

@@ -26,6 +26,9 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 vsense_p dac_p foldp 0
 vsense_n dac_n foldn 0
 
+* outputs start at vref: without this hint nearly every operating point falls back to gmin stepping, ten times slower
+.nodeset v(outp)=0.8 v(outn)=0.8
+
 xdac vdd 0 dac_p dac_n vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
 + therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11
@@ -77,8 +80,7 @@ let fold_high = vector(512)
 let high = @vsupply[dc]
 let code = 0
 
-* therm[k] is high for k below code/16 and bin holds code mod 16; bin1 and bin0 are swept,
-* because the points of a dc sweep start from the last solution and a fresh op costs ten times more
+* therm[k] is high for k below code/16, bin holds code mod 16
 while code < 512
   let binary = code % 16
   let units = floor(code / 16)
@@ -90,8 +92,10 @@ while code < 512
   end
   alter vbin3 dc = high * floor(binary / 8)
   alter vbin2 dc = high * (floor(binary / 4) % 2)
+  alter vbin1 dc = high * (floor(binary / 2) % 2)
+  alter vbin0 dc = high * (binary % 2)
 
-  dc vbin0 0 $&high $&high vbin1 0 $&high $&high
+  op
   let value_p = i(vsense_p)
   let value_n = i(vsense_n)
   let node_low = (v(foldp) + v(foldn) - abs(v(foldp) - v(foldn))) / 2
@@ -99,17 +103,13 @@ while code < 512
   set result = $curplot
   setplot const
 
-  * each plot is destroyed once read, so no code can read an older solution
-  let point = 0
-  while point < 4
-    let differential[code + point] = {$result}.value_p[point] - {$result}.value_n[point]
-    let total[code + point] = {$result}.value_p[point] + {$result}.value_n[point]
-    let fold_low[code + point] = {$result}.node_low[point]
-    let fold_high[code + point] = {$result}.node_high[point]
-    let point = point + 1
-  end
+  * each plot is destroyed once read, so no code can read an older operating point
+  let differential[code] = {$result}.value_p - {$result}.value_n
+  let total[code] = {$result}.value_p + {$result}.value_n
+  let fold_low[code] = {$result}.node_low
+  let fold_high[code] = {$result}.node_high
   destroy $result
-  let code = code + 4
+  let code = code + 1
 end
 
 * smallest step and its code

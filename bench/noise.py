@@ -64,7 +64,7 @@ def noise(code):
         ".control",
         "run",
         "setplot noise1",
-        "let noise_nv = onoise_spectrum[0] / 4 * 1e9",
+        "let noise_nv = onoise_spectrum / 4 * 1e9",
         "print noise_nv",
         ".endc",
     ]

@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {narrow switch: 30..70 uA of evaluation current,
-a slow integration that lowers the noise} 140 560 0 0 0.2 0.2 {}
+T {narrow switch limits the evaluation current:
+a slow integration (13..21 ns) lowers the noise} 140 560 0 0 0.2 0.2 {}
 T {24 um2 each for low flicker noise, wide for high gm/I;
 its gate charge is absorbed by the 2 pF lowpass} 140 360 0 0 0.2 0.2 {}
-T {about 0.75 pF each: the drains integrate for 13..22 ns,
-input noise variance goes as 1/C} 640 360 0 0 0.2 0.2 {}
+T {about 0.7 pF of gate each: input noise variance
+goes as 1/C, kickback and offset do not grow} 640 360 0 0 0.2 0.2 {}
 T {small latch: fast regeneration, light latch nodes} 140 160 0 0 0.2 0.2 {}
-T {precharge 1 pF to vdd within the 0.5 us low phase} 640 -40 0 0 0.2 0.2 {}
+T {latch nodes: 1 um, enough for a few tens of fF} 640 -40 0 0 0.2 0.2 {}
+T {drains: 4 um, so that the drains rise with the losing latch node in reset;
+with 1 um the winning node was pulled to 0.75 V through the latch nfet
+and set the sr latch wrongly at ff_1v62_95} 640 160 0 0 0.2 0.2 {}
 T {equal inverters load both latch nodes alike
 whatever state the sr latch holds} 1040 -40 0 0 0.2 0.2 {}
 T {minimum nor sr latch: holds the decision while clk is low} 1040 360 0 0 0.2 0.2 {}
@@ -67,12 +70,12 @@ C {devices/lab_pin.sym} 780 -100 0 0 {name=l33 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l35 sig_type=std_logic lab=latchn}
 C {devices/lab_pin.sym} 820 -100 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=M10 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=M10 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 100 0 0 {name=l37 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 620 70 0 0 {name=l38 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l39 sig_type=std_logic lab=drainp}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l41 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l43 sig_type=std_logic lab=drainn}

@@ -9,7 +9,9 @@ abridge_in [%vd(clk vss) %vd(en vss) %vd(cmp vss)] [logic_clk logic_en logic_cmp
 .model sda_logic_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 
 * controller
-* the output list follows the port order of sda_cal_cosim: control[7:0], then therm[30:0]
+* the output list follows the port order of sda_cal_cosim: control[7:0], then therm[30:0].
+* the verilator shim keeps one static table of past outputs, so a process may hold only one
+* instance of this library, and reruns rely on the model starting with every output at 0.
 acal [logic_clk logic_en logic_cmp]
 + [logic_bias_en logic_clk_cmp logic_swap logic_bin3 logic_bin2 logic_bin1 logic_bin0 logic_done
 + logic_therm30 logic_therm29 logic_therm28 logic_therm27 logic_therm26 logic_therm25 logic_therm24

@@ -67,7 +67,7 @@ module cal_tb;
 
   // comparator stand-in
   // three of every seven decisions are wrong, at places that move from bit to bit, so only
-  // the majority of all seven gives the right bit. The decision appears 300 ns after
+  // the majority of all seven gives the right bit. the decision appears 300 ns after
   // clk_cmp rises, so sampling on that edge fails.
   always @(posedge clk_cmp) begin
     real difference;

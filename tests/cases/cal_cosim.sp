@@ -28,7 +28,7 @@ bcode code 0 v = (v(therm30) + v(therm29) + v(therm28) + v(therm27) + v(therm26)
 
 * comparator stand-in
 * outp - outn rises with the code, the swap exchanges the inputs, and the offset stays
-* with the comparator. The decision is taken at the rising edge of clk_cmp and appears
+* with the comparator. the decision is taken at the rising edge of clk_cmp and appears
 * 300 ns later, so it must be sampled at the next rising edge of clk.
 bdifference difference 0 v = (1 - 2 * v(swap) / {vdd}) * (v(code) - {target}) + {offset}
 bdecision decision 0 v = {vdd} * u(v(difference))
@@ -42,10 +42,23 @@ xcomparator_buffer held 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 .control
 save v(code) v(bias_en) v(done) v(clk_cmp)
+compose expected values 20 256 491
+let failures = 0
+let index = 0
 foreach target 20.3 255.6 490.7
   alterparam target = $target
   reset
   tran 100n 220u
+
+  * a failed measure keeps the value that it had, so each starts from an impossible one
+  let release_time = -1
+  let done_time = -1
+  let first_compare = -1
+  let last_compare = -1
+  let second_code = -1
+  let reset_code = -1
+  let final_code = -1
+  meas tran reset_code find v(code) at=1.2u
   meas tran release_time when v(bias_en)=0.9 rise=1
   meas tran done_time when v(done)=0.9 rise=1
   meas tran first_compare when v(clk_cmp)=0.9 rise=1
@@ -60,11 +73,22 @@ foreach target 20.3 255.6 490.7
   let before = length(high) - 2
   let rising = (high[1,$&last] - high[0,$&before]) gt 0.5
   let compares = mean(rising) * length(rising)
+  let cycles = (done_time - release_time) / 1u
+  let first_cycle = (first_compare - release_time) / 1u
+  let last_cycle = (last_compare - release_time) / 1u
+
+  let wanted = expected[index]
+  let wrong = abs(final_code - wanted) gt 0.01
+  let wrong = wrong + (abs(cycles - 216) gt 0.01) + (abs(compares - 126) gt 0.01)
+  let wrong = wrong + (abs(first_cycle - 35.5) gt 0.01) + (abs(last_cycle - 211.5) gt 0.01)
+  let wrong = wrong + (abs(reset_code - 256) gt 4)
+  let failures = failures + wrong
+  let index = index + 1
 
   echo target = $target
-  print second_code final_code final_code-$target
-  print (done_time - release_time) / 1u (first_compare - release_time) / 1u (last_compare - release_time) / 1u compares
+  print reset_code second_code final_code wanted cycles first_cycle last_cycle compares wrong
 end
+echo cal_cosim_failures = $&failures
 rusage time
 .endc
 
