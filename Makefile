@@ -19,11 +19,11 @@ sch/sda_feedback.sch: sch/sda_feedback.py
 sch/sda_trim_dac.sch: sch/sda_trim_dac.py
 	cd sch && python3 sda_trim_dac.py
 
-# xschem comments out the top cell's .subckt, so it is restored for plain ngspice runs
+# xschem comments out the top cell's .subckt and its continuation lines, so they are restored for plain ngspice runs
 build/sch/%.spice: sch/%.sch
 	@mkdir -p build/sch/raw "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/sch/raw $< > /dev/null
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sch/raw/$*.spice > $@
+	sed -e '/^\*\*\.subckt /,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sch/raw/$*.spice > $@
 
 # vlnggen names its library after a .v source only, so the .sv build comes out as .so and is renamed.
 # The test stops the build if verilator orders the two output ports otherwise than the node list in

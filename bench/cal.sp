@@ -10,7 +10,7 @@ vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
 .save v(outp) v(outn) v(done)
-.tran 20n 295u
+.tran 100n 295u
 
 .control
 let done_time = 1

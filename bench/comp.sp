@@ -1,16 +1,19 @@
 comparator path: lowpass, swap and strongarm decisions, kickback and noise estimate
 
 .param vcm=0.8 vdiff=100u rsource=20k
+.param vdd=1.8 vicm=0.5 code=256
 
-* trim step at the amplifier input and the amplifier's differential output density,
-* placeholders until the trim and noise benches measure them
-.param lsb_uv=160 amp_noise_nv=520
-.csparam lsb_uv={lsb_uv} amp_noise_nv={amp_noise_nv}
+* the amplifier, inputs shorted, for its noise at the comparator and the trim step
+.include amplifier.inc
+.include ../spice/sda_core.spice
+xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+vcommon common 0 dc {vicm} ac 1
+rsourcep common inp 200
+rsourcen common inn 200
 
 * at the default reltol of 1e-3 the solver error flips 100 uV decisions
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
 
-vdd vdd 0 {vdd}
 vddcomp vddcomp 0 {vdd}
 
 * amplifier outputs: closed-loop output resistance 1/(beta gm1) and the adc capacitors
@@ -116,6 +119,7 @@ meas tran takeover when latchcm=$&onset fall=1 td=10.4u
 meas tran drain_takeover find draincm at=$&takeover
 let window = takeover - edge
 let integration_ns = 1e9*window
+set window_value = $&window
 echo integration_ns = $&integration_ns
 let held = (supply + drain_takeover)/2
 
@@ -147,22 +151,28 @@ echo lowpass_tau_us = $&lowpass_tau_us
 echo lowpass_nbw_khz = $&lowpass_nbw_khz
 
 setplot $sensed
-let f = frequency
-let lowpassnoise = {$filtered}.onoise_spectrum^2
-let own = onoise_spectrum^2/{$transferred}.transfer - lowpassnoise
-let x = pi*f*{$decided}.window
-let weight = (sin(x)/x)^2
-let step = ln(10)/20
-let comp_noise_uv = 1e6*sqrt(mean(own*weight*f)*length(f)*step)
-let lowpass_ktc_uv = 1e6*sqrt(mean(lowpassnoise*weight*f)*length(f)*step)
-echo comp_noise_uv = $&comp_noise_uv
-echo lowpass_ktc_uv = $&lowpass_ktc_uv
-let noise_per_step = comp_noise_uv/4/lsb_uv
-echo noise_per_step = $&noise_per_step
+set wr_singlescale
+set wr_vecnames
+let lowpass = {$filtered}.onoise_spectrum^2
+let own = onoise_spectrum^2/{$transferred}.transfer - lowpass
+wrdata comp.txt own lowpass
 
-* with the amplifier's differential output density, a placeholder until it is measured
-let amp_uv = amp_noise_nv*1e-3*sqrt(1e3*{$transferred}.lowpass_nbw_khz)
-let decision_noise_per_step = sqrt(amp_uv^2 + lowpass_ktc_uv^2 + comp_noise_uv^2)/4/lsb_uv
-echo decision_noise_per_step = $&decision_noise_per_step
+* amplifier noise at the comparator, through the lowpass, and the trim step
+* the tight tolerances of the decisions leave this operating point unconverged
+option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+noise v(filteredp,filteredn) vcommon dec 20 100 100meg
+let amplifier_uv = onoise_total * 1e6
+set amplifier_value = $&amplifier_uv
+alterparam code=0
+reset
+op
+let bottom = v(outp) - v(outn)
+set bottom = $&bottom
+alterparam code=511
+reset
+op
+let lsb_uv = (v(outp) - v(outn) - $bottom) / 511 / 4 * 1e6
+echo "window lsb_uv amplifier_uv" > comp_values.txt
+echo "$window_value $&lsb_uv $amplifier_value" >> comp_values.txt
 .endc
 .end

@@ -26,7 +26,7 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 vsense_p dac_p foldp 0
 vsense_n dac_n foldn 0
 
-* outputs start at vref: without this hint nearly every operating point falls back to gmin stepping, ten times slower
+* outputs start at vref: without this hint nearly every operating point falls back to gmin stepping, about five times slower
 .nodeset v(outp)=0.8 v(outn)=0.8
 
 xdac vdd 0 dac_p dac_n vbdac

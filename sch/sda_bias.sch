@@ -48,14 +48,14 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vss}
 T {vbn to its off rail} 40 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=3 W=15 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=3 W=15 nf=5}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l24 lab=vss}
 T {5 uA reference diode, 1/3 uA/um at L = 3 as every nfet source} 240 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=3 W=30 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=3 W=30 nf=10}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l27 lab=vss}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 -250 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=3 W=6 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=3 W=6 nf=2}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l37 lab=vbpc}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l39 lab=vss}
@@ -123,12 +123,13 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l64 lab=vss}
 T {1 uA} 1340 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=30.66 nf=73}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=73}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l66 lab=vbdac}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l67 lab=vbdac}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l68 lab=vdd}
-T {trim reference: 73 DAC units at 1 uA, so one unit carries 13.7 nA} 1340 -420 0 0 0.2 0.2 {}
+T {trim reference: 73 copies of the DAC unit at 1 uA, so one unit carries 13.7 nA;
+mult keeps the unit geometry, whose corner shift depends on width} 1340 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
 C {devices/lab_pin.sym} 1320 -280 0 1 {name=l69 lab=vdd}

@@ -31,14 +31,14 @@ C {devices/lab_pin.sym} 150 -90 0 1 {name=l10 lab=refp}
 C {devices/lab_pin.sym} 130 -120 0 0 {name=l11 lab=vss}
 T {120 kOhm degeneration: 3 uA x 150 kOhm keeps the pair linear past +-0.35 V} 40 -80 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MTAILSP L=3 W=9 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MTAILSP L=3 W=9 nf=3}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=sourcep}
 C {devices/lab_pin.sym} -20 -30 0 0 {name=l13 lab=vbn}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l14 lab=vss}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l15 lab=vss}
 T {split tail 3 uA at the vbn density} 40 -40 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=MTAILRP L=3 W=9 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -30 0 0 {name=MTAILRP L=3 W=9 nf=3}
 C {devices/lab_pin.sym} 320 -60 0 1 {name=l16 lab=refp}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l18 lab=vss}
@@ -61,13 +61,13 @@ C {devices/lab_pin.sym} 850 -150 0 1 {name=l28 lab=sourcen}
 C {devices/lab_pin.sym} 850 -90 0 1 {name=l29 lab=refn}
 C {devices/lab_pin.sym} 830 -120 0 0 {name=l30 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 -30 0 0 {name=MTAILSN L=3 W=9 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -30 0 0 {name=MTAILSN L=3 W=9 nf=3}
 C {devices/lab_pin.sym} 720 -60 0 1 {name=l31 lab=sourcen}
 C {devices/lab_pin.sym} 680 -30 0 0 {name=l32 lab=vbn}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l34 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -30 0 0 {name=MTAILRN L=3 W=9 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -30 0 0 {name=MTAILRN L=3 W=9 nf=3}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l35 lab=refn}
 C {devices/lab_pin.sym} 980 -30 0 0 {name=l36 lab=vbn}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l37 lab=vss}
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 620 -370 0 1 {name=l45 lab=cmctl}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l46 lab=vdd}
 T {1:1 mirror} 660 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=3 W=18 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=3 W=18 nf=6}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l47 lab=cmctl}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l48 lab=cmctl}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l49 lab=vss}

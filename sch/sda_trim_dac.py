@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes sda_trim_dac.sch, the 9-bit trim DAC, beside this script."""
-
 from pathlib import Path
 
 UNIT_W = 0.42
@@ -13,7 +11,7 @@ LOGIC_L = 0.15
 CELLS = [(f"therm{k}", 16) for k in range(30, -1, -1)] + [(f"bin{k}", 2**k) for k in range(3, -1, -1)]
 
 COLUMNS = 7
-PITCH_X = 900
+PITCH_X = 1200
 PITCH_Y = 700
 
 PFET = "sky130_fd_pr/pfet_01v8.sym"
@@ -57,9 +55,10 @@ def cell(sheet, bit, units, x, y):
     inverted = f"inverted_{bit}"
     sheet.text(f"{bit}, {units} units", x - 60, y - 120, 0.3)
     sheet.fet("p", f"Msource_{bit}", x, y, UNIT_W, UNIT_L, units, "vbdac", tail, "vdd", "vdd",
-              f"{units} x unit 0.42/20 (13.7 nA), repeated units so that narrow-width shifts track")
+              f"mult={units} of the 0.42/20 unit (13.7 nA, 8.4 um2 for a 15-to-16 step sigma near 0.15 LSB); "
+              "mult, not a wider W, because wide and narrow devices differ by 5 % at ss and ff")
     sheet.fet("p", f"Mpositive_{bit}", x, y + 140, SWITCH_W, SWITCH_L, 1, inverted, "foldp", tail, "vdd",
-              "steering switch, small and slow edges are fine")
+              "steering switch, cascodes the source; size only sets the edge speed")
     sheet.fet("p", f"Mnegative_{bit}", x, y + 260, SWITCH_W, SWITCH_L, 1, bit, "foldn", tail, "vdd",
               "same as the foldp switch")
     sheet.fet("p", f"Mpull_up_{bit}", x, y + 380, LOGIC_W, LOGIC_L, 1, bit, inverted, "vdd", "vdd",

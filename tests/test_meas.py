@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import conversion, function, loops, offset, settle, table, thd, trim, waveform
+from meas import comparator, conversion, function, loops, offset, settle, table, thd, trim, waveform
 
 CASES = Path(__file__).parent / "cases"
 
@@ -207,3 +207,30 @@ def test_waveform_average_and_crossings():
     assert waveform.crossings(times, [0.0, 2.0, 2.0, 0.0], 1.0, rising=False) == [2.5]
     with pytest.raises(table.BadData):
         waveform.average(times, [0.0] * 4, 1.0, 5.0)
+
+
+def test_windowed_rms_of_white_noise():
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(8 * 40 + 1)]
+    density = [4e-16] * len(frequencies)
+    expected = math.sqrt(4e-16 / (2 * 10e-9))
+    assert comparator.windowed_rms(frequencies, density, 10e-9) == pytest.approx(expected, rel=0.01)
+    assert comparator.windowed_rms(frequencies, density, 20e-9) == pytest.approx(expected / math.sqrt(2), rel=0.01)
+
+
+def test_comparator_main_refers_to_the_input(tmp_path, capsys):
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(8 * 40 + 1)]
+    write(tmp_path / "spectrum.txt", ["frequency", "own", "lowpass"], [(f, 4e-16, 1e-18) for f in frequencies])
+    write(tmp_path / "values.txt", ["window", "lsb_uv", "amplifier_uv"], [(10e-9, 150.0, 300.0)])
+    comparator.main([str(tmp_path / "spectrum.txt"), str(tmp_path / "values.txt")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    own = math.sqrt(4e-16 / 20e-9) * 1e6
+    assert float(printed["comp_noise_uv"]) == pytest.approx(own, rel=0.01)
+    assert float(printed["noise_per_step"]) == pytest.approx(own / 4 / 150, rel=0.01)
+    assert float(printed["decision_noise_per_step"]) == pytest.approx(math.hypot(300, own) / 4 / 150, rel=0.01)
+
+
+def test_comparator_refuses_negative_density_and_missing_values(tmp_path):
+    with pytest.raises(table.BadData):
+        comparator.windowed_rms([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16], 10e-9)
+    with pytest.raises(SystemExit):
+        comparator.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent_values.txt")])

@@ -1,0 +1,28 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic at tt_1v80_27 unless a corner is named.
+
+Gain short of 3.84 with a 30 uA tail
+   The closed-loop gain was 3.833. The kit's pfet_01v8 reaches a gm/Id of only about 17 /V at 15 uA even at W/L = 400, so gm1 was 235 uS, and the short-L pair's output conductance of 8 uS loaded the folding nodes. The tail was raised to 36 uA, the nfet cascodes were lengthened to L = 1 and Rf/Rin was drawn at 4.08 to centre the always-negative error. The gain is now 3.93.
+
+Output common mode 66 mV high at the first operating point
+   The controlled and fixed sinks sat at 0.24 V while the diodes that set their currents sat at 0.66 V, so the mirror ratios were off by several percent, and the detector took the difference as a common-mode error. The folding nodes were raised to 0.30 V through the vbnc diode, and the fixed sinks were sized against the measured branch currents.
+
+pfet cascode in triode
+   The first vbpc diode (W/L = 0.5/3) put vbpc at 0.31 V, so the pfet cascodes ran with 1.14 V of gate drive and the top sources with 0.34 V. A second try (1/1) left the top sources with 0.10 V. The diode is now 0.6/2, which leaves the top sources 0.24 V.
+
+Input-referred noise of 289 nV/rtHz
+   The nfet_01v8 sinks at L = 1 dominated through their flicker noise at 10 kHz (0.53 uV a device at the output). Every nfet current source was moved to L = 3 with three times the width. That keeps each W/L, so the currents and gm are unchanged, and divides the flicker power by the ninefold gate area. The noise is now 152 nV/rtHz.
+
+Controller outputs wrong in co-simulation
+   With one 39-bit output vector, bias_en read 1.8 V while en was still low. ngspice's Verilator shim reads each output bit with a 32-bit shift, so bits above 31 alias. The wrapper now has two output ports, control[7:0] and therm[30:0], and the library rule checks the order in which Verilator declares them.
+
+Comparator decisions flipped by the solver
+   100 uV decisions came out wrong in 2 of 5 cases at the default tolerances. The comp bench runs at reltol 1e-5. The calibration benches keep the default, because an error of 100 uV at the comparator is 25 uV at the input, a sixth of a trim step.
+
+Swap noise at ss_1v62_m40
+   The nfet_01v8 transmission gates sat near threshold at 0.8 V and their thermal noise dominated the comparator estimate (419 uV at a 0.9 V common mode). The swap nfets are nfet_01v8_lvt, which gives 61 uV at 0.8 V.
+
+SR latch flipped during reset at ff_1v62_95
+   With a 1 um drain reset, the losing latch node turned on the winning side's latch nfet as it rose and pulled the winning node to 0.75 V, so dout inverted on every reset. The drain reset is now 4 um wide and the dip is 0.06 V.
