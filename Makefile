@@ -51,6 +51,7 @@ cal-cosim: $(CAL_LIBRARY)
 	tests/run_cal_cosim.sh
 
 unit:
+	python3 -c 'import pytest' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
 signoff: all

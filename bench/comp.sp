@@ -160,6 +160,7 @@ wrdata comp.txt own lowpass
 * amplifier noise at the comparator, through the lowpass, and the trim step
 * the tight tolerances of the decisions leave this operating point unconverged
 option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+delete all
 noise v(filteredp,filteredn) vcommon dec 20 100 100meg
 let amplifier_uv = onoise_total * 1e6
 set amplifier_value = $&amplifier_uv

@@ -112,33 +112,17 @@ while code < 512
   let code = code + 1
 end
 
-* smallest step and its code
-let average = (differential[511] - differential[0]) / 511
-let smallest = differential[1] - differential[0]
-let smallest_code = 1
-let code = 2
-while code < 512
-  let step = differential[code] - differential[code - 1]
-  if step < smallest
-    let smallest = step
-    let smallest_code = code
-  end
-  let code = code + 1
-end
-
-let spread = (vecmax(total) - vecmin(total)) / mean(total)
-let full_scale_ua = (differential[511] - differential[0]) / 2 * 1e6
-let min_step_lsb = smallest / average
-let min_step_code = smallest_code
 let fold_min_v = vecmin(fold_low)
 let fold_max_v = vecmax(fold_high)
-let total_spread_ppm = spread * 1e6
+print fold_min_v fold_max_v
 
-* a total that moves with the code means a cell left saturation or an operating point went wrong
-if spread < 1e-3
-  if average > 0
-    print full_scale_ua min_step_lsb min_step_code fold_min_v fold_max_v total_spread_ppm
-  end
+echo "code differential total" > dac.txt
+let code = 0
+while code < 512
+  let difference = differential[code]
+  let summed = total[code]
+  echo "$&code $&difference $&summed" >> dac.txt
+  let code = code + 1
 end
 .endc
 

@@ -26,3 +26,6 @@ Swap noise at ss_1v62_m40
 
 SR latch flipped during reset at ff_1v62_95
    With a 1 um drain reset, the losing latch node turned on the winning side's latch nfet as it rose and pulled the winning node to 0.75 V, so dout inverted on every reset. The drain reset is now 4 um wide and the dip is 0.06 V.
+
+Calibration that did not cancel the comparator offset
+   Over mismatch samples the offset after calibration reached 2 mV, more than before trim. In a traced sample the comparator tripped at +6.5 mV in the straight search and at -7.5 mV in the swapped one, so its offset followed the amplifier side of the swap and the average kept it. The 24/1 input pair of the StrongARM kicked its gate charge back once a decision, and the mean of that charge flowed through the 223 kOhm lowpass resistors as a DC drop. The pair is now 4/0.5; in the same sample both searches trip at +8 mV on the comparator side, and the average lands within one code of the null.

@@ -6,8 +6,8 @@ S {}
 E {}
 T {narrow switch limits the evaluation current:
 a slow integration (13..21 ns) lowers the noise} 140 560 0 0 0.2 0.2 {}
-T {24 um2 each for low flicker noise, wide for high gm/I;
-its gate charge is absorbed by the 2 pF lowpass} 140 360 0 0 0.2 0.2 {}
+T {small pair: a large pair's gate charge, kicked back once a decision, leaves
+a dc drop across the 223 kOhm lowpass that the swap does not cancel} 140 360 0 0 0.2 0.2 {}
 T {about 0.7 pF of gate each: input noise variance
 goes as 1/C, kickback and offset do not grow} 640 360 0 0 0.2 0.2 {}
 T {small latch: fast regeneration, light latch nodes} 140 160 0 0 0.2 0.2 {}
@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 280 500 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l6 sig_type=std_logic lab=drainp}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3 L=1 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l10 sig_type=std_logic lab=drainn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l11 sig_type=std_logic lab=tail}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from meas import comparator, conversion, function, loops, offset, settle, table, thd, trim, waveform
+from meas import comparator, conversion, dac, function, loops, offset, settle, table, thd, trim, waveform
 
 CASES = Path(__file__).parent / "cases"
 
@@ -234,3 +234,39 @@ def test_comparator_refuses_negative_density_and_missing_values(tmp_path):
         comparator.windowed_rms([1e3, 1e4, 1e5], [1e-16, -1e-16, 1e-16], 10e-9)
     with pytest.raises(SystemExit):
         comparator.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent_values.txt")])
+
+
+def ramp(shortfall_at=None, shortfall=0.0, unit=13.7e-9):
+    differential = []
+    for code in range(512):
+        value = (2 * code - 511) * unit
+        if shortfall_at is not None and code >= shortfall_at:
+            value -= shortfall
+        differential.append(value)
+    return list(range(512)), differential, [7e-6] * 512
+
+
+def test_dac_smallest_step_at_a_rollover():
+    codes, differential, total = ramp(shortfall_at=256, shortfall=2 * 13.7e-9 * 1.5)
+    smallest, where, full_scale, spread = dac.steps(codes, differential, total)
+    average = (differential[511] - differential[0]) / 511
+    assert where == 256
+    assert smallest == pytest.approx((2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / average)
+    assert full_scale == pytest.approx((511 * 2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / 2 * 1e6)
+    assert spread == 0
+
+
+def test_dac_finds_the_smallest_step_wherever_it_lies():
+    for where in (17, 496):
+        codes, differential, total = ramp(shortfall_at=where, shortfall=13.7e-9)
+        assert dac.steps(codes, differential, total)[1] == where
+
+
+def test_dac_refuses_a_falling_ramp_and_a_moving_total():
+    codes, differential, total = ramp()
+    with pytest.raises(table.BadData):
+        dac.steps(codes, differential[::-1], total)
+    with pytest.raises(table.BadData):
+        dac.steps(codes, differential, [7e-6 + 1e-8 * code for code in codes])
+    with pytest.raises(table.BadData):
+        dac.steps(codes[:-1], differential[:-1], total[:-1])
