@@ -10,6 +10,8 @@ vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
 .save v(outp) v(outn) v(done)
+* the strongarm decides wrongly at the default reltol of 1e-3
+.options reltol=1e-4
 .tran 100n 295u
 
 .control

@@ -13,6 +13,8 @@ vsourcen sourcen 0 sin({vicm} {-tone_amplitude} 10k 300u)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd} 60u {vdd} 60.005u 0 70.2u 0 70.205u {vdd})
 
 .save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.clk_cmp) v(xdut.bias_en) i(vsupply)
+* the strongarm decides wrongly at the default reltol of 1e-3
+.options reltol=1e-4
 .tran 100n 410u
 
 .control

@@ -25,7 +25,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Row comparator_noise. The comp bench prints the total decision noise per step beside the comparator's own.
    * - 4. The trim span falls below 24 mV at the cold corners.
      - serious
-     - DAC full scale of about 7 uA with the noise gain of 6.8 counted in the span.
+     - DAC full scale of about 5.1 uA with the noise gain of 6.8 counted in the span, which leaves 26 mV at ss_1v62_m40 and keeps the step small.
      - Row trim_span at every corner. The trim bench prints the step (lsb_uv) beside the span.
    * - 5. The DM phase margin is short at the cold corners, where gm1 is highest.
      - serious
@@ -57,7 +57,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Not built yet; listed in signoff/pending as the drift bench.
    * - 12. Offset is checked only at the 0.5 V calibration common mode, and can exceed 250 uV at 0.6 V through Rin and Rg mismatch.
      - serious
-     - The cal bench holds the code found at 0.5 V and measures the offset at 0.4, 0.5 and 0.6 V; the row takes the largest.
+     - The cal bench holds the code found at 0.5 V and measures the offset at 0.4, 0.5 and 0.6 V; the row takes the largest. The shift comes from the side-to-side mismatch of the res_high_po strings, about 160 uV of spread per 0.1 V with single strings. Rin is now three parallel strings and Rg two, 9 and 4 times the area, which brings the spread to about 70 uV per 0.1 V; Rf keeps one string for the DM phase margin.
      - Row offset (cal bench, 6 samples at every corner).
    * - 13. Hot with low resistors the loop gain falls and the gain error exceeds 4%.
      - serious

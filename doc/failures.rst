@@ -19,7 +19,7 @@ Controller outputs wrong in co-simulation
    With one 39-bit output vector, bias_en read 1.8 V while en was still low. ngspice's Verilator shim reads each output bit with a 32-bit shift, so bits above 31 alias. The wrapper now has two output ports, control[7:0] and therm[30:0], and the library rule checks the order in which Verilator declares them.
 
 Comparator decisions flipped by the solver
-   100 uV decisions came out wrong in 2 of 5 cases at the default tolerances. The comp bench runs at reltol 1e-5. The calibration benches keep the default, because an error of 100 uV at the comparator is 25 uV at the input, a sixth of a trim step.
+   100 uV decisions came out wrong in 2 of 5 cases at the default tolerances, so the comp bench runs at reltol 1e-5. The calibration benches first kept the default reltol of 1e-3, on the estimate that a solver error of 100 uV at the comparator is a sixth of a trim step. In the whole circuit that estimate failed: in a traced sample the StrongARM tripped at +9 mV in the straight search and at -12 mV in the swapped one, and the calibration left 2.7 mV of input offset. At reltol 1e-4 the same sample trips at -1.1 and -1.4 mV and ends at 25 uV. The cal, tb and noise benches now run at reltol 1e-4.
 
 Swap noise at ss_1v62_m40
    The nfet_01v8 transmission gates sat near threshold at 0.8 V and their thermal noise dominated the comparator estimate (419 uV at a 0.9 V common mode). The swap nfets are nfet_01v8_lvt, which gives 61 uV at 0.8 V.
@@ -28,4 +28,10 @@ SR latch flipped during reset at ff_1v62_95
    With a 1 um drain reset, the losing latch node turned on the winning side's latch nfet as it rose and pulled the winning node to 0.75 V, so dout inverted on every reset. The drain reset is now 4 um wide and the dip is 0.06 V.
 
 Calibration that did not cancel the comparator offset
-   Over mismatch samples the offset after calibration reached 2 mV, more than before trim. In a traced sample the comparator tripped at +6.5 mV in the straight search and at -7.5 mV in the swapped one, so its offset followed the amplifier side of the swap and the average kept it. The 24/1 input pair of the StrongARM kicked its gate charge back once a decision, and the mean of that charge flowed through the 223 kOhm lowpass resistors as a DC drop. The pair is now 4/0.5; in the same sample both searches trip at +8 mV on the comparator side, and the average lands within one code of the null.
+   Over mismatch samples the offset after calibration reached 2 mV, more than before trim. In a traced sample the comparator tripped at +6.5 mV in the straight search and at -7.5 mV in the swapped one, so its offset followed the amplifier side of the swap and the average kept it. The 24/1 input pair of the StrongARM kicked its gate charge back once a decision, and the mean of that charge flowed through the 223 kOhm lowpass resistors as a DC drop. The pair is now 4/0.5; in the same sample both searches trip at +8 mV on the comparator side, and the average lands within one code of the null. The traces behind this note ran at the default reltol, at which the decisions were wrong (see the note on the solver), so the kickback explanation is not confirmed; the 4/0.5 pair stays.
+
+Offset outside 250 uV at 0.4 and 0.6 V input common mode
+   With the decisions right, every tt sample ended within 175 uV at the 0.5 V calibration common mode, but two moved to 404 and 252 uV at 0.4 or 0.6 V. The OTA inputs follow the input common mode only in part, so the voltage across Rin and Rg changes, and the side-to-side mismatch of these res_high_po strings turns that change into offset. The kit gives a mismatch of 2.06 %/sqrt(W L) a unit, which with single strings of W = 0.35 units put about 160 uV of spread on each 0.1 V, mostly from Rin. Units of W = 0.69 throughout halved it, but the capacitance spread along Rf took the DM phase margin at ss_1v62_m40 from 64 to 49 degrees. Rin is now three parallel strings of 12 units and Rg two of 18, 9 and 4 times the area, while Rf keeps one string of 16; all use the same unit, so Rf/Rin tracks over process. The spread is about 70 uV per 0.1 V and the margin at ss_1v62_m40 is 62 degrees.
+
+Offset of one trim step after calibration
+   With the common-mode shift reduced, a tt sample still ended 200 uV off at 0.5 V. The step of the trim DAC was 173 uV input-referred at tt, since its span of 44 mV was far above the 24 mV that the specification needs, and a search that ends one step off leaves that much. The trim reference now feeds 100 copies of the unit instead of 73, so the span is 26.4 mV at ss_1v62_m40 and the step 126 uV at tt; the same sample ends at 71 uV.

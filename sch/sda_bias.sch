@@ -123,12 +123,12 @@ C {devices/lab_pin.sym} 1320 -70 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=l64 lab=vss}
 T {1 uA} 1340 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=73}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=100}
 C {devices/lab_pin.sym} 1320 -430 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l66 lab=vbdac}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l67 lab=vbdac}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l68 lab=vdd}
-T {trim reference: 73 copies of the DAC unit at 1 uA, so one unit carries 13.7 nA;
+T {trim reference: 100 copies of the DAC unit at 1 uA, so one unit carries 10 nA and the span is 26 mV at its smallest;
 mult keeps the unit geometry, whose corner shift depends on width} 1340 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}

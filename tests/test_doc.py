@@ -1,0 +1,56 @@
+import json
+import os
+
+import pytest
+
+from doc import cpu_minutes, results_table
+
+
+def run_folder(root, bench, corner, start, end):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    for name, time in (("run.log.cmd", start), ("run.log", end)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (time, time))
+
+
+def test_minutes_sum_samples_of_a_corner(tmp_path):
+    run_folder(tmp_path, "cal", "tt_1v80_27_sample_1", 1000, 1120)
+    run_folder(tmp_path, "cal", "tt_1v80_27_sample_2", 1000, 1060)
+    run_folder(tmp_path, "gain", "ss_1v62_95_vicm_0.4", 2000, 2030)
+    table = cpu_minutes.minutes(tmp_path / "spec")
+    assert table["cal"]["tt_1v80_27"] == pytest.approx((3.0, 2))
+    assert table["gain"]["ss_1v62_95"] == pytest.approx((0.5, 1))
+
+
+def test_minutes_fail_without_a_command_file(tmp_path):
+    run_folder(tmp_path, "cal", "tt_1v80_27", 1000, 1120)
+    (tmp_path / "spec/cal/tt_1v80_27/run.log.cmd").unlink()
+    with pytest.raises(ValueError):
+        cpu_minutes.minutes(tmp_path / "spec")
+
+
+def report(items, notes=()):
+    return {"checks": {"spec": {"items": items, "notes": list(notes)}}}
+
+
+def test_results_read_met_missed_and_not_built():
+    table = results_table.rows(report([
+        {"name": "gain", "status": "pass", "text": "3.93 (at least 3.84, at most 4.16) at tt_1v80_27 vicm=0.6; 8 values"},
+        {"name": "output_cm", "status": "fail", "text": "131 mV (at most 15) at ss_1v62_m40 sample 8; 32 values"},
+        {"name": "flow_hold", "status": "fail", "text": "there is no [[bench]] named flow yet"},
+        {"name": "pending/offset", "status": "fail", "text": "nothing fails under the pending row"},
+    ], ["stretch row noise_stretch, missed on the schematic: 166.5 nV/rtHz (at most 130) at ss_1v62_95; 4 values"]))
+    assert table == [
+        ("gain", "at least 3.84, at most 4.16", "3.93", "tt_1v80_27 vicm=0.6", "met", "schematic"),
+        ("output_cm", "at most 15", "131 mV", "ss_1v62_m40 sample 8", "missed", "schematic"),
+        ("flow_hold", "", "", "", "not built", ""),
+        ("noise_stretch", "at most 130", "166.5 nV/rtHz", "ss_1v62_95", "stretch, missed", "schematic"),
+    ]
+
+
+def test_results_fail_on_an_unread_row():
+    with pytest.raises(ValueError):
+        results_table.rows(report([{"name": "gain", "status": "fail", "text": "ngspice crashed"}]))
+    with pytest.raises(KeyError):
+        results_table.rows(json.loads('{"checks": {}}'))
