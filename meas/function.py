@@ -3,7 +3,7 @@ import os
 import sys
 
 from .table import BadData, read
-from .waveform import average, crossings, tone, value_at
+from .waveform import average, crossings, phasor, value_at
 
 COLUMNS = ["time", "output", "input", "done", "clock", "bias", "current"]
 
@@ -31,10 +31,14 @@ def judge(table, supply, enable_off, enable_on, tone_start, frequency=10e3):
         figures["offset_uv"] = average(times, table["output"], *quiet) / 4 * 1e6
     window = tone_start + 10e-6
     if window + 1 / frequency <= times[-1]:
-        gain = tone(times, table["output"], frequency, window) / tone(times, table["input"], frequency, window)
+        ratio = phasor(times, table["output"], frequency, window) / phasor(times, table["input"], frequency, window)
+        gain = abs(ratio)
         figures["tone_gain"] = gain
         if not 3.84 <= gain <= 4.16:
             errors.append(f"the gain on the tone is {gain:.4g}")
+        # the stage is inverting: outp - outn = -4 (inp - inn)
+        if ratio.real >= 0:
+            errors.append("the output on the tone is not inverted")
     else:
         errors.append("the run ends before a whole period of the tone")
     return errors, figures

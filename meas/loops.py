@@ -24,6 +24,8 @@ def margins(frequencies, loop):
         if unwrapped:
             phase += 360 * round((unwrapped[-1] - phase) / 360)
         unwrapped.append(phase)
+    if abs(unwrapped[0]) > 90:
+        raise BadData(f"the loop phase is {unwrapped[0]:.0f} degrees at the lowest frequency: positive feedback")
     magnitudes = [abs(value) for value in loop]
     if magnitudes[0] <= 1:
         raise BadData(f"the loop gain is {magnitudes[0]:.3g} at the lowest frequency")
@@ -33,7 +35,7 @@ def margins(frequencies, loop):
             share = high / (high - low)
             frequency = math.exp(math.log(frequencies[index - 1]) + share * math.log(frequencies[index] / frequencies[index - 1]))
             phase = unwrapped[index - 1] + share * (unwrapped[index] - unwrapped[index - 1])
-            return frequency, 180 + phase - 360 * round(unwrapped[0] / 360), magnitudes[0]
+            return frequency, 180 + phase, magnitudes[0]
     raise BadData("the loop gain never falls to 1")
 
 

@@ -37,9 +37,14 @@ def average(times, values, start, stop):
     return area / (stop - start)
 
 
-def tone(times, values, frequency, start, periods=1):
-    """Amplitude of the component at frequency over whole periods from start."""
+def phasor(times, values, frequency, start, periods=1):
+    """Complex amplitude of the component at frequency over whole periods from start, sine phase real."""
     stop = start + periods / frequency
     sine = [value * math.sin(2 * math.pi * frequency * (time - start)) for time, value in zip(times, values)]
     cosine = [value * math.cos(2 * math.pi * frequency * (time - start)) for time, value in zip(times, values)]
-    return 2 * math.hypot(average(times, sine, start, stop), average(times, cosine, start, stop))
+    return 2 * complex(average(times, sine, start, stop), average(times, cosine, start, stop))
+
+
+def tone(times, values, frequency, start, periods=1):
+    """Amplitude of the component at frequency over whole periods from start."""
+    return abs(phasor(times, values, frequency, start, periods))

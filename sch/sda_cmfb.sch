@@ -29,7 +29,7 @@ C {sky130_fd_pr/res_high_po.sym} 150 -120 0 0 {name=RDEGP W=0.35 L=115}
 C {devices/lab_pin.sym} 150 -150 0 1 {name=l9 lab=sourcep}
 C {devices/lab_pin.sym} 150 -90 0 1 {name=l10 lab=refp}
 C {devices/lab_pin.sym} 130 -120 0 0 {name=l11 lab=vss}
-T {120 kOhm degeneration: 3 uA x 150 kOhm keeps the pair linear past +-0.35 V} 40 -80 0 0 0.2 0.2 {}
+T {about 115 kOhm degeneration: 3 uA x 115 kOhm keeps the pair linear to about +-0.35 V} 40 -80 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 0 -30 0 0 {name=MTAILSP L=3 W=9 nf=3}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l12 lab=sourcep}

@@ -6,8 +6,8 @@ S {}
 E {}
 T {narrow switch limits the evaluation current:
 a slow integration (13..21 ns) lowers the noise} 140 560 0 0 0.2 0.2 {}
-T {small pair: a large pair's gate charge, kicked back once a decision, leaves
-a dc drop across the 223 kOhm lowpass that the swap does not cancel} 140 360 0 0 0.2 0.2 {}
+T {small pair: little gate charge kicked back into the 223 kOhm lowpass
+once a decision; its noise is within the comparator row} 140 360 0 0 0.2 0.2 {}
 T {about 0.7 pF of gate each: input noise variance
 goes as 1/C, kickback and offset do not grow} 640 360 0 0 0.2 0.2 {}
 T {small latch: fast regeneration, light latch nodes} 140 160 0 0 0.2 0.2 {}

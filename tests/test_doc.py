@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from doc import cpu_minutes, results_table
+from doc import tables
 
 
 def run_folder(root, bench, corner, start, end):
@@ -18,7 +18,7 @@ def test_minutes_sum_samples_of_a_corner(tmp_path):
     run_folder(tmp_path, "cal", "tt_1v80_27_sample_1", 1000, 1120)
     run_folder(tmp_path, "cal", "tt_1v80_27_sample_2", 1000, 1060)
     run_folder(tmp_path, "gain", "ss_1v62_95_vicm_0.4", 2000, 2030)
-    table = cpu_minutes.minutes(tmp_path / "spec")
+    table = tables.minutes(tmp_path / "spec")
     assert table["cal"]["tt_1v80_27"] == pytest.approx((3.0, 2))
     assert table["gain"]["ss_1v62_95"] == pytest.approx((0.5, 1))
 
@@ -27,7 +27,7 @@ def test_minutes_fail_without_a_command_file(tmp_path):
     run_folder(tmp_path, "cal", "tt_1v80_27", 1000, 1120)
     (tmp_path / "spec/cal/tt_1v80_27/run.log.cmd").unlink()
     with pytest.raises(ValueError):
-        cpu_minutes.minutes(tmp_path / "spec")
+        tables.minutes(tmp_path / "spec")
 
 
 def report(items, notes=()):
@@ -35,7 +35,7 @@ def report(items, notes=()):
 
 
 def test_results_read_met_missed_and_not_built():
-    table = results_table.rows(report([
+    table = tables.rows(report([
         {"name": "gain", "status": "pass", "text": "3.93 (at least 3.84, at most 4.16) at tt_1v80_27 vicm=0.6; 8 values"},
         {"name": "output_cm", "status": "fail", "text": "131 mV (at most 15) at ss_1v62_m40 sample 8; 32 values"},
         {"name": "flow_hold", "status": "fail", "text": "there is no [[bench]] named flow yet"},
@@ -51,6 +51,6 @@ def test_results_read_met_missed_and_not_built():
 
 def test_results_fail_on_an_unread_row():
     with pytest.raises(ValueError):
-        results_table.rows(report([{"name": "gain", "status": "fail", "text": "ngspice crashed"}]))
+        tables.rows(report([{"name": "gain", "status": "fail", "text": "ngspice crashed"}]))
     with pytest.raises(KeyError):
-        results_table.rows(json.loads('{"checks": {}}'))
+        tables.rows(json.loads('{"checks": {}}'))

@@ -78,8 +78,8 @@ def test_loop_margins_of_two_poles():
 def test_loop_sign_is_caught():
     frequencies = [1e3 * 10 ** (index / 40) for index in range(241)]
     positive = [loops.return_ratio(*measured(-two_pole(frequency))) for frequency in frequencies]
-    _, margin, _ = loops.margins(frequencies, positive)
-    assert abs(margin - analytic_margins()[1]) > 90
+    with pytest.raises(table.BadData):
+        loops.margins(frequencies, positive)
 
 
 def test_loop_refuses_garbled_and_flat_input(tmp_path):
@@ -172,7 +172,7 @@ def test_trim_refuses_an_empty_file():
         trim.main([str(CASES / "empty_trim.txt")])
 
 
-def whole_run(done_at=250e-6, clock_stops=True, gain=4.0):
+def whole_run(done_at=250e-6, clock_stops=True, gain=-4.0):
     times = [index * 0.1e-6 for index in range(4101)]
     rows = []
     for time in times:
@@ -181,7 +181,7 @@ def whole_run(done_at=250e-6, clock_stops=True, gain=4.0):
         clocking = time < done_at or not clock_stops
         clock = 1.8 if clocking and (time * 1e6) % 1 >= 0.5 else 0.0
         bias = 0.0 if 60e-6 <= time < 72e-6 else 1.8
-        rows.append((time, -2 * gain * tone, 2 * tone, done, clock, bias, -100e-6))
+        rows.append((time, 2 * gain * tone, 2 * tone, done, clock, bias, -100e-6))
     return {column: [row[index] for row in rows] for index, column in enumerate(function.COLUMNS)}
 
 
@@ -196,7 +196,8 @@ def test_function_of_a_good_run():
 def test_function_counts_each_fault():
     assert len(function.judge(whole_run(done_at=320e-6), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
     assert len(function.judge(whole_run(clock_stops=False), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
-    assert len(function.judge(whole_run(gain=2.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
+    assert len(function.judge(whole_run(gain=-2.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
+    assert function.judge(whole_run(gain=4.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0] == ["the output on the tone is not inverted"]
     assert function.judge(whole_run(done_at=1.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0] == ["done never rose after en"]
 
 

@@ -1,0 +1,107 @@
+"""Prints the README's tables from one whole signoff run (build/signoff/sokdiagamp by default).
+
+results: every row of report.json with its limit, figure, worst corner and source. Every figure of
+this project so far is simulated from the schematic netlists; a row without a figure has no bench yet.
+
+cpu: minutes of each bench at each corner. A run's time is from its first command file, written as
+it starts, to the last file it wrote; every run is one single-threaded process, so with no more runs
+than cores this is its CPU time. A bench's minutes at a corner are summed over its mismatch samples
+and input common modes.
+"""
+import argparse
+import json
+import pathlib
+import re
+import sys
+
+ITEM = re.compile(r"^(?P<figure>.+?) \((?P<limit>(?:at (?:least|most)|no limit)[^)]*)\) at (?P<where>[^;]+)")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed) on the schematic: (?P<rest>.*)$")
+NOT_MEASURED = re.compile(r"^stretch row (?P<name>\w+), not measured: (?P<reason>.*)$")
+
+
+def rows(report):
+    spec = report["checks"]["spec"]
+    table = []
+    for item in spec["items"]:
+        if item["name"].startswith("pending/"):
+            continue
+        match = ITEM.match(item["text"])
+        if match:
+            status = "met" if item["status"] == "pass" else "missed"
+            table.append((item["name"], match["limit"], match["figure"], match["where"], status, "schematic"))
+        elif item["status"] == "fail" and "there is no [[bench]]" in item["text"]:
+            table.append((item["name"], "", "", "", "not built", ""))
+        else:
+            raise ValueError(f"row {item['name']}: cannot read {item['text']!r}")
+    for note in spec["notes"]:
+        match = STRETCH.match(note)
+        if match:
+            figure = ITEM.match(match["rest"])
+            if not figure:
+                raise ValueError(f"cannot read the stretch note {note!r}")
+            table.append((match["name"], figure["limit"], figure["figure"], figure["where"], f"stretch, {match['verb']}", "schematic"))
+        match = NOT_MEASURED.match(note)
+        if match:
+            table.append((match["name"], "", "", "", f"stretch, not measured: {match['reason']}", ""))
+    if not table:
+        raise ValueError("the report has no spec rows")
+    return table
+
+
+def results_markdown(table):
+    lines = ["| Row | Limit | Figure | Worst at | Status | Source |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in table]
+    return "\n".join(lines)
+
+
+SAMPLE = re.compile(r"_(?:sample_\d+|vicm_[0-9.]+)$")
+
+
+def minutes(spec):
+    """{bench: {corner: (cpu minutes, runs)}} from spec/BENCH/CORNER[_sample_N]/*.log."""
+    table = {}
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
+        if not starts or not list(folder.glob("*.log")):
+            raise ValueError(f"{folder}: no command file or log")
+        seconds = max(path.stat().st_mtime for path in folder.iterdir()) - min(starts)
+        corner = SAMPLE.sub("", folder.name)
+        total, runs = table.setdefault(folder.parent.name, {}).get(corner, (0.0, 0))
+        table[folder.parent.name][corner] = (total + seconds / 60, runs + 1)
+    if not table:
+        raise ValueError(f"{spec}: no bench folders")
+    return table
+
+
+def cpu_markdown(table):
+    corners = sorted({corner for row in table.values() for corner in row})
+    lines = ["| Bench | " + " | ".join(corners) + " | Total |", "|---" * (len(corners) + 2) + "|"]
+    for bench in sorted(table):
+        cells = []
+        for corner in corners:
+            total, runs = table[bench].get(corner, (None, 0))
+            cells.append("" if total is None else f"{total:.2f}" + (f" ({runs} runs)" if runs > 1 else ""))
+        lines.append(f"| {bench} | " + " | ".join(cells) + f" | {sum(t for t, _ in table[bench].values()):.2f} |")
+    grand = sum(t for row in table.values() for t, _ in row.values())
+    lines.append("| all | " + " | ".join("" for _ in corners) + f" | {grand:.1f} |")
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="doc/tables.py")
+    parser.add_argument("table", choices=["results", "cpu"])
+    parser.add_argument("run", nargs="?", default="build/signoff/sokdiagamp")
+    options = parser.parse_args(arguments)
+    run = pathlib.Path(options.run)
+    try:
+        if options.table == "results":
+            with open(run / "report.json") as stream:
+                print(results_markdown(rows(json.load(stream))))
+        else:
+            print(cpu_markdown(minutes(run / "spec")))
+    except (OSError, KeyError, ValueError) as error:
+        sys.exit(f"tables: {error}")
+
+
+if __name__ == "__main__":
+    main()
