@@ -9,7 +9,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
 .PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout sweep clean
-all: netlists $(CAL_LIBRARY)
+all: netlists bench/held_code.inc $(CAL_LIBRARY)
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,9 @@ sch/sda_feedback.sch: sch/sda_feedback.py
 
 sch/sda_trim_dac.sch: sch/sda_trim_dac.py
 	cd sch && python3 sda_trim_dac.py
+
+bench/held_code.inc: bench/held_code.py
+	python3 bench/held_code.py
 
 # xschem comments out the top cell's .subckt and its continuation lines, so they are restored for plain ngspice runs
 build/sch/%.spice: sch/%.sch

@@ -1,7 +1,8 @@
-cal: one calibration, then the input offset with the code held at three input common modes
+cal: one calibration, then the input offset with the code held at three input common modes, before and after drift
 
 .param vdd=1.8 vicm=0.5
 .include chip.inc
+.include held_code.inc
 vsupply vdd 0 {vdd}
 
 * inputs shorted; after done the common mode steps to 0.4 and 0.6 V with the code held
@@ -9,7 +10,7 @@ vsourcep sourcep 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
-.save v(outp) v(outn) v(done)
+.save v(outp) v(outn) v(done) v(sourcep)
 * the strongarm decides wrongly at the default reltol of 1e-3
 .options reltol=1e-4
 .tran 100n 295u
@@ -25,5 +26,54 @@ meas tran low avg difference from=260u to=269u
 meas tran high avg difference from=285u to=294u
 echo "done untrimmed middle low high" > cal.txt
 echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
+
+* drift window: operating points with the code held after 5 K and 0.1 V, within -40 to 95 C
+* and 1.62 to 1.98 V, at the three common modes; the undrifted points must give back the above.
+* each analysis restarts the co-simulated controller, so en is held low and the calibrated code
+* and bias_en are held at the buffer outputs through 1 ohm; vectors that outlive an analysis are
+* kept in the const plot
+set held_bits = ( therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin3 bin2 bin1 bin0 )
+set runplot = $curplot
+meas tran vicm0 find v(sourcep) at=240u
+set vicm0 = "$&vicm0"
+setplot const
+let t0 = $temp
+let v0 = @vsupply[dc]
+setplot $runplot
+foreach bit $held_bits
+  meas tran level find v(xdut.$bit) at=294u
+  set level = "$&level"
+  setplot const
+  let high_$bit = $level gt v0 / 2
+  setplot $runplot
+  alter rhold_$bit = 1
+end
+alter rhold_bias_en = 1
+alter @venable[pwl] = [ 0 0 1u 0 ]
+echo "dt dv cm difference" > held.txt
+foreach dt 0 -5 5
+  foreach dv 0 -0.1 0.1
+    let held_t = t0 + $dt
+    let held_v = v0 + $dv
+    let wanted = ((abs($dt) + abs($dv)) eq 0) or ((abs($dt) * abs($dv)) gt 0)
+    if wanted and (held_t ge -40) and (held_t le 95) and (held_v gt 1.615) and (held_v lt 1.985)
+      option temp = $&held_t
+      alter vsupply dc = $&held_v
+      alter vbench dc = $&held_v
+      alter vhold_bias_en dc = $&held_v
+      foreach bit $held_bits
+        let level = high_$bit * held_v
+        alter vhold_$bit dc = $&level
+      end
+      foreach cm $vicm0 0.4 0.6
+        alter @vsourcep[pwl] = [ 0 $cm 1u $cm ]
+        alter @vsourcen[pwl] = [ 0 $cm 1u $cm ]
+        op
+        let held = v(outp) - v(outn)
+        echo "$dt $dv $cm $&held" >> held.txt
+      end
+    end
+  end
+end
 .endc
 .end

@@ -53,8 +53,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Row cm_phase_margin.
    * - 11. A code found cold gives over 1 mV of offset once the chip is warm, because the DAC current is fixed while gm1 falls.
      - serious
-     - The drift of the held code over temperature and supply is to be simulated, and Operation is to state the change after which en must be cycled.
-     - Not built yet; listed in signoff/pending as the drift bench.
+     - The cal bench holds the calibrated code and finds operating points 5 K and 0.1 V away, within the specified ranges, at 0.4, 0.5 and 0.6 V. With 10 K the worst was 280 uV at ss_1v62_m40, so Operation tells the user to cycle en after 5 K or 0.1 V.
+     - Row offset_held of the project's configuration, 6 samples at every corner, with the undrifted points checked against the calibration's own offsets. It is missed at 293 uV in ff_1v98_m40 sample 2, whose calibration leaves 233 uV, and stands in signoff/pending.
    * - 12. Offset is checked only at the 0.5 V calibration common mode, and can exceed 250 uV at 0.6 V through Rin and Rg mismatch.
      - serious
      - The cal bench holds the code found at 0.5 V and measures the offset at 0.4, 0.5 and 0.6 V; the row takes the largest. The shift comes from the side-to-side mismatch of the res_high_po strings, about 160 uV of spread per 0.1 V with single strings. Rin is now three parallel strings and Rg two, 9 and 4 times the area, which brings the spread to about 70 uV per 0.1 V; Rf keeps one string for the DM phase margin.

@@ -4,6 +4,9 @@ import sys
 from .table import BadData, read
 
 COLUMNS = ["done", "untrimmed", "middle", "low", "high"]
+HELD_COLUMNS = ["dt", "dv", "cm", "difference"]
+# undrifted, the held code must give back the calibration's offsets at its three common modes
+REPRODUCED_UV = 20.0
 
 
 def offsets(table, latest_done):
@@ -15,17 +18,41 @@ def offsets(table, latest_done):
     return max(trimmed), abs(values["untrimmed"]) / 4 * 1e6
 
 
+def held_offset(held, calibrated):
+    """Worst input offset in uV with the code held after drift.
+
+    The first three runs are undrifted at the calibration common mode, 0.4 V and 0.6 V, and must
+    match calibrated, the differential outputs (middle, low, high) of the calibration run.
+    """
+    runs = list(zip(held["dt"], held["dv"], held["cm"], held["difference"]))
+    undrifted = runs[:3]
+    if len(undrifted) < 3 or any(run[:2] != (0.0, 0.0) for run in undrifted) or [run[2] for run in undrifted[1:]] != [0.4, 0.6]:
+        raise BadData("the first three held-code runs are not undrifted at the calibration, 0.4 V and 0.6 V common modes")
+    for run, difference in zip(undrifted, calibrated):
+        moved = abs(run[3] - difference) / 4 * 1e6
+        if moved > REPRODUCED_UV:
+            raise BadData(f"at {run[2]:g} V the held code moves the offset by {moved:.4g} uV without drift")
+    drifted = [abs(run[3]) / 4 * 1e6 for run in runs[3:] if run[0] != 0]
+    if not drifted:
+        raise BadData("no held-code run after a temperature change")
+    return max(drifted)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.offset")
     parser.add_argument("file")
+    parser.add_argument("--held", required=True)
     parser.add_argument("--latest-done", type=float, required=True)
     options = parser.parse_args(arguments)
     try:
-        trimmed, untrimmed = offsets(read(options.file, COLUMNS), options.latest_done)
+        table = read(options.file, COLUMNS)
+        trimmed, untrimmed = offsets(table, options.latest_done)
+        held = held_offset(read(options.held, HELD_COLUMNS), [table[column][0] for column in ("middle", "low", "high")])
     except BadData as error:
         sys.exit(f"meas.offset: {error}")
     print(f"offset_uv = {trimmed:.5g}")
     print(f"untrimmed_offset_uv = {untrimmed:.5g}")
+    print(f"held_offset_uv = {held:.5g}")
 
 
 if __name__ == "__main__":

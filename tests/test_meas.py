@@ -160,6 +160,27 @@ def test_offset_refuses_a_late_done():
         offset.offsets(table.read(CASES / "offsets_low_worst.txt", offset.COLUMNS), 200e-6)
 
 
+CALIBRATED = [0.0004, -0.0011, 0.0007]
+
+
+def test_held_offset_takes_the_worst_drift_in_either_order():
+    for name in ("held_cold_worst.txt", "held_hot_worst.txt"):
+        assert offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED) == pytest.approx(225)
+
+
+def test_held_offset_refuses_a_code_that_is_not_reproduced_and_a_run_without_drift():
+    for name in ("held_not_reproduced.txt", "held_no_drift.txt"):
+        with pytest.raises(table.BadData):
+            offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED)
+
+
+def test_offset_prints_every_figure_and_refuses_a_missing_held_file(capsys):
+    offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"])
+    assert capsys.readouterr().out.split() == ["offset_uv", "=", "275", "untrimmed_offset_uv", "=", "3000", "held_offset_uv", "=", "225"]
+    with pytest.raises(SystemExit):
+        offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "absent.txt"), "--latest-done", "234e-6"])
+
+
 def test_trim_span_is_the_smaller_end_in_either_order():
     assert trim.span(-0.1, 0.0, 0.12) == (pytest.approx(25), pytest.approx(0.22 / 511 / 4 * 1e6))
     assert trim.span(-0.12, 0.0, 0.1) == (pytest.approx(25), pytest.approx(0.22 / 511 / 4 * 1e6))
