@@ -10,7 +10,7 @@ vsourcep sourcep 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
-.save v(outp) v(outn) v(done) v(sourcep)
+.save v(outp) v(outn) v(done) v(sourcep) v(vdd)
 * the strongarm decides wrongly at the default reltol of 1e-3
 .options reltol=1e-4
 .tran 100n 295u
@@ -28,7 +28,8 @@ echo "done untrimmed middle low high" > cal.txt
 echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
 
 * drift window: operating points with the code held after 5 K and 0.1 V, within -40 to 95 C
-* and 1.62 to 1.98 V, at the three common modes; the undrifted points must give back the above.
+* and 1.62 to 1.98 V, at the three common modes; the undrifted points must give back the above,
+* and each point reports the temperature and supply that it ran at.
 * each analysis restarts the co-simulated controller, so en is held low and the calibrated code
 * and bias_en are held at the buffer outputs through 1 ohm; vectors that outlive an analysis are
 * kept in the const plot
@@ -50,7 +51,7 @@ foreach bit $held_bits
 end
 alter rhold_bias_en = 1
 alter @venable[pwl] = [ 0 0 1u 0 ]
-echo "dt dv cm difference" > held.txt
+echo "dt dv cm temperature supply difference" > held.txt
 foreach dt 0 -5 5
   foreach dv 0 -0.1 0.1
     let held_t = t0 + $dt
@@ -70,7 +71,9 @@ foreach dt 0 -5 5
         alter @vsourcen[pwl] = [ 0 $cm 1u $cm ]
         op
         let held = v(outp) - v(outn)
-        echo "$dt $dv $cm $&held" >> held.txt
+        let temperature = @rhold_bias_en[temp]
+        let supply = v(vdd)
+        echo "$dt $dv $cm $&temperature $&supply $&held" >> held.txt
       end
     end
   end

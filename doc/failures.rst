@@ -37,7 +37,7 @@ Offset of one trim step after calibration
    With the common-mode shift reduced, a tt sample still ended 200 uV off at 0.5 V. The step of the trim DAC was 173 uV input-referred at tt, since its span of 44 mV was far above the 24 mV that the specification needs, and a search that ends one step off leaves that much. The trim reference now feeds 100 copies of the unit instead of 73, so the span is 26.4 mV at ss_1v62_m40 and the step 126 uV at tt; the same sample ends at 71 uV.
 
 Offset of a held code after a change of temperature
-   The controller holds its code, and the trim DAC's current is fixed while gm1 of the weak-inversion pair falls as the die warms, so the same code corrects more when warm and less when cold. In a held-code run of the whole circuit at tt_1v80_27 (schematic, 6 mismatch samples, not kept in the project), a sample with 4.7 mV of untrimmed offset moved from 63 uV to about 570 uV when warmed by 68 K and to about 680 uV when cooled by 67 K. With the code held 10 K and 0.1 V away, the cal bench found 280 uV at 0.4 V in ss_1v62_m40 sample 2, about 150 uV more than at the calibration's own temperature, or 3 % of that sample's untrimmed offset. The share of the offset that comes from the pair's threshold mismatch grows as 1/gm1; the share from current mismatch in the folding branches does not. Operation now tells the user to cycle en after 5 K or 0.1 V, and the row offset_held checks that window at every corner. In the whole run of 2026-12-25 at 15:28 UTC it is still missed: ff_1v98_m40 sample 2 reaches 293 uV at 0.4 V, since its calibration already leaves 233 uV there and its held code moves by about 12 uV/K. The calibration's own residual, up to a step of quantisation plus the common-mode shift, leaves no room for drift in the worst sample. A trim DAC reference that tracks gm1, or a smaller residual, would close the row; neither is built, and the row stands in signoff/pending.
+   The controller holds its code, and the trim DAC's current is fixed while gm1 of the weak-inversion pair falls as the die warms, so the same code corrects more when warm and less when cold. In a held-code run of the whole circuit at tt_1v80_27 on 2026-12-25 (schematic, 6 mismatch samples, transient held runs, not kept in the project), a sample with 4.7 mV of untrimmed offset moved from 63 uV to about 570 uV when warmed by 68 K and to about 680 uV when cooled by 67 K. With the code held 10 K and 0.1 V away, the cal bench found 280 uV at 0.4 V in ss_1v62_m40 sample 2, about 150 uV more than at the calibration's own temperature, or 3 % of that sample's untrimmed offset. The share of the offset that comes from the pair's threshold mismatch grows as 1/gm1; the share from current mismatch in the folding branches does not. Operation now tells the user to cycle en after 5 K or 0.1 V, and the row offset_held checks that window at every corner. In the whole run of 2026-12-25 at 15:28 UTC it is still missed: ff_1v98_m40 sample 2 reaches 293 uV at 0.4 V, since its calibration already leaves 233 uV there and its held code moves by about 12 uV/K. The calibration's own residual, up to a step of quantisation plus the common-mode shift, leaves no room for drift in the worst sample. A trim DAC reference that tracks gm1, or a smaller residual, would close the row; neither is built, and the row stands in signoff/pending.
 
 Held-code runs that had not settled
    The first held-code runs were short transients, since each analysis restarts the co-simulated controller and its 32-cycle wait ends at 34 us. At ss_1v62_m40 their undrifted offset differed from the calibration's by up to 21 uV, because the outputs had not settled to that precision by 22 us. The held runs are now operating points with en low and bias_en held high, and give back the calibration's offsets within 0.01 uV.

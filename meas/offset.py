@@ -4,7 +4,7 @@ import sys
 from .table import BadData, read
 
 COLUMNS = ["done", "untrimmed", "middle", "low", "high"]
-HELD_COLUMNS = ["dt", "dv", "cm", "difference"]
+HELD_COLUMNS = ["dt", "dv", "cm", "temperature", "supply", "difference"]
 # undrifted, the held code must give back the calibration's offsets at its three common modes
 REPRODUCED_UV = 20.0
 
@@ -22,17 +22,23 @@ def held_offset(held, calibrated):
     """Worst input offset in uV with the code held after drift.
 
     The first three runs are undrifted at the calibration common mode, 0.4 V and 0.6 V, and must
-    match calibrated, the differential outputs (middle, low, high) of the calibration run.
+    match calibrated, the differential outputs (middle, low, high) of the calibration run. Every run
+    must have run at the first run's temperature and supply moved by its dt and dv.
     """
-    runs = list(zip(held["dt"], held["dv"], held["cm"], held["difference"]))
+    runs = list(zip(held["dt"], held["dv"], held["cm"], held["temperature"], held["supply"], held["difference"]))
     undrifted = runs[:3]
     if len(undrifted) < 3 or any(run[:2] != (0.0, 0.0) for run in undrifted) or [run[2] for run in undrifted[1:]] != [0.4, 0.6]:
         raise BadData("the first three held-code runs are not undrifted at the calibration, 0.4 V and 0.6 V common modes")
     for run, difference in zip(undrifted, calibrated):
-        moved = abs(run[3] - difference) / 4 * 1e6
+        moved = abs(run[5] - difference) / 4 * 1e6
         if moved > REPRODUCED_UV:
             raise BadData(f"at {run[2]:g} V the held code moves the offset by {moved:.4g} uV without drift")
-    drifted = [abs(run[3]) / 4 * 1e6 for run in runs[3:] if run[0] != 0]
+    temperature, supply = runs[0][3:5]
+    for dt, dv, cm, ran_temperature, ran_supply, difference in runs:
+        if abs(ran_temperature - temperature - dt) > 0.01 or abs(ran_supply - supply - dv) > 1e-3:
+            raise BadData(f"the run for {dt:g} K and {dv:g} V ran at {ran_temperature:g} C and {ran_supply:g} V,"
+                          f" from {temperature:g} C and {supply:g} V")
+    drifted = [abs(run[5]) / 4 * 1e6 for run in runs[3:] if run[0] != 0]
     if not drifted:
         raise BadData("no held-code run after a temperature change")
     return max(drifted)

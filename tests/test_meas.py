@@ -168,8 +168,8 @@ def test_held_offset_takes_the_worst_drift_in_either_order():
         assert offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED) == pytest.approx(225)
 
 
-def test_held_offset_refuses_a_code_that_is_not_reproduced_and_a_run_without_drift():
-    for name in ("held_not_reproduced.txt", "held_no_drift.txt"):
+def test_held_offset_refuses_an_unreproduced_code_and_a_drift_that_did_not_happen():
+    for name in ("held_not_reproduced.txt", "held_no_drift.txt", "held_temperature_unchanged.txt", "held_supply_unchanged.txt"):
         with pytest.raises(table.BadData):
             offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED)
 

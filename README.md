@@ -1,6 +1,6 @@
 # sokdiagamp
 
-sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loop gain of 4 on SKY130. It buffers the laser-bias sense voltage and the monitor-photodiode signal of an optical-link transceiver into the 2 pF sampling capacitors of the on-chip diagnostics ADC. A folded-cascode OTA with a weak-inversion pfet_01v8 input pair drives input and feedback resistors of 191 and 780 kOhm (tt, from an operating point of sda_feedback alone). Its output common mode is held at Vref (0.8 V) by current-steering common-mode feedback: two degenerated nfet_01v8_lvt pairs compare each output with Vref, a pfet mirror sums their steered currents into a diode-connected nfet, and that diode drives the controlled sinks of the OTA. After enable, a SystemVerilog controller nulls the input offset through a 9-bit trim DAC into the folding nodes, deciding with a StrongARM comparator behind a lowpass and swap switches, and then stops its clock. The supply is 1.62 to 1.98 V over -40 to 95 C.
+sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loop gain of 4 on SKY130. It buffers the laser-bias sense voltage and the monitor-photodiode signal of an optical-link transceiver into the 2 pF sampling capacitors of the on-chip diagnostics ADC. A folded-cascode OTA with a weak-inversion pfet_01v8 input pair drives input and feedback resistors of 191 and 780 kOhm, with level-shift resistors Rg of 439 kOhm (schematic, from an operating point of sda_feedback alone at tt_1v80_27 with 0.1, 0.3 and 0.5 V across them, run on 2026-12-25 and not kept in the project). Its output common mode is held at Vref (0.8 V) by current-steering common-mode feedback: two degenerated nfet_01v8_lvt pairs compare each output with Vref, a pfet mirror sums their steered currents into a diode-connected nfet, and that diode drives the controlled sinks of the OTA. After enable, a SystemVerilog controller nulls the input offset through a 9-bit trim DAC into the folding nodes, deciding with a StrongARM comparator behind a lowpass and swap switches, and then stops its clock. The supply is 1.62 to 1.98 V over -40 to 95 C.
 
 ```
             200 ohm (bench mux)
@@ -14,7 +14,7 @@ sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loo
                              +--+--^------^---------^------+   |          ^ clk_cmp         |
  inn ------/\/\-- Rin 191k --+     |      |         | cmctl    +-- outn --+-- 2 pF          |
                              +-----|------|-- Rf 780k ---------+                            |
-                        Rg 450k    | foldp| foldn   sda_cmfb <- outp, outn, vref 0.8 V      |
+                        Rg 439k    | foldp| foldn   sda_cmfb <- outp, outn, vref 0.8 V      |
                                    |      |                                                 |
                               sda_trim_dac <== therm[30:0], bin[3:0] <== sda_cal (SV) <=====+
                                                                      ^ clk 1 MHz, en
