@@ -48,21 +48,21 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vss}
 T {vbn to its off rail} 40 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=3 W=15 nf=5}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=6 W=30 nf=10}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l24 lab=vss}
 T {5 uA reference diode, 1/3 uA/um at L = 3 as every nfet source} 240 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=3 W=30 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=6 W=120 nf=40}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=vbp}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l28 lab=vss}
 T {10 uA into the vbp diode} 440 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=1 W=10 nf=2}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=4 W=80 nf=20}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l31 lab=vbp}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 -250 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=3 W=6 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=6 W=12 nf=4}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l37 lab=vbpc}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l39 lab=vss}
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MDACBRANCH L=3 W=3 nf=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MDACBRANCH L=6 W=6 nf=2}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=l61 lab=vbdac}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=l62 lab=vbn}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=l63 lab=vss}
