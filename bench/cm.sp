@@ -11,7 +11,7 @@ rsourcep sourcep inp 200
 rsourcen sourcen inn 200
 
 * a copy of the detector, its outputs driven to the tone peak, its cmctl held near the loop's
-xdetector vdd 0 detectp detectn vref detect_control vbn sda_cmfb
+xdetector vdd 0 detectp detectn vref detect_control vbn vbnc sda_cmfb
 vdetectcm detect_common 0 0.8
 vdetectp detectp detect_common 0
 vdetectn detect_common detectn 0

@@ -6,7 +6,7 @@ loops: differential and common-mode loop gain, broken at the OTA outputs by seri
 
 * sda_core with its outputs brought out through the probes
 xota vdd 0 vinp vinn otap otan foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
-xcmfb vdd 0 outp outn vref cmctl vbn sda_cmfb
+xcmfb vdd 0 outp outn vref cmctl vbn vbnc sda_cmfb
 xfeedback inp inn vinp vinn outp outn 0 sda_feedback
 xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
 vprobep outp otap dc 0 ac 0

@@ -53,21 +53,21 @@ C {devices/lab_pin.sym} 220 -280 0 1 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l24 lab=vss}
-T {5 uA reference diode, 1/3 uA/um at L = 3 as every nfet source} 240 -270 0 0 0.2 0.2 {}
+T {5 uA reference diode, 1 uA per square at L = 6 as every nfet source on vbn} 240 -270 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=6 W=120 nf=40}
-C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=vbp}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=pbranch}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l28 lab=vss}
-T {10 uA into the vbp diode} 440 -120 0 0 0.2 0.2 {}
+T {20 uA into the vbp diode, L = 6 for matching} 440 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=4 W=80 nf=20}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=8 W=160 nf=40}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l31 lab=vbp}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l32 lab=vdd}
-T {vbp diode, 1 uA/um at L = 1 as every pfet source} 440 -420 0 0 0.2 0.2 {}
+T {vbp diode at 20 uA, L = 8 as every pfet source, for matching} 440 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=MOFFP L=0.15 W=0.5 nf=1}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l33 lab=vdd}
@@ -136,3 +136,36 @@ C {devices/lab_pin.sym} 1320 -280 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 1280 -250 0 0 {name=l70 lab=en}
 C {devices/lab_pin.sym} 1320 -220 0 1 {name=l71 lab=vbdac}
 C {devices/lab_pin.sym} 1320 -250 0 1 {name=l72 lab=vdd}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=MPCASCODE L=1 W=26 nf=4}
+C {devices/lab_pin.sym} 1620 -280 0 1 {name=l90 lab=vbp}
+C {devices/lab_pin.sym} 1580 -250 0 0 {name=l91 lab=vbnc}
+C {devices/lab_pin.sym} 1620 -220 0 1 {name=l92 lab=pbranch}
+C {devices/lab_pin.sym} 1620 -250 0 1 {name=l93 lab=vss}
+T {cascode at the density of the OTA's nfet cascodes: MPBRANCH sees the folding-node voltage, not vbp, so the pfet currents do not follow the supply} 1640 -270 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=12 nf=4}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l94 lab=startdrain}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l95 lab=vbn}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l96 lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l97 lab=vss}
+T {start-up: 2 uA pulls vbp down while vbnc, which vbp itself biases, is still low} 1640 -120 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1600 50 0 0 {name=MSTARTSWITCH L=0.5 W=1 nf=1}
+C {devices/lab_pin.sym} 1620 20 0 1 {name=l98 lab=vbp}
+C {devices/lab_pin.sym} 1580 50 0 0 {name=l99 lab=startup}
+C {devices/lab_pin.sym} 1620 80 0 1 {name=l100 lab=startdrain}
+C {devices/lab_pin.sym} 1620 50 0 1 {name=l101 lab=vss}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -100 0 0 {name=MSTARTP L=8 W=0.42 nf=1}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=l102 lab=vdd}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=l103 lab=vbnc}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=l104 lab=startup}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=l105 lab=vdd}
+T {weak inverter on vbnc: the start-up path shuts once vbnc is up} 1960 -120 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1900 50 0 0 {name=MSTARTN L=0.5 W=2 nf=1}
+C {devices/lab_pin.sym} 1920 20 0 1 {name=l106 lab=startup}
+C {devices/lab_pin.sym} 1880 50 0 0 {name=l107 lab=vbnc}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l109 lab=vss}

@@ -11,15 +11,16 @@ C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=voutn}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vref}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=cmctl}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=vbn}
+C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=vbnc}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MSENSEP L=0.32 W=128 nf=16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MSENSEP L=0.32 W=192 nf=24}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=sum}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=voutp}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=sourcep}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {sense, W/L = 400 in weak inversion: low Vgs keeps the tail 0.1 V at the trough} 40 -220 0 0 0.2 0.2 {}
+T {sense, W/L = 600 in weak inversion: low Vgs keeps the tail 0.1 V at the trough} 40 -220 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MREFP L=0.32 W=128 nf=16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MREFP L=0.32 W=192 nf=24}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 lab=vref}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l7 lab=refp}
@@ -44,13 +45,13 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l17 lab=vbn}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l19 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=MSENSEN L=0.32 W=128 nf=16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=MSENSEN L=0.32 W=192 nf=24}
 C {devices/lab_pin.sym} 720 -230 0 1 {name=l20 lab=sum}
 C {devices/lab_pin.sym} 680 -200 0 0 {name=l21 lab=voutn}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l22 lab=sourcen}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l23 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MREFN L=0.32 W=128 nf=16}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MREFN L=0.32 W=192 nf=24}
 C {devices/lab_pin.sym} 1020 -230 0 1 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l25 lab=vref}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l26 lab=refn}
@@ -73,25 +74,25 @@ C {devices/lab_pin.sym} 980 -30 0 0 {name=l36 lab=vbn}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l38 lab=vss}
 
-C {sky130_fd_pr/res_high_po.sym} 400 -550 0 0 {name=RSUM W=1.41 L=43}
+C {sky130_fd_pr/res_high_po.sym} 400 -550 0 0 {name=RSUM W=1.41 L=28}
 C {devices/lab_pin.sym} 400 -580 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 400 -520 0 1 {name=l40 lab=sumdeg}
 C {devices/lab_pin.sym} 380 -550 0 0 {name=l41 lab=vdd}
-T {degeneration about 0.15 V: halves the mirror's current mismatch without more gate area on shift} 440 -570 0 0 0.2 0.2 {}
+T {degeneration about 0.1 V: halves the mirror's current mismatch without more gate area on shift} 440 -570 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 600 -550 0 0 {name=RMIRROR W=1.41 L=43}
+C {sky130_fd_pr/res_high_po.sym} 600 -550 0 0 {name=RMIRROR W=1.41 L=28}
 C {devices/lab_pin.sym} 600 -580 0 1 {name=l42 lab=vdd}
 C {devices/lab_pin.sym} 600 -520 0 1 {name=l43 lab=mirrordeg}
 C {devices/lab_pin.sym} 580 -550 0 0 {name=l44 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MSUM L=2 W=24 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MSUM L=2 W=32 nf=4}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l45 lab=sumdeg}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l46 lab=shift}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l47 lab=sum}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l48 lab=vdd}
 T {mirror input, the summed 14 uA} 440 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MMIRROR L=2 W=24 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MMIRROR L=2 W=32 nf=4}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l49 lab=mirrordeg}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l50 lab=shift}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l51 lab=cmctl}
@@ -112,9 +113,16 @@ C {devices/lab_pin.sym} 620 -720 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 620 -750 0 1 {name=l60 lab=vss}
 T {10 uA} 640 -770 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=3 W=42 nf=14}
-C {devices/lab_pin.sym} 820 -430 0 1 {name=l61 lab=cmctl}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l62 lab=cmctl}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 820 -400 0 1 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -550 0 0 {name=MDIODECASCODE L=1 W=17 nf=2}
+C {devices/lab_pin.sym} 820 -580 0 1 {name=l61 lab=cmctl}
+C {devices/lab_pin.sym} 780 -550 0 0 {name=l62 lab=vbnc}
+C {devices/lab_pin.sym} 820 -520 0 1 {name=l63 lab=diodedrain}
+C {devices/lab_pin.sym} 820 -550 0 1 {name=l64 lab=vss}
+T {cascode like the OTA's: the diode sees the folding-node voltage of the sinks it drives} 840 -570 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=4 W=56 nf=18}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l65 lab=diodedrain}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l66 lab=cmctl}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l68 lab=vss}
 T {diode load, same L and density as the controlled sinks} 840 -420 0 0 0.2 0.2 {}
