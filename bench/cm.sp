@@ -1,4 +1,4 @@
-cm: output common mode while carrying the 1.0 Vpp tone, and the detector's gain at the tone peak
+cm: output common mode at rest and while carrying the 1.0 Vpp tone, and the detector's saturation margins over the tone
 
 .param vdd=1.8 vicm=0.5 code=256 amplitude=62.5m
 .include amplifier.inc
@@ -10,30 +10,45 @@ vsourcen sourcen 0 sin({vicm} {-amplitude} 10k)
 rsourcep sourcep inp 200
 rsourcen sourcen inn 200
 
-* a copy of the detector, its outputs driven to the tone peak, its cmctl held near the loop's
-xdetector vdd 0 detectp detectn vref detect_control vbn vbnc sda_cmfb
-vdetectcm detect_common 0 0.8
-vdetectp detectp detect_common 0
-vdetectn detect_common detectn 0
-vdetectcontrol detect_control 0 0.65
-
 .control
-save v(outp) v(outn) v(vref) i(vdetectcontrol)
+* no tone at the operating point
+op
+let static_error_mv = ((v(outp) + v(outn)) / 2 - v(vref)) * 1e3
+print static_error_mv
+set static_value = $&static_error_mv
+
+save v(outp) v(outn) v(vref)
++ @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat]
 tran 100n 300u
+
+* peak deviation over two whole periods
 let error = abs((v(outp) + v(outn)) / 2 - v(vref))
 meas tran vocm_peak max error from=100u to=300u
 let vocm_error_mv = vocm_peak * 1e3
-print vocm_error_mv
+let tone_residue_mv = vocm_error_mv - abs($static_value)
+print vocm_error_mv tone_residue_mv
 
-dc vdetectcm 0.795 0.805 0.01
-let rest = (i(vdetectcontrol)[1] - i(vdetectcontrol)[0]) / 0.01
-set rest_gain = $&rest
-alter vdetectp dc=0.25
-alter vdetectn dc=0.25
-dc vdetectcm 0.795 0.805 0.01
-let peak = (i(vdetectcontrol)[1] - i(vdetectcontrol)[0]) / 0.01
-let detector_rest_us = $rest_gain * 1e6
-let detector_peak_ratio = peak / $rest_gain
-print detector_rest_us detector_peak_ratio
+* drain-source voltage less the model's saturation voltage, pfet in magnitudes
+let sensep = @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sensen = @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tailp = @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
+let tailn = @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
+let sum = abs(@m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat])
+let mirror = abs(@m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat])
+meas tran sensep_margin min sensep from=100u to=300u
+meas tran sensen_margin min sensen from=100u to=300u
+meas tran tailp_margin min tailp from=100u to=300u
+meas tran tailn_margin min tailn from=100u to=300u
+meas tran sum_margin min sum from=100u to=300u
+meas tran mirror_margin min mirror from=100u to=300u
+let sense_margin_mv = min(sensep_margin, sensen_margin) * 1e3
+let tail_margin_mv = min(tailp_margin, tailn_margin) * 1e3
+let mirror_margin_mv = min(sum_margin, mirror_margin) * 1e3
+print sense_margin_mv tail_margin_mv mirror_margin_mv
 .endc
 .end
