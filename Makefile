@@ -2,7 +2,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := sda_ota sda_cmfb sda_feedback sda_bias sda_trim_dac sda_lowpass sda_swap sda_strongarm
-NETLISTS := $(LEAVES:%=build/sch/%.spice)
+NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/sda_core.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CAL_LIBRARY := build/cal/sda_cal_cosim.so
 CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
@@ -27,6 +28,16 @@ build/sch/%.spice: sch/%.sch
 	@mkdir -p build/sch/raw "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/sch/raw $< > /dev/null
 	sed -e '/^\*\*\.subckt /,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sch/raw/$*.spice > $@
+
+# the core for LVS: its three leaves and the subcircuit that joins them
+build/sch/sda_core.spice: build/sch/sda_ota.spice build/sch/sda_cmfb.spice build/sch/sda_feedback.spice spice/sda_core.spice
+	cat $^ > $@
+
+build/layout/sda_core.gds: layout/sda_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail build/layout.log; exit 1)
+	test -s $@
 
 # vlnggen names its library after a .v source only, so the .sv build comes out as .so and is renamed.
 # The test stops the build if verilator orders the two output ports otherwise than the node list in

@@ -1,4 +1,10 @@
 * amplifier fixture around the core: bias, trim DAC held at {code}, and the loads of outp and outn
+* its blocks, for a configuration that does not list them
+.include ../build/sch/sda_bias.spice
+.include ../build/sch/sda_trim_dac.spice
+.include ../build/sch/sda_lowpass.spice
+.include ../build/sch/sda_swap.spice
+.include ../build/sch/sda_strongarm.spice
 vsupply vdd 0 {vdd}
 venable en 0 {vdd}
 * reference current from a cascoded source of about 50 MOhm

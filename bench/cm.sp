@@ -3,7 +3,8 @@ cm: output common mode while carrying the 1.0 Vpp tone, and the detector's gain 
 .param vdd=1.8 vicm=0.5 code=256 amplitude=62.5m
 .include amplifier.inc
 .include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+.include ../build/sch/sda_cmfb.spice
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 
 vsourcep sourcep 0 sin({vicm} {amplitude} 10k)
 vsourcen sourcen 0 sin({vicm} {-amplitude} 10k)

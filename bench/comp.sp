@@ -6,7 +6,7 @@ comparator path: lowpass, swap and strongarm decisions, kickback and noise estim
 * the amplifier, inputs shorted, for its noise at the comparator and the trim step
 .include amplifier.inc
 .include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 vcommon common 0 dc {vicm} ac 1
 rsourcep common inp 200
 rsourcen common inn 200

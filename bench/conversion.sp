@@ -3,7 +3,7 @@ conversion: output common mode caused by a differential input, at 10 kHz
 .param vdd=1.8 vicm=0.5 code=256
 .include amplifier.inc
 .include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 
 vsourcep sourcep 0 dc {vicm} ac 0.5
 vsourcen sourcen 0 dc {vicm} ac 0.5 180

@@ -18,7 +18,7 @@ rsourcep common inp 200
 rsourcen common inn 200
 
 xbias vdd 0 iref en vbp vbpc vbnc vbn vbdac sda_bias
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 xadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 

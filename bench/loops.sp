@@ -2,13 +2,10 @@ loops: differential and common-mode loop gain, broken at the OTA outputs by seri
 
 .param vdd=1.8 vicm=0.5 code=256
 .include amplifier.inc
-.include ../spice/sda_core_wires.spice
+.include ../spice/sda_core.spice
 
-* sda_core with its outputs brought out through the probes
-xota vdd 0 vinp vinn otap otan foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
-xcmfb vdd 0 outp outn vref cmctl vbn sda_cmfb
-xfeedback inp inn vinp vinn outp outn 0 sda_feedback
-xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
+* the probes join the ota outputs to the nodes that feed rf and the detector
+xcore vdd 0 inp inn outp outn otap otan vref foldp foldn vbp vbpc vbnc vbn sda_core
 vprobep outp otap dc 0 ac 0
 vproben outn otan dc 0 ac 0
 iinjectp 0 otap dc 0 ac 0

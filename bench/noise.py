@@ -56,7 +56,7 @@ def calibrate():
 def noise(code):
     body = flattened(ROOT / "bench/amplifier.inc") + flattened(ROOT / "spice/sda_core.spice") + [
         f".param code={code} vicm=0.5",
-        "xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core",
+        "xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core",
         "vsourcep sourcep 0 dc {vicm} ac 1",
         "vsourcen sourcen 0 dc {vicm}",
         "rsourcep sourcep inp 200",

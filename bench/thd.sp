@@ -3,7 +3,7 @@ thd: 1.0 Vpp differential output at 10 kHz, four whole periods after one to sett
 .param vdd=1.8 vicm=0.5 code=256 amplitude=62.5m
 .include amplifier.inc
 .include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 
 vsourcep sourcep 0 sin({vicm} {amplitude} 10k)
 vsourcen sourcen 0 sin({vicm} {-amplitude} 10k)

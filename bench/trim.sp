@@ -3,7 +3,7 @@ trim: input-referred trim span at both ends of the code, and the step
 .param vdd=1.8 vicm=0.5 code=256
 .include amplifier.inc
 .include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 
 vcommon common 0 {vicm}
 rsourcep common inp 200

@@ -3,7 +3,7 @@
 
 .subckt sokdiagamp vdd vss inp inn outp outn vref iref en clk done
 xbias vdd vss iref bias_en vbp vbpc vbnc vbn vbdac sda_bias
-xcore vdd vss inp inn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+xcore vdd vss inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 xdac vdd vss foldp foldn vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10

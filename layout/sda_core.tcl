@@ -1,0 +1,380 @@
+# sda_core: sda_ota, sda_cmfb and sda_feedback drawn as one layout.
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sda_core.tcl
+# writes build/layout/sda_core.gds
+
+# transistors: name, device, total w, l, fingers, drain gate source body
+set transistors {
+    MTAIL    pfet    36   1    6   tail    vbp     vdd     vdd
+    MINP     pfet    200  0.25 20  foldn   vinp    tail    tail
+    MINN     pfet    200  0.25 20  foldp   vinn    tail    tail
+    MTOPP    pfet    13   1    2   topp    vbp     vdd     vdd
+    MCASP    pfet    12   0.5  2   drivep  vbpc    topp    vdd
+    MTOPN    pfet    13   1    2   topn    vbp     vdd     vdd
+    MCASN    pfet    12   0.5  2   driven  vbpc    topn    vdd
+    MNCP     nfet    16   1    2   drivep  vbnc    foldp   vss
+    MNCN     nfet    16   1    2   driven  vbnc    foldn   vss
+    MSINKP   nfet    39.3 3    13  foldp   vbn     vss     vss
+    MCMP     nfet    60   3    20  foldp   cmctl   vss     vss
+    MSINKN   nfet    39.3 3    13  foldn   vbn     vss     vss
+    MCMN     nfet    60   3    20  foldn   cmctl   vss     vss
+    MSENSEP  nlvt    20   0.5  4   sum     outp    sourcep vss
+    MREFP    nlvt    20   0.5  4   vdd     vref    refp    vss
+    MTAILSP  nfet    9    3    3   sourcep vbn     vss     vss
+    MTAILRP  nfet    9    3    3   refp    vbn     vss     vss
+    MSENSEN  nlvt    20   0.5  4   sum     outn    sourcen vss
+    MREFN    nlvt    20   0.5  4   vdd     vref    refn    vss
+    MTAILSN  nfet    9    3    3   sourcen vbn     vss     vss
+    MTAILRN  nfet    9    3    3   refn    vbn     vss     vss
+    MSUM     pfet    12   2    2   sum     sum     vdd     vdd
+    MMIRROR  pfet    12   2    2   cmctl   sum     vdd     vdd
+    MDIODE   nfet    18   3    6   cmctl   cmctl   vss     vss
+}
+
+# res_high_po of w 0.35: name, first node, last node, strings in parallel,
+# segments a string, segment length
+set resistors {
+    RINN     inp     vinn    3  12  47.06
+    RFN      vinn    outp    1  16  48
+    RGN      vinn    vss     2  18  48
+    RINP     inn     vinp    3  12  47.06
+    RFP      vinp    outn    1  16  48
+    RGP      vinp    vss     2  18  48
+    RDEGP    refp    sourcep 1  2   57.5
+    RDEGN    refn    sourcen 1  2   57.5
+    RDUMMY   vss     vss     1  1   48
+}
+
+# rows from the bottom; NAME/k is one of k equal parts of a device.
+# the input pair is common-centroid, the sense pairs and their tails interdigitated
+set rows {
+    {RDUMMY RINN RFN RGN RDUMMY RDEGN}
+    {RDUMMY RINP RFP RGP RDUMMY RDEGP}
+    {MTAIL MINP/2 MINN/2 MINN/2 MINP/2}
+    {MTOPP MCASP MTOPN MCASN MSUM MMIRROR}
+    {MNCP MNCN MDIODE MTAILSP/3 MTAILRP/3 MTAILSP/3 MTAILRP/3 MTAILSP/3 MTAILRP/3
+     MTAILSN/3 MTAILRN/3 MTAILSN/3 MTAILRN/3 MTAILSN/3 MTAILRN/3}
+    {MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4
+     MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4}
+    {MCMP/2 MSINKP MCMP/2}
+    {MCMN/2 MSINKN MCMN/2}
+}
+
+set ports {vdd vss inp inn outp outn drivep driven vref foldp foldn vbp vbpc vbnc vbn}
+
+# pitches in um
+set track_pitch 0.9
+set drop_pitch 0.9
+set resistor_pitch 1.2
+set instance_gap 1.0
+set well_gap 2.0
+set channel_margin 1.2
+
+set kits {
+    pfet sky130_fd_pr__pfet_01v8
+    nfet sky130_fd_pr__nfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+}
+
+proc grid {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
+    paint $layer
+}
+
+# via stacks, centred at x y
+proc via12 {x y} {
+    box values [grid [expr {$x - 0.13}]] [grid [expr {$y - 0.13}]] [grid [expr {$x + 0.13}]] [grid [expr {$y + 0.13}]]
+    sky130::via1_draw
+}
+
+proc via23 {x y} {
+    box values [grid [expr {$x - 0.14}]] [grid [expr {$y - 0.14}]] [grid [expr {$x + 0.14}]] [grid [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via13 {x y} {
+    via12 $x $y
+    via23 $x $y
+}
+
+# a drop: m3 from its lowest via up to its channel track
+set drops {}
+proc drop {net x y} {
+    global drops
+    lappend drops [list $net $x $y]
+}
+
+drc off
+snap internal
+cellname create sda_core
+load sda_core
+
+# a transistor part, centred on x y0 with its guard ring's top edge at top; returns its width
+proc place_transistor {name part parts x top} {
+    global transistors kits drop_pitch
+    foreach {n kind w l nf d g s b} $transistors {
+        if {$n eq $name} break
+    }
+    set fingers [expr {$nf / $parts}]
+    set finger [expr {double($w) / $nf}]
+    set nets {}
+    foreach net [list $g $d $s $b] {
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set pitch [expr {$l + 0.29}]
+    set core [expr {$fingers * $pitch + 0.29}]
+    set span [expr {[llength $nets] * $drop_pitch + 0.6}]
+    set side [expr {max(0.5, ($span - $core) / 2.0 + 0.3)}]
+    set cell [magic::gencell_makecell sky130::[dict get $kits $kind] w $finger l $l nf $fingers \
+                  guard 1 viagt 100 set_y_to_guard 1.5 set_x_to_guard $side]
+    load $cell
+    set fixed [property FIXED_BBOX]
+    load sda_core
+    set half_width [expr {[lindex $fixed 2] / 200.0}]
+    set half_height [expr {[lindex $fixed 3] / 200.0}]
+    set xc [expr {$x + $half_width + 0.2}]
+    set yc [expr {$top - $half_height}]
+    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+
+    # features relative to the centre
+    set top_gate [expr {$finger / 2.0 + 0.16}]
+    set strap_drain [expr {$finger / 4.0}]
+    set strap_source [expr {-$finger / 4.0}]
+    set first [expr {-$fingers * $pitch / 2.0}]
+    set last [expr {$fingers * $pitch / 2.0}]
+    set index 0
+    foreach net $nets {
+        set dx [expr {($index - ([llength $nets] - 1) / 2.0) * $drop_pitch}]
+        incr index
+        set xd [expr {$xc + $dx}]
+        set lowest {}
+        if {$net eq $g} {
+            # both gate straps, since short gates alternate their contacts
+            foreach sign {1 -1} {
+                set y0 [expr {$yc + $sign * $top_gate}]
+                set y1 [expr {$yc + $sign * ($top_gate + 0.26)}]
+                set low [expr {min($y0, $y1)}]
+                rect m1 [expr {$xc + min($first + $l / 2.0, $dx) - 0.2}] $low \
+                    [expr {$xc + max($last - $l / 2.0, $dx) + 0.2}] [expr {$low + 0.26}]
+                via13 $xd [expr {$low + 0.13}]
+                lappend lowest [expr {$low + 0.13}]
+            }
+        }
+        foreach {terminal strap start} [list $d $strap_drain 1 $s $strap_source 0] {
+            if {$net ne $terminal} continue
+            set y [expr {$yc + $strap}]
+            set xs {}
+            for {set column $start} {$column <= $fingers} {incr column 2} {
+                set xcol [expr {$xc + $first + $column * $pitch}]
+                via12 $xcol $y
+                lappend xs $xcol
+            }
+            set left [expr {min([lindex $xs 0], $xd) - 0.13}]
+            set right [expr {max([lindex $xs end], $xd) + 0.13}]
+            rect m2 $left [expr {$y - 0.18}] $right [expr {$y + 0.18}]
+            via23 $xd $y
+            lappend lowest $y
+        }
+        if {$net eq $b} {
+            set y [expr {$yc + $half_height}]
+            via13 $xd $y
+            lappend lowest $y
+        }
+        drop $net $xd [tcl::mathfunc::min {*}$lowest]
+    }
+    return [expr {2 * $half_width + 0.4}]
+}
+
+# a resistor string or dummy; its units alternate so that both ends are at the top
+set resistor_cells {}
+proc place_resistor {name x base} {
+    global resistors resistor_pitch resistor_cells
+    foreach {n first last strings units length} $resistors {
+        if {$n eq $name} break
+    }
+    if {![dict exists $resistor_cells $length]} {
+        dict set resistor_cells $length [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+                                            w 0.35 l $length nx 1 guard 0]
+        load sda_core
+    }
+    set cell [dict get $resistor_cells $length]
+    set yc [expr {$base + $length / 2.0 + 2.2}]
+    set head [expr {$length / 2.0 + 1.0}]
+    set top 0
+    for {set string 0} {$string < $strings} {incr string} {
+        for {set unit 0} {$unit < $units} {incr unit} {
+            set xc [expr {$x + 0.5}]
+            box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+            getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+            if {$unit < $units - 1} {
+                set sign [expr {$unit % 2 == 0 ? -1 : 1}]
+                set y [expr {$yc + $sign * $head}]
+                rect m1 [expr {$xc - 0.125}] [expr {$y - 0.15}] [expr {$xc + $resistor_pitch + 0.125}] [expr {$y + 0.15}]
+            }
+            if {$first eq $last} {
+                # dummy: both ends on one net
+                via12 $xc [expr {$yc - $head}]
+                via12 $xc [expr {$yc + $head}]
+                rect m2 [expr {$xc - 0.13}] [expr {$yc - $head}] [expr {$xc + 0.13}] [expr {$yc + $head}]
+                via23 $xc [expr {$yc + $head}]
+                drop $first $xc [expr {$yc + $head}]
+            } elseif {$unit == 0} {
+                via13 $xc [expr {$yc + $head}]
+                drop $first $xc [expr {$yc + $head}]
+            } elseif {$unit == $units - 1} {
+                via13 $xc [expr {$yc + $head}]
+                drop $last $xc [expr {$yc + $head}]
+            }
+            set x [expr {$x + $resistor_pitch}]
+        }
+    }
+    return $x
+}
+
+proc kind_of {entry} {
+    global transistors
+    set name [lindex [split $entry /] 0]
+    foreach {n kind w l nf d g s b} $transistors {
+        if {$n eq $name} {return [list $kind $b]}
+    }
+    return {resistor vss}
+}
+
+# rows and their channels
+set spine_width [expr {([llength $ports] + 12) * $track_pitch}]
+set x_start [expr {$spine_width + 1.0}]
+set y 0.0
+set channels {}
+set right_edge 0
+foreach row $rows {
+    set drops {}
+    set x $x_start
+    set previous {}
+    set wells {}
+    if {[lindex [kind_of [lindex $row 0]] 0] eq "resistor"} {
+        set height 0
+        foreach entry $row {
+            foreach {n first last strings units length} $resistors {
+                if {$n eq $entry} {set height [expr {max($height, $length + 4.4)}]}
+            }
+        }
+        foreach entry $row {
+            set x [place_resistor $entry $x $y]
+        }
+        set top [expr {$y + $height}]
+    } else {
+        set height 0
+        foreach entry $row {
+            set name [lindex [split $entry /] 0]
+            foreach {n kind w l nf d g s b} $transistors {
+                if {$n eq $name} {set height [expr {max($height, double($w) / $nf + 4.9)}]}
+            }
+        }
+        set top [expr {$y + $height}]
+        foreach entry $row {
+            lassign [split $entry /] name parts
+            if {$parts eq ""} {set parts 1}
+            set here [kind_of $entry]
+            if {$previous ne "" && [lindex $here 0] eq "pfet" && $here ne $previous} {
+                set x [expr {$x + $well_gap}]
+            }
+            set width [place_transistor $name 0 $parts $x $top]
+            if {[lindex $here 0] eq "pfet"} {
+                lappend wells [list [lindex $here 1] $x [expr {$x + $width}]]
+            }
+            set previous $here
+            set x [expr {$x + $width + $instance_gap}]
+        }
+        # one well for each run of pfets on one body net
+        set run {}
+        foreach well [concat $wells [list {end 0 0}]] {
+            lassign $well net left right
+            if {$run ne "" && [lindex $run 0] ne $net} {
+                rect nwell [expr {[lindex $run 1] - 0.1}] [expr {$top - $height + 0.2}] \
+                    [expr {[lindex $run 2] + 0.1}] [expr {$top + 0.4}]
+                set run {}
+            }
+            if {$run eq ""} {set run [list $net $left $right]} else {lset run 2 $right}
+        }
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+    # tracks, one a net, in the order of first use
+    set nets {}
+    foreach item $drops {
+        if {[lsearch $nets [lindex $item 0]] < 0} {lappend nets [lindex $item 0]}
+    }
+    set tracks {}
+    set index 0
+    foreach net $nets {
+        dict set tracks $net [expr {$top + $channel_margin + $index * $track_pitch}]
+        incr index
+    }
+    foreach item $drops {
+        lassign $item net xd yd
+        set yt [dict get $tracks $net]
+        rect m3 [expr {$xd - 0.2}] [expr {$yd - 0.2}] [expr {$xd + 0.2}] [expr {$yt + 0.2}]
+        via23 $xd $yt
+    }
+    lappend channels [list $tracks $drops]
+    set y [expr {$top + 2 * $channel_margin + [llength $nets] * $track_pitch}]
+}
+
+# spine: a trunk for each net that is a port or leaves its channel
+set used {}
+foreach channel $channels {
+    foreach net [dict keys [lindex $channel 0]] {dict lappend used $net 1}
+}
+set trunks {}
+set index 0
+foreach net [concat $ports [dict keys $used]] {
+    if {[dict exists $trunks $net]} continue
+    if {[lsearch $ports $net] < 0 && [llength [dict get $used $net]] < 2} continue
+    dict set trunks $net [expr {0.6 + $index * $track_pitch}]
+    incr index
+}
+if {$index * $track_pitch + 0.6 > $spine_width} {error "the spine needs [expr {$index * $track_pitch}] um"}
+
+dict for {net xt} $trunks {
+    set low {}
+    set high {}
+    foreach channel $channels {
+        set tracks [lindex $channel 0]
+        if {[dict exists $tracks $net]} {
+            set yt [dict get $tracks $net]
+            if {$low eq ""} {set low $yt}
+            set high $yt
+            via23 $xt $yt
+        }
+    }
+    set high [expr {max($high, $low + 1.0)}]
+    rect m3 [expr {$xt - 0.2}] [expr {$low - 0.2}] [expr {$xt + 0.2}] [expr {$high + 0.2}]
+    if {[lsearch $ports $net] >= 0} {
+        box values [grid [expr {$xt - 0.2}]] [grid [expr {$low - 0.2}]] [grid [expr {$xt + 0.2}]] [grid [expr {$high + 0.2}]]
+        label $net c m3
+    }
+}
+
+# tracks, from the trunk or the first drop to the last drop
+foreach channel $channels {
+    lassign $channel tracks drops
+    dict for {net yt} $tracks {
+        set xs {}
+        foreach item $drops {
+            if {[lindex $item 0] eq $net} {lappend xs [lindex $item 1]}
+        }
+        if {[dict exists $trunks $net]} {lappend xs [dict get $trunks $net]}
+        set xs [lsort -real $xs]
+        rect m2 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.2}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.2}]
+    }
+}
+
+select top cell
+puts "sda_core: [expr {$right_edge}] um by $y um"
+file mkdir build/layout
+gds write build/layout/sda_core.gds
+save build/layout/sda_core.mag
+quit -noprompt
