@@ -9,7 +9,7 @@ CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY)
 
 netlists: $(NETLISTS)
@@ -74,7 +74,17 @@ signoff: all
 
 test: all unit cal-tb cal-cosim signoff
 
-layout sweep:
+# the drawn core signed off alone, then the benches that judge it inside the amplifier, extracted
+LAYOUT_BENCHES := gain thd noise loops
+layout: all build/layout/sda_core.gds
+	signoff run signoff/sda_core.toml --out build/signoff/layout.core
+	signoff sim $(CONFIG) $(LAYOUT_BENCHES) --corner $(CORNER) -j 2 --out build/signoff/layout.benches
+
+# layout/sda_core.png is committed; KLayout's Python module draws it
+picture: build/layout/sda_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< layout/sda_core.png
+
+sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:

@@ -41,3 +41,6 @@ Offset of a held code after a change of temperature
 
 Held-code runs that had not settled
    The first held-code runs were short transients, since each analysis restarts the co-simulated controller and its 32-cycle wait ends at 34 us. At ss_1v62_m40 their undrifted offset differed from the calibration's by up to 21 uV, because the outputs had not settled to that precision by 22 us. The held runs are now operating points with en low and bias_en held high, and give back the calibration's offsets within 0.01 uV.
+
+N-well notches and small metal3 pieces in the first core layout
+   The first drawing of sda_core had 8 N-well spacing errors (nwell.2a) and 5 to 15 metal3 area errors (m3.6), in Magic and in KLayout alike. Each pfet's own well from the kit's device procedure reaches 0.27 um past its guard ring, while the well drawn over a row of pfets on one body net stopped 0.2 um short of the guard rings, so the gaps between neighbouring wells were left as notches under 1.27 um. The metal3 errors were the trunks of ports that meet a single channel, which were only a 0.4 um square. The row's well now covers every device well of the run, and every trunk is at least 1.4 um long.

@@ -4,7 +4,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-# layer, datatype, colour
+WIDTH = 800
+# drawing layers of metal, vias and devices: layer, datatype, colour
 LAYERS = [
     (64, 20, 0x9090ff), (65, 20, 0x40c040), (66, 20, 0xd04040), (67, 20, 0x808080),
     (68, 20, 0x4060ff), (69, 20, 0xd0a000), (70, 20, 0x30c0c0), (71, 20, 0xc040c0),
@@ -26,8 +27,8 @@ def main():
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 1400)
-    return index
+    box = view.cellview(index).layout().top_cell().dbbox()
+    view.save_image(target, WIDTH, round(WIDTH * box.height() / box.width()))
 
 
 if __name__ == "__main__":

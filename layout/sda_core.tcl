@@ -118,6 +118,7 @@ proc place_transistor {name part parts x top} {
     foreach {n kind w l nf d g s b} $transistors {
         if {$n eq $name} break
     }
+    if {$nf % $parts} {error "$name: $nf fingers do not split into $parts parts"}
     set fingers [expr {$nf / $parts}]
     set finger [expr {double($w) / $nf}]
     set nets {}
@@ -158,8 +159,8 @@ proc place_transistor {name part parts x top} {
                 set y0 [expr {$yc + $sign * $top_gate}]
                 set y1 [expr {$yc + $sign * ($top_gate + 0.26)}]
                 set low [expr {min($y0, $y1)}]
-                rect m1 [expr {$xc + min($first + $l / 2.0, $dx) - 0.2}] $low \
-                    [expr {$xc + max($last - $l / 2.0, $dx) + 0.2}] [expr {$low + 0.26}]
+                rect m1 [expr {$xc + min($first + $pitch / 2.0, $dx) - 0.2}] $low \
+                    [expr {$xc + max($last - $pitch / 2.0, $dx) + 0.2}] [expr {$low + 0.26}]
                 via13 $xd [expr {$low + 0.13}]
                 lappend lowest [expr {$low + 0.13}]
             }
@@ -244,8 +245,11 @@ proc kind_of {entry} {
     return {resistor vss}
 }
 
-# rows and their channels
-set spine_width [expr {([llength $ports] + 12) * $track_pitch}]
+# rows and their channels, right of a spine wide enough for every net
+set every $ports
+foreach {n kind w l nf d g s b} $transistors {lappend every $d $g $s $b}
+foreach {n first last strings units length} $resistors {lappend every $first $last}
+set spine_width [expr {([llength [lsort -unique $every]] + 1) * $track_pitch}]
 set x_start [expr {$spine_width + 1.0}]
 set y 0.0
 set channels {}
