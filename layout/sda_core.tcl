@@ -1,8 +1,7 @@
-# sda_core: sda_ota, sda_cmfb and sda_feedback drawn as one layout.
+# from the project's root, writes build/layout/sda_core.gds:
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/sda_core.tcl
-# writes build/layout/sda_core.gds
 
-# transistors: name, device, total w, l, fingers, drain gate source body
+# transistors as in the schematics: name, device, total w, l, fingers, drain gate source body
 set transistors {
     MTAIL    pfet    36   1    6   tail    vbp     vdd     vdd
     MINP     pfet    200  0.25 20  foldn   vinp    tail    tail
@@ -30,7 +29,7 @@ set transistors {
     MDIODE   nfet    18   3    6   cmctl   cmctl   vss     vss
 }
 
-# res_high_po of w 0.35: name, first node, last node, strings in parallel,
+# res_high_po of w 0.35 as in the schematics: name, first node, last node, strings in parallel,
 # segments a string, segment length
 set resistors {
     RINN     inp     vinn    3  12  47.06
@@ -75,6 +74,13 @@ set kits {
     nlvt sky130_fd_pr__nfet_01v8_lvt
 }
 
+proc entry {table width name} {
+    for {set index 0} {$index < [llength $table]} {incr index $width} {
+        if {[lindex $table $index] eq $name} {return [lrange $table $index [expr {$index + $width - 1}]]}
+    }
+    error "$name is in no table"
+}
+
 proc grid {value} {
     return [expr {round($value * 200.0)}]
 }
@@ -112,12 +118,10 @@ snap internal
 cellname create sda_core
 load sda_core
 
-# a transistor part, centred on x y0 with its guard ring's top edge at top; returns its width
-proc place_transistor {name part parts x top} {
+# one part of a transistor, right of x, its guard ring's top at top; returns its width
+proc place_transistor {name parts x top} {
     global transistors kits drop_pitch
-    foreach {n kind w l nf d g s b} $transistors {
-        if {$n eq $name} break
-    }
+    lassign [entry $transistors 9 $name] n kind w l nf d g s b
     if {$nf % $parts} {error "$name: $nf fingers do not split into $parts parts"}
     set fingers [expr {$nf / $parts}]
     set finger [expr {double($w) / $nf}]
@@ -194,9 +198,7 @@ proc place_transistor {name part parts x top} {
 set resistor_cells {}
 proc place_resistor {name x base} {
     global resistors resistor_pitch resistor_cells
-    foreach {n first last strings units length} $resistors {
-        if {$n eq $name} break
-    }
+    lassign [entry $resistors 6 $name] n first last strings units length
     if {![dict exists $resistor_cells $length]} {
         dict set resistor_cells $length [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
                                             w 0.35 l $length nx 1 guard 0]
@@ -205,7 +207,6 @@ proc place_resistor {name x base} {
     set cell [dict get $resistor_cells $length]
     set yc [expr {$base + $length / 2.0 + 2.2}]
     set head [expr {$length / 2.0 + 1.0}]
-    set top 0
     for {set string 0} {$string < $strings} {incr string} {
         for {set unit 0} {$unit < $units} {incr unit} {
             set xc [expr {$x + 0.5}]
@@ -286,7 +287,7 @@ foreach row $rows {
             if {$previous ne "" && [lindex $here 0] eq "pfet" && $here ne $previous} {
                 set x [expr {$x + $well_gap}]
             }
-            set width [place_transistor $name 0 $parts $x $top]
+            set width [place_transistor $name $parts $x $top]
             if {[lindex $here 0] eq "pfet"} {
                 lappend wells [list [lindex $here 1] $x [expr {$x + $width}]]
             }
