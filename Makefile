@@ -10,7 +10,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
 .PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
-all: netlists bench/held_code.inc $(CAL_LIBRARY)
+all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
 

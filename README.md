@@ -104,7 +104,7 @@ The benches of the whole amplifier on the extracted core, each run alone with `s
 | cm_phase_margin | at least 55 deg | 74.26 | 76.92 | 78.97 | 70.98 | 19:35, 19:53 |
 | cm_ugf_ratio | at least 0.7 | 1.207 | 1.132 | 1.069 | 1.194 | 19:35, 19:53 |
 
-The tt_1v80_27 runs are those of `make layout`. `signoff run signoff/crossings.toml` at 19:54 UTC holds the gain with the resistors crossed on the extracted core: 3.8969 at ss_1v62_95 with low resistors and vicm 0.6 V, met, SIGNOFF PASS.
+The tt_1v80_27 runs are those of `make layout`. The output common mode on the tone, a row still open, came to 6.1 to 40.8 mV over the 8 mismatch samples at tt_1v80_27 on the extracted core (4 above 15 mV) and to 3.8 to 32.9 mV on the schematic without wire loads (5 above), both at 19:56 UTC. The sigma is 11.4 and 11.1 mV. Sample by sample the two differ, since the drawn core splits devices into parts that draw their mismatch apart. `signoff run signoff/crossings.toml` at 19:54 UTC holds the gain with the resistors crossed on the extracted core: 3.8969 at ss_1v62_95 with low resistors and vicm 0.6 V, met, SIGNOFF PASS.
 
 ## Ports
 
@@ -132,7 +132,7 @@ A calibrated code holds the offset only near the temperature and supply at which
 
 `make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS). `make sweep` is not built yet.
 
-The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, python3 with pytest (installed from PyPI by `make test` where missing) and the SKY130 kit under PDK_ROOT. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
+The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic (which draws the core), python3 with pytest (installed from PyPI by `make test` where missing) and the SKY130 kit under PDK_ROOT. `make picture` also needs KLayout's Python module. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
 
 ## Layout of the sources
 
