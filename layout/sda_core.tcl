@@ -43,7 +43,7 @@ set resistors {
     RDUMMY   vss     vss     1  1   48
 }
 
-# rows from the bottom; NAME/k is one of k equal parts of a device.
+# rows from the bottom, NAME/k one of k equal parts
 # the input pair is common-centroid, the sense pairs and their tails interdigitated
 set rows {
     {RDUMMY RINN RFN RGN RDUMMY RDEGN}
@@ -106,7 +106,7 @@ proc via13 {x y} {
     via23 $x $y
 }
 
-# a drop: m3 from its lowest via up to its channel track
+# drops: m3 from a via up to the channel
 set drops {}
 proc drop {net x y} {
     global drops
@@ -118,7 +118,7 @@ snap internal
 cellname create sda_core
 load sda_core
 
-# one part of a transistor, right of x, its guard ring's top at top; returns its width
+# transistor part right of x, ring top at top, returns its width
 proc place_transistor {name parts x top} {
     global transistors kits drop_pitch
     lassign [entry $transistors 9 $name] n kind w l nf d g s b
@@ -194,7 +194,7 @@ proc place_transistor {name parts x top} {
     return [expr {2 * $half_width + 0.4}]
 }
 
-# a resistor string or dummy; its units alternate so that both ends are at the top
+# resistor strings, both ends at the top
 set resistor_cells {}
 proc place_resistor {name x base} {
     global resistors resistor_pitch resistor_cells
@@ -246,7 +246,7 @@ proc kind_of {entry} {
     return {resistor vss}
 }
 
-# rows and their channels, right of a spine wide enough for every net
+# rows and channels right of the spine
 set every $ports
 foreach {n kind w l nf d g s b} $transistors {lappend every $d $g $s $b}
 foreach {n first last strings units length} $resistors {lappend every $first $last}
@@ -294,7 +294,7 @@ foreach row $rows {
             set previous $here
             set x [expr {$x + $width + $instance_gap}]
         }
-        # one well for each run of pfets on one body net
+        # one well a run of one body net
         set run {}
         foreach well [concat $wells [list {end 0 0}]] {
             lassign $well net left right
@@ -307,7 +307,7 @@ foreach row $rows {
         }
     }
     set right_edge [expr {max($right_edge, $x)}]
-    # tracks, one a net, in the order of first use
+    # channel tracks, one a net
     set nets {}
     foreach item $drops {
         if {[lsearch $nets [lindex $item 0]] < 0} {lappend nets [lindex $item 0]}
@@ -328,7 +328,7 @@ foreach row $rows {
     set y [expr {$top + 2 * $channel_margin + [llength $nets] * $track_pitch}]
 }
 
-# spine: a trunk for each net that is a port or leaves its channel
+# trunks for ports and nets between channels
 set used {}
 foreach channel $channels {
     foreach net [dict keys [lindex $channel 0]] {dict lappend used $net 1}
@@ -363,7 +363,7 @@ dict for {net xt} $trunks {
     }
 }
 
-# tracks, from the trunk or the first drop to the last drop
+# tracks from trunk or first drop to last drop
 foreach channel $channels {
     lassign $channel tracks drops
     dict for {net yt} $tracks {
