@@ -2,14 +2,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := sda_ota sda_cmfb sda_feedback sda_bias sda_trim_dac sda_lowpass sda_swap sda_strongarm
-NETLISTS := $(LEAVES:%=build/sch/%.spice)
+NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/sda_core.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CAL_LIBRARY := build/cal/sda_cal_cosim.so
 CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout sweep clean
-all: netlists bench/held_code.inc $(CAL_LIBRARY)
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
+all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,16 @@ build/sch/%.spice: sch/%.sch
 	@mkdir -p build/sch/raw "$${HOME:-/tmp}/.xschem"
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/sch/raw $< > /dev/null
 	sed -e '/^\*\*\.subckt /,/^[^*]/s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/sch/raw/$*.spice > $@
+
+# the core for LVS: its three leaves and the subcircuit that joins them
+build/sch/sda_core.spice: build/sch/sda_ota.spice build/sch/sda_cmfb.spice build/sch/sda_feedback.spice spice/sda_core.spice
+	cat $^ > $@
+
+build/layout/sda_core.gds: layout/sda_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout.log 2>&1 || (tail build/layout.log; exit 1)
+	test -s $@
 
 # vlnggen names its library after a .v source only, so the .sv build comes out as .so and is renamed.
 # The test stops the build if verilator orders the two output ports otherwise than the node list in
@@ -63,7 +74,17 @@ signoff: all
 
 test: all unit cal-tb cal-cosim signoff
 
-layout sweep:
+# the drawn core signed off alone, then the benches that judge it inside the amplifier, extracted
+LAYOUT_BENCHES := gain thd noise loops
+layout: all build/layout/sda_core.gds
+	signoff run signoff/sda_core.toml --out build/signoff/layout.core
+	signoff sim $(CONFIG) $(LAYOUT_BENCHES) --corner $(CORNER) -j 2 --out build/signoff/layout.benches
+
+# layout/sda_core.png is committed; KLayout's Python module draws it
+picture: build/layout/sda_core.gds
+	$${PYTHON_EXE:-python3} layout/picture.py $< layout/sda_core.png
+
+sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
