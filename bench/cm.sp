@@ -2,9 +2,16 @@ cm: output common mode at rest and while carrying the 1.0 Vpp tone, and the dete
 
 .param vdd=1.8 vicm=0.5 code=256 amplitude=62.5m
 .include amplifier.inc
-.include ../spice/sda_core.spice
+
+* the core from its schematic leaves, since the row is judged on the schematic and probes the detector's devices
+.include ../build/sch/sda_ota.spice
 .include ../build/sch/sda_cmfb.spice
-xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
+.include ../build/sch/sda_feedback.spice
+.include core_wires.inc
+xota vdd 0 vinp vinn outp outn foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
+xcmfb vdd 0 outp outn vref cmctl vbn vbnc sda_cmfb
+xfeedback inp inn vinp vinn outp outn 0 sda_feedback
+xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
 
 vsourcep sourcep 0 sin({vicm} {amplitude} 10k)
 vsourcen sourcen 0 sin({vicm} {-amplitude} 10k)
@@ -19,12 +26,12 @@ print static_error_mv
 set static_value = $&static_error_mv
 
 save v(outp) v(outn) v(vref)
-+ @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds] @m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] @m.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat]
 tran 100n 300u
 
 * peak deviation over two whole periods
@@ -35,12 +42,12 @@ let tone_residue_mv = vocm_error_mv - abs($static_value)
 print vocm_error_mv tone_residue_mv
 
 * drain-source voltage less the model's saturation voltage, pfet in magnitudes
-let sensep = @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let sensen = @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcore.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let tailp = @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
-let tailn = @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
-let sum = abs(@m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat])
-let mirror = abs(@m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat])
+let sensep = @m.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcmfb.xmsensep.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let sensen = @m.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xcmfb.xmsensen.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let tailp = @m.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.xmtailsp.msky130_fd_pr__nfet_01v8[vdsat]
+let tailn = @m.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vds] - @m.xcmfb.xmtailsn.msky130_fd_pr__nfet_01v8[vdsat]
+let sum = abs(@m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat])
+let mirror = abs(@m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat])
 meas tran sensep_margin min sensep from=100u to=300u
 meas tran sensen_margin min sensen from=100u to=300u
 meas tran tailp_margin min tailp from=100u to=300u
