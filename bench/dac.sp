@@ -29,7 +29,7 @@ vsense_n dac_n foldn 0
 vsense_supply vdd dac_supply 0
 
 * outputs and bias nets start near their operating points: without these hints every operating point falls back to gmin stepping, 5 to 20 times slower
-.nodeset v(outp)=0.8 v(outn)=0.8 v(vbp)=0.6 v(vbpc)=0.4 v(vbnc)=1.07 v(vbn)=0.63 v(foldp)=0.35 v(foldn)=0.35
+.nodeset v(outp)=0.8 v(outn)=0.8 v(vbp)={vdd-1.25} v(vbpc)={vdd-1.43} v(vbnc)=1.07 v(vbn)=0.63 v(foldp)=0.35 v(foldn)=0.35
 
 xdac dac_supply 0 dac_p dac_n vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
