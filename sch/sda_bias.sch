@@ -96,12 +96,12 @@ C {devices/lab_pin.sym} 680 -250 0 0 {name=l46 lab=en}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l47 lab=vbpc}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l48 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MNCBRANCH L=1 W=2 nf=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MNCBRANCH L=8 W=20 nf=5}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l51 lab=vbnc}
 C {devices/lab_pin.sym} 1020 -400 0 1 {name=l52 lab=vdd}
-T {2 uA} 1040 -420 0 0 0.2 0.2 {}
+T {2.5 uA, L = 8 like the vbp diode} 1040 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MNCDIODE L=3.5 W=0.42 nf=1}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=l53 lab=vbnc}

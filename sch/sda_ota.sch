@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 880 -150 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l35 lab=foldn}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l36 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSINKP L=6 W=60.5 nf=22}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSINKP L=6 W=59.7 nf=22}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l37 lab=foldp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l39 lab=vss}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vss}
 T {controlled sink 20 uA, 1.5x the cmctl diode; L = 4 keeps the cmctl pole above the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=6 W=60.5 nf=22}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=6 W=59.7 nf=22}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 lab=foldn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l47 lab=vss}
