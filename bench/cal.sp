@@ -32,8 +32,7 @@ echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
 * and each point reports the temperature and supply that it ran at.
 * each analysis restarts the co-simulated controller, so en is held low and the calibrated code
 * and bias_en are held at the buffer outputs through 1 ohm; vectors that outlive an analysis are
-* kept in the const plot
-set held_bits = ( therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin3 bin2 bin1 bin0 )
+* kept in the const plot. held_code.inc sets held_bits, the names of the trim bits
 set runplot = $curplot
 meas tran vicm0 find v(sourcep) at=240u
 set vicm0 = "$&vicm0"

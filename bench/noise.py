@@ -4,12 +4,13 @@ import subprocess
 import sys
 from pathlib import Path
 
+from held_code import BITS
+
 ROOT = Path.cwd()
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
 NETLIST = os.environ["SIGNOFF_NETLIST"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-BITS = [f"therm{index}" for index in range(31)] + [f"bin{index}" for index in range(4)]
 
 
 def flattened(path):
@@ -50,7 +51,8 @@ def calibrate():
     if "done_time" not in found or any(bit not in found for bit in BITS):
         sys.exit("noise: the calibration did not finish, so there is no code")
     half = float(os.environ["SIGNOFF_VDD"]) / 2
-    return sum(16 * (found[bit] > half) for bit in BITS[:31]) + sum(2 ** index * (found[f"bin{index}"] > half) for index in range(4))
+    weights = {bit: 16 if bit.startswith("therm") else 2 ** int(bit[3:]) for bit in BITS}
+    return sum(weights[bit] * (found[bit] > half) for bit in BITS)
 
 
 def noise(code):
