@@ -12,8 +12,9 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
 .save v(outp) v(outn) v(done) v(sourcep) v(vdd)
 * the strongarm decides wrongly at the default reltol of 1e-3
-.options reltol=1e-4
-.tran 100n 295u
+.options reltol=1e-4 klu
+* the clock edges bound the step, so tmax only lets it grow past 100 ns between them
+.tran 100n 295u 0 1u
 
 .control
 let done_time = 1

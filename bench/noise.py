@@ -42,8 +42,10 @@ def calibrate():
         "vsourcen sourcen 0 {vicm}",
         "venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})",
         ".param vicm=0.5",
-        ".options reltol=1e-4",
-        ".tran 100n 232u",
+        ".save v(done) " + " ".join(f"v(xdut.{bit})" for bit in BITS),
+        # klu only here, since it breaks .noise
+        ".options reltol=1e-4 klu",
+        ".tran 100n 232u 0 1u",
         ".meas tran done_time when v(done)=0.9 rise=1",
         *(f".meas tran {bit} find v(xdut.{bit}) at=231u" for bit in BITS),
     ]

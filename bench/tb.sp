@@ -14,8 +14,9 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd} 60u {vdd} 60.005u 0 70.2u 0 
 
 .save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.clk_cmp) v(xdut.bias_en) i(vsupply)
 * the strongarm decides wrongly at the default reltol of 1e-3
-.options reltol=1e-4
-.tran 100n 410u
+.options reltol=1e-4 klu
+* the clock edges bound the step, so tmax only lets it grow past 100 ns between them
+.tran 100n 410u 0 1u
 
 .control
 set wr_singlescale
