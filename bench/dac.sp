@@ -25,11 +25,13 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * current sense between the dac and the folding nodes
 vsense_p dac_p foldp 0
 vsense_n dac_n foldn 0
+* the dac's own sinks return half its current at each output, so its total is sensed in its supply
+vsense_supply vdd dac_supply 0
 
 * outputs start at vref: without this hint nearly every operating point falls back to gmin stepping, about five times slower
 .nodeset v(outp)=0.8 v(outn)=0.8
 
-xdac vdd 0 dac_p dac_n vbdac
+xdac dac_supply 0 dac_p dac_n vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
 + therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11
 + therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
@@ -98,6 +100,7 @@ while code < 512
   op
   let value_p = i(vsense_p)
   let value_n = i(vsense_n)
+  let value_supply = i(vsense_supply)
   let node_low = (v(foldp) + v(foldn) - abs(v(foldp) - v(foldn))) / 2
   let node_high = (v(foldp) + v(foldn) + abs(v(foldp) - v(foldn))) / 2
   set result = $curplot
@@ -105,7 +108,7 @@ while code < 512
 
   * each plot is destroyed once read, so no code can read an older operating point
   let differential[code] = {$result}.value_p - {$result}.value_n
-  let total[code] = {$result}.value_p + {$result}.value_n
+  let total[code] = {$result}.value_supply
   let fold_low[code] = {$result}.node_low
   let fold_high[code] = {$result}.node_high
   destroy $result
