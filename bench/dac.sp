@@ -25,13 +25,11 @@ xadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * current sense between the dac and the folding nodes
 vsense_p dac_p foldp 0
 vsense_n dac_n foldn 0
-* the dac's own sinks return half its current at each output, so its total is sensed in its supply
-vsense_supply vdd dac_supply 0
 
 * outputs start at vref: without this hint nearly every operating point falls back to gmin stepping, about five times slower
 .nodeset v(outp)=0.8 v(outn)=0.8
 
-xdac dac_supply 0 dac_p dac_n vbdac
+xdac vdd 0 dac_p dac_n vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
 + therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11
 + therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
@@ -100,7 +98,8 @@ while code < 512
   op
   let value_p = i(vsense_p)
   let value_n = i(vsense_n)
-  let value_supply = i(vsense_supply)
+  * the dac's own sinks take back half its current at each output, so the source total adds them
+  let value_sinks = @m.xdac.xmsink_positive.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmsink_negative.msky130_fd_pr__nfet_01v8[id]
   let node_low = (v(foldp) + v(foldn) - abs(v(foldp) - v(foldn))) / 2
   let node_high = (v(foldp) + v(foldn) + abs(v(foldp) - v(foldn))) / 2
   set result = $curplot
@@ -108,7 +107,7 @@ while code < 512
 
   * each plot is destroyed once read, so no code can read an older operating point
   let differential[code] = {$result}.value_p - {$result}.value_n
-  let total[code] = {$result}.value_supply
+  let total[code] = {$result}.value_p + {$result}.value_n + {$result}.value_sinks
   let fold_low[code] = {$result}.node_low
   let fold_high[code] = {$result}.node_high
   destroy $result
