@@ -116,23 +116,94 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MDACBRANCH L=3 W=3 nf=1}
-C {devices/lab_pin.sym} 1320 -130 0 1 {name=l61 lab=vbdac}
-C {devices/lab_pin.sym} 1280 -100 0 0 {name=l62 lab=vbn}
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l64 lab=vss}
-T {1 uA} 1340 -120 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=100}
-C {devices/lab_pin.sym} 1320 -430 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1280 -400 0 0 {name=l66 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l67 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -400 0 1 {name=l68 lab=vdd}
-T {trim reference: 100 copies of the DAC unit at 1 uA, so one unit carries 10 nA and the span is 26 mV at its smallest;
-mult keeps the unit geometry, whose corner shift depends on width} 1340 -420 0 0 0.2 0.2 {}
-
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
-C {devices/lab_pin.sym} 1320 -280 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1280 -250 0 0 {name=l70 lab=en}
-C {devices/lab_pin.sym} 1320 -220 0 1 {name=l71 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -250 0 1 {name=l72 lab=vdd}
+T {trim reference: a replica pair's gm times a fixed 66 mV, so I_DAC follows gm1 of the OTA pair} 1300 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 100 0 0 {name=MVOLTAGE_SINK L=3 W=3 nf=1}
+C {devices/lab_pin.sym} 1320 70 0 1 {name=l73 lab=voltage_sink_drain}
+C {devices/lab_pin.sym} 1280 100 0 0 {name=l74 lab=vbn}
+C {devices/lab_pin.sym} 1320 130 0 1 {name=l75 lab=vss}
+C {devices/lab_pin.sym} 1320 100 0 1 {name=l76 lab=vss}
+T {1 uA from iref, 1/3 uA/um at L = 3 as every nfet source} 1340 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MVOLTAGE_CASCODE L=1 W=2 nf=1}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=l77 lab=voltage_mirror}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=l78 lab=vbnc}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l79 lab=voltage_sink_drain}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=l80 lab=vss}
+T {sink drain near 0.3 V at any supply} 1340 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MVOLTAGE_DIODE L=8 W=8 nf=1}
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l81 lab=vdd}
+C {devices/lab_pin.sym} 1280 -400 0 0 {name=l82 lab=voltage_mirror}
+C {devices/lab_pin.sym} 1320 -370 0 1 {name=l83 lab=voltage_mirror}
+C {devices/lab_pin.sym} 1320 -400 0 1 {name=l84 lab=vdd}
+T {long 1:1 mirror} 1340 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -400 0 0 {name=MVOLTAGE_SOURCE L=8 W=8 nf=1}
+C {devices/lab_pin.sym} 1720 -430 0 1 {name=l85 lab=vdd}
+C {devices/lab_pin.sym} 1680 -400 0 0 {name=l86 lab=voltage_mirror}
+C {devices/lab_pin.sym} 1720 -370 0 1 {name=l87 lab=replica_gate}
+C {devices/lab_pin.sym} 1720 -400 0 1 {name=l88 lab=vdd}
+T {same as its diode} 1740 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1720 -100 0 0 {name=RVOLTAGE W=0.35 L=66}
+C {devices/lab_pin.sym} 1720 -130 0 1 {name=l89 lab=replica_gate}
+C {devices/lab_pin.sym} 1720 -70 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 1700 -100 0 0 {name=l91 lab=vss}
+T {about 68 kOhm, 66 mV at tt; its 20 % fall from ss to ff sets most of the span's corner spread} 1760 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -550 0 0 {name=MREPLICA_TAIL L=1 W=2 nf=1}
+C {devices/lab_pin.sym} 2120 -580 0 1 {name=l92 lab=vdd}
+C {devices/lab_pin.sym} 2080 -550 0 0 {name=l93 lab=vbp}
+C {devices/lab_pin.sym} 2120 -520 0 1 {name=l94 lab=replica_source}
+C {devices/lab_pin.sym} 2120 -550 0 1 {name=l95 lab=vdd}
+T {about 2.5 uA, OTA tail copy at L = 1} 2140 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -400 0 0 {name=MREPLICA_LOW L=4 W=48 nf=4}
+C {devices/lab_pin.sym} 2120 -430 0 1 {name=l96 lab=replica_source}
+C {devices/lab_pin.sym} 2080 -400 0 0 {name=l97 lab=vss}
+C {devices/lab_pin.sym} 2120 -370 0 1 {name=l98 lab=replica_low_drain}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=l99 lab=replica_source}
+T {n-well on its source as the OTA pair; at five times its density the span moves under 0.5 % in 5 K despite +500 ppm/K in RVOLTAGE} 2140 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -400 0 0 {name=MREPLICA_HIGH L=4 W=48 nf=4}
+C {devices/lab_pin.sym} 2520 -430 0 1 {name=l100 lab=replica_source}
+C {devices/lab_pin.sym} 2480 -400 0 0 {name=l101 lab=replica_gate}
+C {devices/lab_pin.sym} 2520 -370 0 1 {name=l102 lab=replica_high_drain}
+C {devices/lab_pin.sym} 2520 -400 0 1 {name=l103 lab=replica_source}
+T {same as the low side} 2540 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 -100 0 0 {name=MLOAD_DIODE L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 2520 -130 0 1 {name=l104 lab=replica_high_drain}
+C {devices/lab_pin.sym} 2480 -100 0 0 {name=l105 lab=replica_high_drain}
+C {devices/lab_pin.sym} 2520 -70 0 1 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 2520 -100 0 1 {name=l107 lab=vss}
+T {lvt: replica drains 0.4 V below its source} 2540 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 -100 0 0 {name=MLOAD_MIRROR L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l108 lab=replica_low_drain}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l109 lab=replica_high_drain}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l110 lab=vss}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l111 lab=vss}
+T {high-side current off the low side} 2140 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MDIFFERENCE_DIODE L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l112 lab=replica_low_drain}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l113 lab=replica_low_drain}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 2120 100 0 1 {name=l115 lab=vss}
+T {difference: gm times 66 mV, 1.2 to 1.5 uA} 2140 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -100 0 0 {name=MDACCASCODE L=1 W=2 nf=1}
+C {devices/lab_pin.sym} 2920 -130 0 1 {name=l116 lab=vbdac}
+C {devices/lab_pin.sym} 2880 -100 0 0 {name=l117 lab=vbnc}
+C {devices/lab_pin.sym} 2920 -70 0 1 {name=l118 lab=dac_branch_drain}
+C {devices/lab_pin.sym} 2920 -100 0 1 {name=l119 lab=vss}
+T {branch drain near 0.3 V at any supply} 2940 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 100 0 0 {name=MDACBRANCH L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 2920 70 0 1 {name=l120 lab=dac_branch_drain}
+C {devices/lab_pin.sym} 2880 100 0 0 {name=l121 lab=replica_low_drain}
+C {devices/lab_pin.sym} 2920 130 0 1 {name=l122 lab=vss}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=l123 lab=vss}
+T {copy of the difference diode} 2940 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=146}
+C {devices/lab_pin.sym} 2920 -430 0 1 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 2880 -400 0 0 {name=l125 lab=vbdac}
+C {devices/lab_pin.sym} 2920 -370 0 1 {name=l126 lab=vbdac}
+C {devices/lab_pin.sym} 2920 -400 0 1 {name=l127 lab=vdd}
+T {146 copies of the DAC unit: span 25.2 to 27.4 mV over the corners; the full difference current, not half into 73 units,
+so the 40 pF on vbdac settles within 20 us of en; mult keeps the unit geometry, whose corner shift depends on width} 2940 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -250 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
+C {devices/lab_pin.sym} 2920 -280 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2880 -250 0 0 {name=l129 lab=en}
+C {devices/lab_pin.sym} 2920 -220 0 1 {name=l130 lab=vbdac}
+C {devices/lab_pin.sym} 2920 -250 0 1 {name=l131 lab=vdd}
+T {vbdac to its off rail} 2940 -270 0 0 0.2 0.2 {}
