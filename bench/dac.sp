@@ -100,7 +100,8 @@ while code < 512
   op
   let value_p = i(vsense_p)
   let value_n = i(vsense_n)
-  let value_supply = i(vsense_supply)
+  * the dac's own sinks take back half its current at each output, so the source total adds them
+  let value_sinks = @m.xdac.xmsink_positive.msky130_fd_pr__nfet_01v8[id] + @m.xdac.xmsink_negative.msky130_fd_pr__nfet_01v8[id]
   let node_low = (v(foldp) + v(foldn) - abs(v(foldp) - v(foldn))) / 2
   let node_high = (v(foldp) + v(foldn) + abs(v(foldp) - v(foldn))) / 2
   set result = $curplot
@@ -108,7 +109,7 @@ while code < 512
 
   * each plot is destroyed once read, so no code can read an older operating point
   let differential[code] = {$result}.value_p - {$result}.value_n
-  let total[code] = {$result}.value_supply
+  let total[code] = {$result}.value_p + {$result}.value_n + {$result}.value_sinks
   let fold_low[code] = {$result}.node_low
   let fold_high[code] = {$result}.node_high
   destroy $result

@@ -116,26 +116,8 @@ C {devices/lab_pin.sym} 980 -250 0 0 {name=l58 lab=enb}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 1020 -250 0 1 {name=l60 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MDACBRANCH L=6 W=6 nf=2}
-C {devices/lab_pin.sym} 1320 -130 0 1 {name=l61 lab=vbdac}
-C {devices/lab_pin.sym} 1280 -100 0 0 {name=l62 lab=vbn}
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=l63 lab=vss}
-C {devices/lab_pin.sym} 1320 -100 0 1 {name=l64 lab=vss}
-T {1 uA} 1340 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=100}
-C {devices/lab_pin.sym} 1320 -430 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 1280 -400 0 0 {name=l66 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -370 0 1 {name=l67 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -400 0 1 {name=l68 lab=vdd}
-T {trim reference: 100 copies of the DAC unit at 1 uA, so one unit carries 10 nA and the span is 26 mV at its smallest;
-mult keeps the unit geometry, whose corner shift depends on width} 1340 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -250 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
-C {devices/lab_pin.sym} 1320 -280 0 1 {name=l69 lab=vdd}
-C {devices/lab_pin.sym} 1280 -250 0 0 {name=l70 lab=en}
-C {devices/lab_pin.sym} 1320 -220 0 1 {name=l71 lab=vbdac}
-C {devices/lab_pin.sym} 1320 -250 0 1 {name=l72 lab=vdd}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=MPCASCODE L=1 W=26 nf=4}
 C {devices/lab_pin.sym} 1620 -280 0 1 {name=l90 lab=vbp}
@@ -169,3 +151,95 @@ C {devices/lab_pin.sym} 1920 20 0 1 {name=l106 lab=startup}
 C {devices/lab_pin.sym} 1880 50 0 0 {name=l107 lab=vbnc}
 C {devices/lab_pin.sym} 1920 80 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l109 lab=vss}
+
+T {trim reference: a replica pair's gm times a fixed 66 mV, so I_DAC follows gm1 of the OTA pair} 4300 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MVOLTAGE_SINK L=6 W=6 nf=2}
+C {devices/lab_pin.sym} 4320 1070 0 1 {name=l201 lab=voltage_sink_drain}
+C {devices/lab_pin.sym} 4280 1100 0 0 {name=l202 lab=vbn}
+C {devices/lab_pin.sym} 4320 1130 0 1 {name=l203 lab=vss}
+C {devices/lab_pin.sym} 4320 1100 0 1 {name=l204 lab=vss}
+T {1 uA from vbn, L = 6 as every nfet source on vbn} 4340 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 900 0 0 {name=MVOLTAGE_CASCODE L=1 W=2 nf=1}
+C {devices/lab_pin.sym} 4320 870 0 1 {name=l205 lab=voltage_mirror}
+C {devices/lab_pin.sym} 4280 900 0 0 {name=l206 lab=vbnc}
+C {devices/lab_pin.sym} 4320 930 0 1 {name=l207 lab=voltage_sink_drain}
+C {devices/lab_pin.sym} 4320 900 0 1 {name=l208 lab=vss}
+T {sink drain near 0.3 V at any supply} 4340 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4300 600 0 0 {name=MVOLTAGE_DIODE L=8 W=8 nf=1}
+C {devices/lab_pin.sym} 4320 570 0 1 {name=l209 lab=vdd}
+C {devices/lab_pin.sym} 4280 600 0 0 {name=l210 lab=voltage_mirror}
+C {devices/lab_pin.sym} 4320 630 0 1 {name=l211 lab=voltage_mirror}
+C {devices/lab_pin.sym} 4320 600 0 1 {name=l212 lab=vdd}
+T {long 1:1 mirror} 4340 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4700 600 0 0 {name=MVOLTAGE_SOURCE L=8 W=8 nf=1}
+C {devices/lab_pin.sym} 4720 570 0 1 {name=l213 lab=vdd}
+C {devices/lab_pin.sym} 4680 600 0 0 {name=l214 lab=voltage_mirror}
+C {devices/lab_pin.sym} 4720 630 0 1 {name=l215 lab=replica_gate}
+C {devices/lab_pin.sym} 4720 600 0 1 {name=l216 lab=vdd}
+T {same as its diode} 4740 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4720 900 0 0 {name=RVOLTAGE W=0.35 L=66}
+C {devices/lab_pin.sym} 4720 870 0 1 {name=l217 lab=replica_gate}
+C {devices/lab_pin.sym} 4720 930 0 1 {name=l218 lab=vss}
+C {devices/lab_pin.sym} 4700 900 0 0 {name=l219 lab=vss}
+T {about 68 kOhm, 66 mV at tt; its 20 % fall from ss to ff sets most of the span's corner spread} 4760 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 450 0 0 {name=MREPLICA_TAIL L=8 W=20 nf=5}
+C {devices/lab_pin.sym} 5120 420 0 1 {name=l220 lab=vdd}
+C {devices/lab_pin.sym} 5080 450 0 0 {name=l221 lab=vbp}
+C {devices/lab_pin.sym} 5120 480 0 1 {name=l222 lab=replica_source}
+C {devices/lab_pin.sym} 5120 450 0 1 {name=l223 lab=vdd}
+T {about 2.5 uA, OTA tail copy at L = 8} 5140 430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 600 0 0 {name=MREPLICA_LOW L=4 W=48 nf=4}
+C {devices/lab_pin.sym} 5120 570 0 1 {name=l224 lab=replica_source}
+C {devices/lab_pin.sym} 5080 600 0 0 {name=l225 lab=vss}
+C {devices/lab_pin.sym} 5120 630 0 1 {name=l226 lab=replica_low_drain}
+C {devices/lab_pin.sym} 5120 600 0 1 {name=l227 lab=replica_source}
+T {n-well on its source as the OTA pair; at five times its density the span moves under 0.5 % in 5 K despite +500 ppm/K in RVOLTAGE} 5140 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 600 0 0 {name=MREPLICA_HIGH L=4 W=48 nf=4}
+C {devices/lab_pin.sym} 5520 570 0 1 {name=l228 lab=replica_source}
+C {devices/lab_pin.sym} 5480 600 0 0 {name=l229 lab=replica_gate}
+C {devices/lab_pin.sym} 5520 630 0 1 {name=l230 lab=replica_high_drain}
+C {devices/lab_pin.sym} 5520 600 0 1 {name=l231 lab=replica_source}
+T {same as the low side} 5540 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 900 0 0 {name=MLOAD_DIODE L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 5520 870 0 1 {name=l232 lab=replica_high_drain}
+C {devices/lab_pin.sym} 5480 900 0 0 {name=l233 lab=replica_high_drain}
+C {devices/lab_pin.sym} 5520 930 0 1 {name=l234 lab=vss}
+C {devices/lab_pin.sym} 5520 900 0 1 {name=l235 lab=vss}
+T {lvt: replica drains 0.4 V below its source} 5540 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 900 0 0 {name=MLOAD_MIRROR L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 5120 870 0 1 {name=l236 lab=replica_low_drain}
+C {devices/lab_pin.sym} 5080 900 0 0 {name=l237 lab=replica_high_drain}
+C {devices/lab_pin.sym} 5120 930 0 1 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 5120 900 0 1 {name=l239 lab=vss}
+T {high-side current off the low side} 5140 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 1100 0 0 {name=MDIFFERENCE_DIODE L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 5120 1070 0 1 {name=l240 lab=replica_low_drain}
+C {devices/lab_pin.sym} 5080 1100 0 0 {name=l241 lab=replica_low_drain}
+C {devices/lab_pin.sym} 5120 1130 0 1 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 5120 1100 0 1 {name=l243 lab=vss}
+T {difference: gm times 66 mV, 1.2 to 1.5 uA} 5140 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5900 900 0 0 {name=MDACCASCODE L=1 W=2 nf=1}
+C {devices/lab_pin.sym} 5920 870 0 1 {name=l244 lab=vbdac}
+C {devices/lab_pin.sym} 5880 900 0 0 {name=l245 lab=vbnc}
+C {devices/lab_pin.sym} 5920 930 0 1 {name=l246 lab=dac_branch_drain}
+C {devices/lab_pin.sym} 5920 900 0 1 {name=l247 lab=vss}
+T {branch drain near 0.3 V at any supply} 5940 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 1100 0 0 {name=MDACBRANCH L=16 W=8 nf=2}
+C {devices/lab_pin.sym} 5920 1070 0 1 {name=l248 lab=dac_branch_drain}
+C {devices/lab_pin.sym} 5880 1100 0 0 {name=l249 lab=replica_low_drain}
+C {devices/lab_pin.sym} 5920 1130 0 1 {name=l250 lab=vss}
+C {devices/lab_pin.sym} 5920 1100 0 1 {name=l251 lab=vss}
+T {copy of the difference diode} 5940 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5900 600 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=146}
+C {devices/lab_pin.sym} 5920 570 0 1 {name=l252 lab=vdd}
+C {devices/lab_pin.sym} 5880 600 0 0 {name=l253 lab=vbdac}
+C {devices/lab_pin.sym} 5920 630 0 1 {name=l254 lab=vbdac}
+C {devices/lab_pin.sym} 5920 600 0 1 {name=l255 lab=vdd}
+T {146 copies of the DAC unit: span 25.2 to 27.4 mV over the corners; the full difference current, not half into 73 units,
+so the 40 pF on vbdac settles within 20 us of en; mult keeps the unit geometry, whose corner shift depends on width} 8940 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5900 750 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
+C {devices/lab_pin.sym} 5920 720 0 1 {name=l256 lab=vdd}
+C {devices/lab_pin.sym} 5880 750 0 0 {name=l257 lab=en}
+C {devices/lab_pin.sym} 5920 780 0 1 {name=l258 lab=vbdac}
+C {devices/lab_pin.sym} 5920 750 0 1 {name=l259 lab=vdd}
+T {vbdac to its off rail} 5940 730 0 0 0.2 0.2 {}
