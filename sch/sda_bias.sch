@@ -230,12 +230,12 @@ C {devices/lab_pin.sym} 5880 1100 0 0 {name=l249 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5920 1130 0 1 {name=l250 lab=vss}
 C {devices/lab_pin.sym} 5920 1100 0 1 {name=l251 lab=vss}
 T {copy of the difference diode} 5940 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5900 600 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=130}
+C {sky130_fd_pr/pfet_01v8.sym} 5900 600 0 0 {name=MDACDIODE L=20 W=0.42 nf=1 mult=118}
 C {devices/lab_pin.sym} 5920 570 0 1 {name=l252 lab=vdd}
 C {devices/lab_pin.sym} 5880 600 0 0 {name=l253 lab=vbdac}
 C {devices/lab_pin.sym} 5920 630 0 1 {name=l254 lab=vbdac}
 C {devices/lab_pin.sym} 5920 600 0 1 {name=l255 lab=vdd}
-T {130 copies of the DAC unit: span 25 mV or more at every corner; the full difference current, not half into 65 units,
+T {118 copies of the DAC unit: span 24 mV or more also with low resistors at ss; the full difference current, not half into 59 units,
 so the 40 pF on vbdac settles within 20 us of en; mult keeps the unit geometry, whose corner shift depends on width} 8940 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5900 750 0 0 {name=MOFFDAC L=0.15 W=0.5 nf=1}
 C {devices/lab_pin.sym} 5920 720 0 1 {name=l256 lab=vdd}
