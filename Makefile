@@ -53,7 +53,7 @@ tb: all
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
 mc: all
-	signoff sim $(CONFIG) cal cm conversion --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim $(CONFIG) cal cm conversion --schematic --corner $(CORNER) --samples $(SAMPLES)
 
 loops: all
 	signoff sim $(CONFIG) loops --corner $(CORNER)
