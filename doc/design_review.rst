@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
+The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. The first cut was then reviewed from its measured figures (cases 14 to 19), and the plan revised after it was reviewed once more (cases 20 to 25, the second review of the revised common-mode loop and trim reference). Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Rows gain, thd and dm_phase_margin at vicm 0.4 and 0.6 V at every corner. The gain bench prints the tail's source-drain voltage (tail_vsd).
    * - 2. The CMFB pairs saturate on the 1.0 Vpp tone, so tail mismatch moves the output common mode by tens of mV.
      - serious
-     - Split-tail nfet_01v8_lvt pairs with a 115 kOhm res_high_po between the sources, linear beyond +-0.35 V.
-     - Row output_cm (8 samples at every corner). The cm bench prints detector_peak_ratio, the detector's gain at the tone peak over its gain at rest.
+     - Split-tail nfet_01v8_lvt pairs with 33 kOhm of res_high_po between the sources and 7 uA tails, linear to about +-0.3 V; W/L = 600 sense devices in weak inversion.
+     - Row output_cm (8 samples at every corner). The cm bench prints the tone residue and the saturation margins of the sense devices, their tails and the summing mirror over the tone.
    * - 3. The StrongARM sees the whole amplifier bandwidth, so decision noise exceeds the trim step.
      - serious
      - sda_lowpass (about 223 kOhm and 2 pF of gate, 0.5 us) ahead of sda_swap, and 3 settling cycles a bit.
@@ -33,8 +33,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Row dm_phase_margin at every corner and both vicm ends.
    * - 6. Current imbalance between sources and sinks moves the output common mode by dI/G_cm.
      - serious
-     - CMFB transconductance near 40 uS and matched nfet current sources at one length and density.
-     - Row output_cm.
+     - G_cm of about 130 uS, pfet sources at L = 8, nfet sources on vbn at L = 6, the cmctl diode and the vbp branch cascoded on vbnc, the trim DAC's net current into the folding nodes zero, and the fixed sinks sized for a centred nominal output common mode.
+     - Row output_cm; the cm bench prints the static error with no tone.
    * - 7. An en pulse shorter than a clock period cuts the bias while the synchroniser misses it.
      - serious
      - bias_en is the synchronised enable, en resets the controller asynchronously and is released through two flops.
@@ -49,7 +49,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The README's table of CPU minutes for each bench at each corner, from one whole run.
    * - 10. The cmctl pole is gm/3Cgs or lower, since the diode drives every controlled sink.
      - minor
-     - The pole is set from the real gate area of the L = 3 sinks and kept above the CM unity-gain frequency.
+     - The cmctl diode carries 14 uA, two thirds of each controlled sink, and the diode and sinks are L = 4, so the pole stays well above the CM unity-gain frequency.
      - Row cm_phase_margin.
    * - 11. A code found cold gives over 1 mV of offset once the chip is warm, because the DAC current is fixed while gm1 falls.
      - serious
@@ -63,3 +63,52 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - serious
      - Rf/Rin is drawn at 4.08, with Rin segments 2% short, which centres the always-negative error of a loop gain near 30.
      - Configuration signoff/crossings.toml holds the gain row at 95 C with low resistors.
+   * - 14. At ss_1v62_m40 the summing diode holds the summing node at 0.35 V, so at the 1.05 V output peak the output-side lvt device has almost no drain-source voltage.
+     - serious
+     - A level-shifted summing diode: an nfet_01v8_lvt follower from the summing node drives the mirror gates, and the node sits at 0.83 V at ss_1v62_m40 with no tone.
+     - The cm bench's sense and mirror margins (sense_margin_mv, mirror_margin_mv) and row output_cm at every corner.
+   * - 15. The detector tails leave saturation at the 0.55 V trough.
+     - serious
+     - Sense devices at W/L = 600 in weak inversion, so their tails keep their saturation voltage over the tone.
+     - The cm bench's tail margin (tail_margin_mv) at every corner.
+   * - 16. A static common-mode error of up to 33 mV, from a loop gain of about 35 and an imbalance of the sinks against the pfet sources over PVT.
+     - serious
+     - As case 6, with the corner dependence taken out by the cascodes on vbnc.
+     - The cm bench's static error (static_error_mv) at every corner and at the crossings.
+   * - 17. Mismatch in the summed current, referred through the detector's linear range, gives 18 to 21 mV sigma.
+     - serious
+     - About four times the area on every device of the loop and of the pfet and vbp references, and a degenerated mirror. The terms and their transfers are listed in the README.
+     - Row output_cm over 8 samples in CI, and the make mc run of 32 samples recorded in doc/mismatch_runs.rst.
+   * - 18. The cm bench's detector figure measured a slope at a forced peak and missed the triode failure of cases 14 and 15.
+     - minor
+     - The figure is replaced by the saturation margins of the detector's devices over the tone.
+     - The cm bench's margins.
+   * - 19. The OTA tail is 36 uA, not the specification's 20 uA.
+     - minor
+     - Kept for loop gain: with the 0.9 MOhm feedback load and the kit's gm/Id of about 17 /V, 20 uA leaves a loop gain near 24 and 4.1 % of gain error. The README's OTA description says so.
+     - Row gain at every corner and both input common modes.
+   * - 20. At ss_1v62_m40 the first cut's sense device leaves its weak-inversion tail near 0.04 V at the trough.
+     - serious
+     - As case 15.
+     - As case 15, and row output_cm at the crossings.
+   * - 21. The sense pairs, the detector tails and the OTA's tail and sources give 4.3 mV sigma together, and the first cut's 18.4 mV points at the vbn and vbp references.
+     - serious
+     - As case 17. The largest terms now are the cmctl diode, the vbp branch and the mirror, each near 1.2 to 1.5 mV at ss_1v62_m40.
+     - As case 17.
+   * - 22. A trim current proportional to absolute temperature moves the span the wrong way.
+     - serious
+     - The DAC reference is a replica pfet_01v8 pair at five times the input pair's current density, biased from vbp, with a fixed 66 mV across its gates (1 uA from vbn through 68 kOhm of res_high_po). The difference of its drain currents, gm times 66 mV, falls as 1/T like gm1 and feeds the DAC's diode of 118 units. The span is 28.2 to 33.7 mV at the four corners (schematic, 2026-12-25), where the first cut's fixed current gave 26.4 to about 48 mV. The voltage is a current through res_high_po, so the span is smallest with low resistors, 24.9 mV at ss_1v62_m40.
+     - Rows trim_span and offset at every corner, and row trim_span_crossed of signoff/crossings.toml with low resistors at ss_1v62_95 and ss_1v62_m40.
+   * - 23. A trim DAC current that tracks gm1 changes the current into the folding nodes by about 1.5 uA over temperature.
+     - serious
+     - nfet sinks in sda_trim_dac, mirrored from the DAC reference, take I_DAC/2 from each folding node.
+     - The cm bench's static error at every corner.
+   * - 24. A folded summing node would make the cmctl diode carry the difference of two currents, which turns the common-mode loop positive.
+     - serious
+     - Only the level-shifted summing diode is used.
+     - Rows cm_phase_margin (which refuses positive feedback) and startup at every corner.
+   * - 25. The model's calibrations bring CI to about 31 minutes before the layout and the flow.
+     - minor
+     - The calibration transients use KLU, about 28 % less CPU a run with the same codes. A coarser step did not help, since the clock edges set it. CI is still above 30 minutes on 8 cores.
+     - The README's table of CPU minutes for each bench at each corner.
+

@@ -57,3 +57,12 @@ Mirrors of unequal length or finger width
 
 N-well notches and small metal3 pieces in the first core layout
    The first drawing of sda_core had 8 N-well spacing errors (nwell.2a) and 5 to 15 metal3 area errors (m3.6), in Magic and in KLayout alike. Each pfet's own well from the kit's device procedure reaches 0.27 um past its guard ring, while the well drawn over a row of pfets on one body net stopped 0.2 um short of the guard rings, so the gaps between neighbouring wells were left as notches under 1.27 um. The metal3 errors were the trunks of ports that meet a single channel, which were only a 0.4 um square. The row's well now covers every device well of the run, and every trunk is at least 1.4 um long.
+
+Cal bench CPU time that a coarser step did not reduce
+   The cal bench took about 5 CPU minutes a run at tt_1v80_27. A larger maximum step was expected to shorten the wait and the time between comparisons, but a trace of the accepted time points showed that the clock edges set the step. Each edge is a breakpoint, after which the step restarts near 0.02 ns and at most doubles, so it reaches 100 ns for only three or four points a half period, and a maximum step of 1 us removed 2 % of the points. Most of the time went to device evaluation and the sparse solver. The calibration transients of the cal, tb and noise benches now use KLU and take about 28 % less CPU, with the same final codes and the same figures to five digits (schematic, tt_1v80_27, 2026-12-25). Device bypass saved a further 20 % but moved the held-code operating points by up to 75 uV input-referred, so it is not used.
+
+THD of -67.6 dBc at ss_1v62_95
+   After the pfet sources moved to L = 8, the THD row at ss_1v62_95 fell from -79.6 to -67.6 dBc (schematic, 2026-12-25). The pfet that feeds the vbnc diode was still L = 1 while the vbp diode had become L = 8, so it carried 3.1 uA instead of 2.5 uA, raised vbnc and put the folding nodes at 0.43 V instead of 0.37 V at ss_1v62_95. At the 0.55 V output trough the nfet cascodes were then near triode. The branch is now L = 8 like the vbp diode, the folding nodes sit at 0.30 V at tt_1v80_27 and 0.37 V at ss_1v62_95, and the THD there is -79.1 dBc.
+
+Trim span under 24 mV with low resistors
+   The trim reference's fixed voltage is 1 uA from vbn through 68 kOhm of res_high_po, so the span follows the resistor corner. With the reference moved onto the L = 6 vbn and L = 8 vbp families, the span at ff_1v98_m40, whose resistors are low, fell to 22.7 mV, and the crossing scan of 2026-12-25 (schematic) found 22.6 mV at ss_1v62_m40 and 23.6 mV at ss_1v62_95, both with low resistors. The DAC's reference diode now has 118 units instead of 146, which gives 24.9 mV at ss_1v62_m40 with low resistors and 28.2 to 33.7 mV at the four corners, at the cost of a step of up to 132 uV at ss_1v62_95. The crossing is kept as row trim_span_crossed of signoff/crossings.toml.
