@@ -12,6 +12,8 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=vref}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=cmctl}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=vbn}
 C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=vbnc}
+C {devices/opin.sym} -400 -160 0 0 {name=p9 lab=shift}
+C {devices/ipin.sym} -400 -130 0 0 {name=p10 lab=mirror}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=MSENSEP L=0.32 W=192 nf=24}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=sum}
@@ -87,14 +89,14 @@ C {devices/lab_pin.sym} 580 -550 0 0 {name=l44 lab=vdd}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MSUM L=2 W=32 nf=4}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l45 lab=sumdeg}
-C {devices/lab_pin.sym} 380 -400 0 0 {name=l46 lab=shift}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l46 lab=mirror}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l47 lab=sum}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l48 lab=vdd}
 T {mirror input, the summed 14 uA} 440 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MMIRROR L=2 W=32 nf=4}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l49 lab=mirrordeg}
-C {devices/lab_pin.sym} 580 -400 0 0 {name=l50 lab=shift}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l50 lab=mirror}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l51 lab=cmctl}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l52 lab=vdd}
 T {1:1 mirror} 640 -420 0 0 0.2 0.2 {}
@@ -104,25 +106,32 @@ C {devices/lab_pin.sym} 420 -780 0 1 {name=l53 lab=vdd}
 C {devices/lab_pin.sym} 380 -750 0 0 {name=l54 lab=sum}
 C {devices/lab_pin.sym} 420 -720 0 1 {name=l55 lab=shift}
 C {devices/lab_pin.sym} 420 -750 0 1 {name=l56 lab=vss}
-T {level shift: the summing node sits one lvt Vgs above the mirror gates} 440 -770 0 0 0.2 0.2 {}
+T {level shift: the summing node sits one lvt Vgs above the mirror gates; shift and mirror are joined one level up, where the loops bench can break this loop} 440 -770 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 200 -750 0 0 {name=CSUM L=4 W=5 nf=1}
+C {devices/lab_pin.sym} 220 -780 0 1 {name=l57 lab=vss}
+C {devices/lab_pin.sym} 180 -750 0 0 {name=l58 lab=sum}
+C {devices/lab_pin.sym} 220 -720 0 1 {name=l59 lab=vss}
+C {devices/lab_pin.sym} 220 -750 0 1 {name=l60 lab=vss}
+T {gate capacitance on the summing node, about 0.35 pF: halves the follower loop's unity-gain frequency for phase margin} 240 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -750 0 0 {name=MSHIFTSINK L=6 W=60 nf=20}
-C {devices/lab_pin.sym} 620 -780 0 1 {name=l57 lab=shift}
-C {devices/lab_pin.sym} 580 -750 0 0 {name=l58 lab=vbn}
-C {devices/lab_pin.sym} 620 -720 0 1 {name=l59 lab=vss}
-C {devices/lab_pin.sym} 620 -750 0 1 {name=l60 lab=vss}
+C {devices/lab_pin.sym} 620 -780 0 1 {name=l61 lab=shift}
+C {devices/lab_pin.sym} 580 -750 0 0 {name=l62 lab=vbn}
+C {devices/lab_pin.sym} 620 -720 0 1 {name=l63 lab=vss}
+C {devices/lab_pin.sym} 620 -750 0 1 {name=l64 lab=vss}
 T {10 uA} 640 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 800 -550 0 0 {name=MDIODECASCODE L=1 W=17 nf=2}
-C {devices/lab_pin.sym} 820 -580 0 1 {name=l61 lab=cmctl}
-C {devices/lab_pin.sym} 780 -550 0 0 {name=l62 lab=vbnc}
-C {devices/lab_pin.sym} 820 -520 0 1 {name=l63 lab=diodedrain}
-C {devices/lab_pin.sym} 820 -550 0 1 {name=l64 lab=vss}
+C {devices/lab_pin.sym} 820 -580 0 1 {name=l65 lab=cmctl}
+C {devices/lab_pin.sym} 780 -550 0 0 {name=l66 lab=vbnc}
+C {devices/lab_pin.sym} 820 -520 0 1 {name=l67 lab=diodedrain}
+C {devices/lab_pin.sym} 820 -550 0 1 {name=l68 lab=vss}
 T {cascode like the OTA's: the diode sees the folding-node voltage of the sinks it drives} 840 -570 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=4 W=56 nf=18}
-C {devices/lab_pin.sym} 820 -430 0 1 {name=l65 lab=diodedrain}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l66 lab=cmctl}
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l67 lab=vss}
-C {devices/lab_pin.sym} 820 -400 0 1 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=3 W=42 nf=14}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l69 lab=diodedrain}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l70 lab=cmctl}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l71 lab=vss}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l72 lab=vss}
 T {diode load, same L and density as the controlled sinks} 840 -420 0 0 0.2 0.2 {}

@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 880 -150 0 0 {name=l34 lab=vbnc}
 C {devices/lab_pin.sym} 920 -120 0 1 {name=l35 lab=foldn}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l36 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSINKP L=6 W=59.7 nf=22}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MSINKP L=6 W=58.3 nf=22}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l37 lab=foldp}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l39 lab=vss}
@@ -87,20 +87,20 @@ C {devices/lab_pin.sym} 520 0 0 1 {name=l40 lab=vss}
 T {fixed sink 10 uA at the vbn density, L = 6 for matching and 1/f noise;
 W sets the output common mode at its nominal centre over the corners} 540 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MCMP L=4 W=84 nf=28}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MCMP L=3 W=63 nf=21}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 lab=foldp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=cmctl}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vss}
 T {controlled sink 20 uA, 1.5x the cmctl diode; L = 4 keeps the cmctl pole above the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=6 W=59.7 nf=22}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=6 W=58.3 nf=22}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 lab=foldn}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l48 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MCMN L=4 W=84 nf=28}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MCMN L=3 W=63 nf=21}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l49 lab=foldn}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l50 lab=cmctl}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l51 lab=vss}
