@@ -9,7 +9,7 @@ cm: output common mode at rest and while carrying the 1.0 Vpp tone, and the dete
 .include ../build/sch/sda_feedback.spice
 .include core_wires.inc
 xota vdd 0 vinp vinn outp outn foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
-xcmfb vdd 0 outp outn vref cmctl vbn vbnc sda_cmfb
+xcmfb vdd 0 outp outn vref cmctl vbn vbnc shift shift sda_cmfb
 xfeedback inp inn vinp vinn outp outn 0 sda_feedback
 xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
 

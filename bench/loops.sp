@@ -1,4 +1,4 @@
-loops: differential and common-mode loop gain, broken at the OTA outputs by series probes
+loops: differential and common-mode loop gain, broken at the OTA outputs by series probes, and the summing diode's own loop
 
 .param vdd=1.8 vicm=0.5 code=256
 .include amplifier.inc
@@ -11,6 +11,12 @@ vproben outn otan dc 0 ac 0
 iinjectp 0 otap dc 0 ac 0
 iinjectn 0 otan dc 0 ac 0
 
+* the level-shifted summing diode of a second detector, its inputs at vref, broken between the follower and the mirror gates
+.include ../build/sch/sda_cmfb.spice
+xlocal vdd 0 vref vref vref localcmctl vbn vbnc localshift localmirror sda_cmfb
+vprobelocal localmirror localshift dc 0 ac 0
+iinjectlocal 0 localshift dc 0 ac 0
+
 vcommon common 0 {vicm}
 rsourcep common inp 200
 rsourcen common inn 200
@@ -18,7 +24,7 @@ rsourcen common inn 200
 .control
 set wr_singlescale
 set wr_vecnames
-save v(otap) v(otan) v(outp) v(outn) i(vprobep) i(vproben)
+save v(otap) v(otan) v(outp) v(outn) i(vprobep) i(vproben) v(localshift) v(localmirror) i(vprobelocal)
 
 * differential: voltage probe, then current injection
 alter vprobep acmag=1
@@ -65,5 +71,25 @@ let vy_im = imag(vy)
 let ip_re = real(ip)
 let ip_im = imag(ip)
 wrdata cm.txt vx_re vx_im vy_re vy_im ip_re ip_im
+
+* summing diode
+alter iinjectp acmag=0
+alter iinjectn acmag=0
+alter vprobelocal acmag=1
+ac dec 20 1k 1g
+set local_voltage = $curplot
+alter vprobelocal acmag=0
+alter iinjectlocal acmag=1
+ac dec 20 1k 1g
+let vx = {$local_voltage}.v(localshift)
+let vy = {$local_voltage}.v(localmirror)
+let ip = -i(vprobelocal)
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let vy_re = real(vy)
+let vy_im = imag(vy)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+wrdata local.txt vx_re vx_im vy_re vy_im ip_re ip_im
 .endc
 .end

@@ -50,10 +50,12 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.loops")
     parser.add_argument("differential")
     parser.add_argument("common")
+    parser.add_argument("local", nargs="?", help="a local loop inside the common-mode loop, printed as local_*")
     options = parser.parse_args(arguments)
     try:
         dm_ugf, dm_pm, dm_gain = sweep(options.differential)
         cm_ugf, cm_pm, cm_gain = sweep(options.common)
+        local = sweep(options.local) if options.local else None
     except BadData as error:
         sys.exit(f"meas.loops: {error}")
     print(f"dm_loop_gain = {dm_gain:.5g}")
@@ -63,6 +65,11 @@ def main(arguments=None):
     print(f"cm_ugf_mhz = {cm_ugf / 1e6:.5g}")
     print(f"cm_pm_deg = {cm_pm:.4g}")
     print(f"ugf_ratio = {cm_ugf / dm_ugf:.4g}")
+    if local:
+        local_ugf, local_pm, local_gain = local
+        print(f"local_loop_gain = {local_gain:.5g}")
+        print(f"local_ugf_mhz = {local_ugf / 1e6:.5g}")
+        print(f"local_pm_deg = {local_pm:.4g}")
 
 
 if __name__ == "__main__":
