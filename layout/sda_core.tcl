@@ -3,30 +3,33 @@
 
 # transistors as in the schematics: name, device, total w, l, fingers, drain gate source body
 set transistors {
-    MTAIL    pfet    36   1    6   tail    vbp     vdd     vdd
+    MTAIL    pfet    288  8    72  tail    vbp     vdd     vdd
     MINP     pfet    200  0.25 20  foldn   vinp    tail    tail
     MINN     pfet    200  0.25 20  foldp   vinn    tail    tail
-    MTOPP    pfet    13   1    2   topp    vbp     vdd     vdd
+    MTOPP    pfet    104  8    26  topp    vbp     vdd     vdd
     MCASP    pfet    12   0.5  2   drivep  vbpc    topp    vdd
-    MTOPN    pfet    13   1    2   topn    vbp     vdd     vdd
+    MTOPN    pfet    104  8    26  topn    vbp     vdd     vdd
     MCASN    pfet    12   0.5  2   driven  vbpc    topn    vdd
     MNCP     nfet    16   1    2   drivep  vbnc    foldp   vss
     MNCN     nfet    16   1    2   driven  vbnc    foldn   vss
-    MSINKP   nfet    39.3 3    13  foldp   vbn     vss     vss
-    MCMP     nfet    60   3    20  foldp   cmctl   vss     vss
-    MSINKN   nfet    39.3 3    13  foldn   vbn     vss     vss
-    MCMN     nfet    60   3    20  foldn   cmctl   vss     vss
-    MSENSEP  nlvt    20   0.5  4   sum     outp    sourcep vss
-    MREFP    nlvt    20   0.5  4   vdd     vref    refp    vss
-    MTAILSP  nfet    9    3    3   sourcep vbn     vss     vss
-    MTAILRP  nfet    9    3    3   refp    vbn     vss     vss
-    MSENSEN  nlvt    20   0.5  4   sum     outn    sourcen vss
-    MREFN    nlvt    20   0.5  4   vdd     vref    refn    vss
-    MTAILSN  nfet    9    3    3   sourcen vbn     vss     vss
-    MTAILRN  nfet    9    3    3   refn    vbn     vss     vss
-    MSUM     pfet    12   2    2   sum     sum     vdd     vdd
-    MMIRROR  pfet    12   2    2   cmctl   sum     vdd     vdd
-    MDIODE   nfet    18   3    6   cmctl   cmctl   vss     vss
+    MSINKP   nfet    60.5 6    22  foldp   vbn     vss     vss
+    MCMP     nfet    84   4    28  foldp   cmctl   vss     vss
+    MSINKN   nfet    60.5 6    22  foldn   vbn     vss     vss
+    MCMN     nfet    84   4    28  foldn   cmctl   vss     vss
+    MSENSEP  nlvt    192  0.32 24  sum     outp    sourcep vss
+    MREFP    nlvt    192  0.32 24  vdd     vref    refp    vss
+    MTAILSP  nfet    42   6    14  sourcep vbn     vss     vss
+    MTAILRP  nfet    42   6    14  refp    vbn     vss     vss
+    MSENSEN  nlvt    192  0.32 24  sum     outn    sourcen vss
+    MREFN    nlvt    192  0.32 24  vdd     vref    refn    vss
+    MTAILSN  nfet    42   6    14  sourcen vbn     vss     vss
+    MTAILRN  nfet    42   6    14  refn    vbn     vss     vss
+    MSUM     pfet    32   2    4   sum     shift   sumdeg  vdd
+    MMIRROR  pfet    32   2    4   cmctl   shift   mirrordeg vdd
+    MSHIFT   nlvt    20   0.5  4   vdd     sum     shift   vss
+    MSHIFTSINK nfet  60   6    20  shift   vbn     vss     vss
+    MDIODECASCODE nfet 17 1    2   cmctl   vbnc    diodedrain vss
+    MDIODE   nfet    56   4    18  diodedrain cmctl vss    vss
 }
 
 # res_high_po of w 0.35 as in the schematics: name, first node, last node, strings in parallel,
@@ -38,24 +41,34 @@ set resistors {
     RINP     inn     vinp    3  12  47.06
     RFP      vinp    outn    1  16  48
     RGP      vinp    vss     2  18  48
-    RDEGP    refp    sourcep 1  2   57.5
-    RDEGN    refn    sourcen 1  2   57.5
+    RDEGP    refp    sourcep 1  2   16.5
+    RDEGN    refn    sourcen 1  2   16.5
     RDUMMY   vss     vss     1  1   48
+}
+
+# res_high_po of w 1.41, one segment each, drawn side by side in one n-well on vdd:
+# name, first node, last node, length
+set wide_resistors {
+    RSUM        sumdeg    vdd  28
+    RMIRROR     mirrordeg vdd  28
+    RWIDEDUMMY  vdd       vdd  28
 }
 
 # rows from the bottom, NAME/k one of k equal parts
 # the input pair is common-centroid, the sense pairs and their tails interdigitated
 set rows {
-    {RDUMMY RINN RFN RGN RDUMMY RDEGN}
-    {RDUMMY RINP RFP RGP RDUMMY RDEGP}
-    {MTAIL MINP/2 MINN/2 MINN/2 MINP/2}
-    {MTOPP MCASP MTOPN MCASN MSUM MMIRROR}
-    {MNCP MNCN MDIODE MTAILSP/3 MTAILRP/3 MTAILSP/3 MTAILRP/3 MTAILSP/3 MTAILRP/3
-     MTAILSN/3 MTAILRN/3 MTAILSN/3 MTAILRN/3 MTAILSN/3 MTAILRN/3}
-    {MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4
-     MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4}
+    {RDUMMY RINN RFN RGN RDUMMY RDEGN RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
+    {RDUMMY RINP RFP RGP RDUMMY RDEGP RDUMMY}
+    {MTAIL/4 MINP/2 MINN/2 MINN/2 MINP/2 MTAIL/4}
+    {MTAIL/4 MTAIL/4}
+    {MTOPP/2 MTOPN/2 MCASP MCASN MSUM MMIRROR}
+    {MTOPN/2 MTOPP/2}
+    {MNCP MNCN MDIODECASCODE MDIODE MSHIFT MSHIFTSINK}
     {MCMP/2 MSINKP MCMP/2}
     {MCMN/2 MSINKN MCMN/2}
+    {MTAILSP/2 MTAILRP/2 MTAILSP/2 MTAILRP/2 MTAILSN/2 MTAILRN/2 MTAILSN/2 MTAILRN/2}
+    {MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4
+     MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4}
 }
 
 set ports {vdd vss inp inn outp outn drivep driven vref foldp foldn vbp vbpc vbnc vbn}
@@ -237,6 +250,56 @@ proc place_resistor {name x base} {
     return $x
 }
 
+# w 1.41 segments side by side in one cell, its guard ring on vdd, returns the right edge
+set wide_pitch 1.89
+proc place_wide_resistors {names x base} {
+    global wide_resistors wide_pitch
+    set length {}
+    foreach name $names {
+        lassign [entry $wide_resistors 4 $name] n first last l
+        if {$length ne "" && $l != $length} {error "$name: segments side by side need one length"}
+        set length $l
+    }
+    set count [llength $names]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $length nx $count \
+                  guard 1 n_guard 1 viagt 100]
+    load $cell
+    set fixed [property FIXED_BBOX]
+    load sda_core
+    set half_width [expr {[lindex $fixed 2] / 200.0}]
+    set half_height [expr {[lindex $fixed 3] / 200.0}]
+    set xc [expr {$x + $half_width + 0.6}]
+    set yc [expr {$base + $half_height + 0.8}]
+    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+    set head [expr {$length / 2.0 + 1.0}]
+
+    # ring on vdd, left of the first segment
+    set xb [expr {$xc - $half_width + 0.6}]
+    via13 $xb [expr {$yc + $half_height}]
+    drop vdd $xb [expr {$yc + $half_height}]
+    set index 0
+    foreach name $names {
+        lassign [entry $wide_resistors 4 $name] n first last
+        set xs [expr {$xc + ($index - ($count - 1) / 2.0) * $wide_pitch}]
+        incr index
+        if {$first eq $last} {
+            via12 $xs [expr {$yc - $head}]
+            via12 $xs [expr {$yc + $head}]
+            rect m2 [expr {$xs - 0.13}] [expr {$yc - $head}] [expr {$xs + 0.13}] [expr {$yc + $head}]
+            via23 $xs [expr {$yc + $head}]
+            drop $first $xs [expr {$yc + $head}]
+        } else {
+            # the lower end rises on metal3 beside the upper one
+            via13 [expr {$xs - 0.36}] [expr {$yc + $head}]
+            drop $first [expr {$xs - 0.36}] [expr {$yc + $head}]
+            via13 [expr {$xs + 0.36}] [expr {$yc - $head}]
+            drop $last [expr {$xs + 0.36}] [expr {$yc - $head}]
+        }
+    }
+    return [list [expr {$xc + $half_width + 0.6}] [expr {$yc + $half_height + 0.8 - $base}]]
+}
+
 proc kind_of {entry} {
     global transistors
     set name [lindex [split $entry /] 0]
@@ -246,10 +309,26 @@ proc kind_of {entry} {
     return {resistor vss}
 }
 
+set wide_names [lmap {n first last length} $wide_resistors {set n}]
+
+# every transistor placed once in all
+set placed {}
+foreach row $rows {
+    foreach entry $row {
+        lassign [split $entry /] name parts
+        if {$parts eq ""} {set parts 1}
+        dict incr placed $name [expr {720720 / $parts}]
+    }
+}
+foreach {n kind w l nf d g s b} $transistors {
+    if {![dict exists $placed $n] || [dict get $placed $n] != 720720} {error "$n is not placed exactly once"}
+}
+
 # rows and channels right of the spine
 set every $ports
 foreach {n kind w l nf d g s b} $transistors {lappend every $d $g $s $b}
 foreach {n first last strings units length} $resistors {lappend every $first $last}
+foreach {n first last length} $wide_resistors {lappend every $first $last}
 set spine_width [expr {([llength [lsort -unique $every]] + 1) * $track_pitch}]
 set x_start [expr {$spine_width + 1.0}]
 set y 0.0
@@ -267,8 +346,18 @@ foreach row $rows {
                 if {$n eq $entry} {set height [expr {max($height, $length + 4.4)}]}
             }
         }
-        foreach entry $row {
-            set x [place_resistor $entry $x $y]
+        set group {}
+        foreach entry [concat $row end] {
+            if {$entry in $wide_names} {
+                lappend group $entry
+                continue
+            }
+            if {$group ne ""} {
+                lassign [place_wide_resistors $group $x $y] x group_height
+                set height [expr {max($height, $group_height)}]
+                set group {}
+            }
+            if {$entry ne "end"} {set x [place_resistor $entry $x $y]}
         }
         set top [expr {$y + $height}]
     } else {
@@ -284,7 +373,7 @@ foreach row $rows {
             lassign [split $entry /] name parts
             if {$parts eq ""} {set parts 1}
             set here [kind_of $entry]
-            if {$previous ne "" && [lindex $here 0] eq "pfet" && $here ne $previous} {
+            if {$previous ne "" && $here ne $previous && "pfet" in [list [lindex $here 0] [lindex $previous 0]]} {
                 set x [expr {$x + $well_gap}]
             }
             set width [place_transistor $name $parts $x $top]
