@@ -249,7 +249,8 @@ proc place_resistor {name x base} {
     return $x
 }
 
-# w 1.41 segments side by side in one cell, its guard ring on vdd, returns the right edge
+# w 1.41 segments side by side in one cell, its guard ring on vdd, returns the right edge and height
+# the kit's segment pitch at nx > 1
 set wide_pitch 1.89
 proc place_wide_resistors {names x base} {
     global wide_resistors wide_pitch
@@ -310,7 +311,7 @@ proc kind_of {entry} {
 
 set wide_names [lmap {n first last length} $wide_resistors {set n}]
 
-# every transistor placed once in all
+# every transistor placed once in all, counted in parts of 720720, which every part count divides
 set placed {}
 foreach row $rows {
     foreach entry $row {
