@@ -81,30 +81,32 @@ CPU minutes of each bench at each corner in the same whole run, summed over its 
 
 ## Drawn core
 
-sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source. The detector pairs and their tails are interdigitated part by part, and each row of resistor strings has a dummy segment at each end, with both its terminals on vss. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
+sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, and each controlled sink is split in halves on both sides of its fixed sink. The detector pairs and their tails are interdigitated part by part. The feedback strings of both sides and the degeneration resistors share one row, with a dummy segment at each end and between the strings, both its terminals on vss. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
-The core alone, from `signoff run signoff/sda_core.toml` of 2026-12-25 at 19:53 UTC, which ended in SIGNOFF PASS and caught both planted faults:
+The core alone, from `signoff run signoff/sda_core.toml` of 2026-12-25 at 20:22 UTC (1 min 47 s on 2 cores), which ended in SIGNOFF PASS and caught both planted faults:
 
 | Check | Result |
 |---|---|
 | DRC, Magic and KLayout | no violation |
-| LVS | 206 devices and 15 ports match |
-| Area | 140.6 by 258.3 um, 36308 um2 |
-| Wiring capacitance | 1224 fF in all; 54 and 63 fF on the OTA inputs, 49 and 54 fF on outp and outn, 18 and 20 fF on drivep and driven, counting coupling |
-| core_gain, extracted | 3.9309 at tt_1v80_27 vicm 0.6 to 3.9580 at ss_1v62_m40 vicm 0.4, met at every corner |
+| LVS | 211 devices and 15 ports match |
+| Area | 367.8 by 230.0 um, 84582 um2 |
+| Wiring capacitance | 5444 fF in all, counting coupling: 88 and 71 fF on the OTA inputs vinp and vinn, 98 and 99 fF on drivep and driven, 100 and 115 fF on outp and outn, 376 fF on cmctl, 226 fF on the summing node and 173 fF on the level-shifted node |
+| core_gain, extracted | 3.9380 at tt_1v80_27 vicm 0.4 to 3.9680 at ss_1v62_m40 vicm 0.4, met at every corner |
 
-The benches of the whole amplifier on the extracted core, each run alone with `signoff sim signoff/sokdiagamp.toml BENCH --corner CORNER -j 2` on 2026-12-25 (the other blocks from the schematic). These are single runs while designing, not a whole run. Each figure is the worst over the bench's input common modes.
+The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 4 to 6 um long, and the detector's devices several times larger. cmctl carries the most wiring capacitance, which is small beside the several pF of gate on it. The summing node and the level-shifted node run on trunks from the detector's row to the rows of the follower and the mirror.
+
+The benches of the whole amplifier on the extracted core, run with `signoff sim signoff/sokdiagamp.toml BENCHES --corner CORNER` on 2026-12-25 (the other blocks from the schematic). These are single runs while designing, not a whole run. Each figure is the worst over the bench's input common modes.
 
 | Row | Limit | tt_1v80_27 | ss_1v62_95 | ss_1v62_m40 | ff_1v98_m40 | Runs (UTC) |
 |---|---|---|---|---|---|---|
-| gain | 3.84 to 4.16 | 3.9309 | 3.9392 | | | 19:35, 19:43 |
-| thd | at most -60 dBc | -86.55 | -82.16 | | | 19:35, 19:43 |
-| noise | at most 180 nV/rtHz | 151.0 | 166.5 | | | 19:35, 19:43 |
-| dm_phase_margin | at least 55 deg | 68.20 | 67.49 | 62.65 | 66.21 | 19:35, 19:53 |
-| cm_phase_margin | at least 55 deg | 74.26 | 76.92 | 78.97 | 70.98 | 19:35, 19:53 |
-| cm_ugf_ratio | at least 0.7 | 1.207 | 1.132 | 1.069 | 1.194 | 19:35, 19:53 |
+| gain | 3.84 to 4.16 | 3.9380 | 3.9453 | 3.9661 | 3.9391 | 20:25, 20:50, 20:40, 20:44 |
+| thd | at most -60 dBc | -83.00 | -70.10 | -87.28 | -86.09 | 20:25, 20:50, 20:40, 20:44 |
+| noise | at most 180 nV/rtHz | 132.2 | 149.5 | 119.7 | 111.5 | 20:41, 21:14, 20:55, 21:01 |
+| dm_phase_margin | at least 55 deg | 68.85 | 68.05 | 62.19 | 67.21 | 20:25, 20:50, 20:40, 20:44 |
+| cm_phase_margin | at least 55 deg | 64.54 | 67.83 | 70.64 | 60.31 | 20:25, 20:50, 20:40, 20:44 |
+| cm_ugf_ratio | at least 0.7 | 1.652 | 1.535 | 1.452 | 1.654 | 20:25, 20:50, 20:40, 20:44 |
 
-The tt_1v80_27 runs are those of `make layout`. The output common mode on the tone, a row still open, came to 6.1 to 40.8 mV over the 8 mismatch samples at tt_1v80_27 on the extracted core (4 above 15 mV) and to 3.8 to 32.9 mV on the schematic without wire loads (5 above), both at 19:56 UTC. The sigma is 11.4 and 11.1 mV. Sample by sample the two differ, since the drawn core splits devices into parts that draw their mismatch apart. `signoff run signoff/crossings.toml` at 19:54 UTC holds the gain with the resistors crossed on the extracted core: 3.8969 at ss_1v62_95 with low resistors and vicm 0.6 V, met, SIGNOFF PASS.
+At tt_1v80_27 the four benches ran together with `-j 2` (10.5 min), but noise stopped there because the controller's co-simulation library had not been built, and it was run again alone once `make all` had built it. The other corners ran with `-j 1`, gain, thd and loops together (3.5 to 5.5 min a corner) and noise alone (16 to 20 min a corner, most of it the calibration that precedes .noise). THD at ss_1v62_95 is the worst corner since the common-mode loop was redesigned: the schematic core without wire loads gives -67.57 dBc there (`signoff sim` of thd at 21:00 UTC), so the fall from the -82.16 dBc of the first drawing comes from the schematic, not from the drawing. `signoff sim signoff/crossings.toml gain -j 1` at 21:25 UTC holds the gain with the resistors crossed on the extracted core: 3.9049 at ss_1v62_95 with low resistors and vicm 0.4 V, met. That is a single bench run, not the configuration's whole run. The output common mode on the tone was not measured on this drawing. The cm bench probes the detector's devices by their schematic names for its saturation margins, and the flat extracted core has no such names, so all 8 mismatch samples at tt_1v80_27 stopped at 21:20 UTC with 'no such vector'.
 
 ## Ports
 
