@@ -83,7 +83,7 @@ CPU minutes of each bench at each corner in the same whole run, summed over its 
 
 sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, and each controlled sink is split in halves on both sides of its fixed sink. The detector pairs and their tails are interdigitated part by part. The feedback strings of both sides and the degeneration resistors share one row, with a dummy segment at each end and between the strings, both its terminals on vss. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
-The core alone, from `signoff run signoff/sda_core.toml` of 2026-12-25 at 20:22 UTC (1 min 47 s on 2 cores), which ended in SIGNOFF PASS and caught both planted faults:
+The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 21:33 UTC (1 min 12 s), which ended in SIGNOFF PASS and caught both planted faults:
 
 | Check | Result |
 |---|---|
