@@ -12,10 +12,10 @@ set transistors {
     MCASN    pfet    12   0.5  2   driven  vbpc    topn    vdd
     MNCP     nfet    16   1    2   drivep  vbnc    foldp   vss
     MNCN     nfet    16   1    2   driven  vbnc    foldn   vss
-    MSINKP   nfet    60.5 6    22  foldp   vbn     vss     vss
-    MCMP     nfet    84   4    28  foldp   cmctl   vss     vss
-    MSINKN   nfet    60.5 6    22  foldn   vbn     vss     vss
-    MCMN     nfet    84   4    28  foldn   cmctl   vss     vss
+    MSINKP   nfet    58.3 6    22  foldp   vbn     vss     vss
+    MCMP     nfet    63   3    21  foldp   cmctl   vss     vss
+    MSINKN   nfet    58.3 6    22  foldn   vbn     vss     vss
+    MCMN     nfet    63   3    21  foldn   cmctl   vss     vss
     MSENSEP  nlvt    192  0.32 24  sum     outp    sourcep vss
     MREFP    nlvt    192  0.32 24  vdd     vref    refp    vss
     MTAILSP  nfet    42   6    14  sourcep vbn     vss     vss
@@ -29,7 +29,8 @@ set transistors {
     MSHIFT   nlvt    20   0.5  4   vdd     sum     shift   vss
     MSHIFTSINK nfet  60   6    20  shift   vbn     vss     vss
     MDIODECASCODE nfet 17 1    2   cmctl   vbnc    diodedrain vss
-    MDIODE   nfet    56   4    18  diodedrain cmctl vss    vss
+    MDIODE   nfet    42   3    14  diodedrain cmctl vss    vss
+    CSUM     nfet    5    4    1   vss     sum     vss     vss
 }
 
 # res_high_po of w 0.35 as in the schematics: name, first node, last node, strings in parallel,
@@ -61,9 +62,9 @@ set rows {
     {MTAIL/4 MINP/2 MINN/2 MINN/2 MINP/2 MTAIL/4}
     {MTAIL/4 MTAIL/4 MCASP MCASN MSUM MMIRROR}
     {MTOPP/2 MTOPN/2 MSHIFT MDIODECASCODE MNCP MNCN}
-    {MTOPN/2 MTOPP/2 MDIODE}
-    {MCMP/2 MSINKP MCMP/2}
-    {MCMN/2 MSINKN MCMN/2}
+    {MTOPN/2 MTOPP/2 MDIODE CSUM}
+    {MCMP/3 MSINKP/2 MCMP/3 MSINKP/2 MCMP/3}
+    {MCMN/3 MSINKN/2 MCMN/3 MSINKN/2 MCMN/3}
     {MTAILSP/2 MTAILRP/2 MTAILSP/2 MTAILRP/2 MSHIFTSINK}
     {MTAILSN/2 MTAILRN/2 MTAILSN/2 MTAILRN/2
      MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4
