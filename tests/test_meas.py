@@ -101,6 +101,35 @@ def test_loops_main_prints_ratio(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     dm, cm = analytic_margins(second=2e6)[0], analytic_margins(second=4e6)[0]
     assert float(printed["ugf_ratio"]) == pytest.approx(cm / dm, rel=0.01)
+    assert "local_pm_deg" not in printed
+
+
+def test_loops_main_prints_a_local_loop(tmp_path, capsys):
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(321)]
+    for name, gain, first, second in (("dm", 100.0, 10e3, 2e6), ("cm", 100.0, 10e3, 4e6), ("local", 80.0, 300e3, 30e6)):
+        rows = []
+        for frequency in frequencies:
+            vx, vy, ip = measured(two_pole(frequency, gain=gain, first=first, second=second))
+            rows.append((frequency, vx.real, vx.imag, vy.real, vy.imag, ip.real, ip.imag))
+        write(tmp_path / f"{name}.txt", loops.COLUMNS, rows)
+    loops.main([str(tmp_path / name) for name in ("dm.txt", "cm.txt", "local.txt")])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    ugf, margin = analytic_margins(gain=80.0, first=300e3, second=30e6)
+    assert float(printed["local_ugf_mhz"]) == pytest.approx(ugf / 1e6, rel=0.01)
+    assert float(printed["local_pm_deg"]) == pytest.approx(margin, abs=0.5)
+    assert float(printed["local_loop_gain"]) == pytest.approx(80, rel=0.01)
+
+
+def test_loops_main_fails_on_a_garbled_local_loop(tmp_path):
+    frequencies = [1e3 * 10 ** (index / 40) for index in range(241)]
+    for name in ("dm", "cm"):
+        rows = []
+        for frequency in frequencies:
+            vx, vy, ip = measured(two_pole(frequency))
+            rows.append((frequency, vx.real, vx.imag, vy.real, vy.imag, ip.real, ip.imag))
+        write(tmp_path / f"{name}.txt", loops.COLUMNS, rows)
+    with pytest.raises(SystemExit):
+        loops.main([str(tmp_path / "dm.txt"), str(tmp_path / "cm.txt"), str(CASES / "garbled_loop.txt")])
 
 
 def test_settling_of_exponentials_from_either_side():
