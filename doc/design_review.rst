@@ -78,7 +78,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 17. Mismatch in the summed current, referred through the detector's linear range, gives 18 to 21 mV sigma.
      - serious
      - About four times the area on every device of the loop and of the pfet and vbp references, and a degenerated mirror. The terms and their transfers are listed in the README.
-     - Row output_cm over 8 samples in CI, and the make mc run of 32 samples recorded in doc/mismatch_runs.rst.
+     - Row output_cm over 8 samples in CI. The make mc run of 32 samples at tt_1v80_27 and ss_1v62_m40 is not recorded yet.
    * - 18. The cm bench's detector figure measured a slope at a forced peak and missed the triode failure of cases 14 and 15.
      - minor
      - The figure is replaced by the saturation margins of the detector's devices over the tone.

@@ -66,3 +66,10 @@ THD of -67.6 dBc at ss_1v62_95
 
 Trim span under 24 mV with low resistors
    The trim reference's fixed voltage is 1 uA from vbn through 68 kOhm of res_high_po, so the span follows the resistor corner. With the reference moved onto the L = 6 vbn and L = 8 vbp families, the span at ff_1v98_m40, whose resistors are low, fell to 22.7 mV, and the crossing scan of 2026-12-25 (schematic) found 22.6 mV at ss_1v62_m40 and 23.6 mV at ss_1v62_95, both with low resistors. The DAC's reference diode now has 118 units instead of 146, which gives 24.9 mV at ss_1v62_m40 with low resistors and 28.2 to 33.7 mV at the four corners, at the cost of a step of up to 132 uV at ss_1v62_95. The crossing is kept as row trim_span_crossed of signoff/crossings.toml.
+
+Common-mode bench that could not read the drawn core
+   The cm bench reads the saturation margins of the detector's devices by their schematic names, and the flat netlist extracted from the drawn core has no such names, so every sample of a run on the drawn core stopped with a missing vector (tt_1v80_27, 2026-12-25). The specification judges the output common mode on the schematic, so the cm bench now builds the core from its schematic leaves with wire loads taken from the drawn core's extraction.
+
+Summing diode's own loop with 46 degrees of margin
+   The loops bench's new measurement of the level-shifted summing diode, broken between the follower and the mirror gates, gave 45.6 degrees at ff_1v98_m40 and 50.5 at tt_1v80_27 (schematic detector, 2026-12-25), because the follower drives about 0.5 pF of mirror gate while the summing node itself is light. A gate capacitor of about 0.35 pF on the summing node took the margin to 70 degrees but cost 7 degrees of the common-mode loop's margin, which fell to 50.2 at ff_1v98_m40. The capacitor is now about 0.17 pF, and the cmctl diode and the controlled sinks went back from L = 4 to L = 3, which raises the cmctl pole. The summing diode's margin is 62 to 67 degrees and the common-mode loop's 63 to 73 at the four corners on the schematic.
+

@@ -1,7 +1,8 @@
 """Prints the README's tables from one whole signoff run (build/signoff/sokdiagamp by default).
 
-results: every row of report.json with its limit, figure, worst corner and source. Every figure of
-this project so far is simulated from the schematic netlists; a row without a figure has no bench yet.
+results: every row of report.json with its limit, figure, worst corner and source. The benches simulate
+the extracted core with the other blocks from their schematics, except those of SCHEMATIC_ROWS, which
+build the core from its schematic leaves; a row without a figure has no bench yet.
 
 cpu: minutes of each bench at each corner. A run's time is from its first command file, written as
 it starts, to the last file it wrote; every run is one single-threaded process, so with no more runs
@@ -15,7 +16,12 @@ import re
 import sys
 
 ITEM = re.compile(r"^(?P<figure>.+?) \((?P<limit>(?:at (?:least|most)|no limit)[^)]*)\) at (?P<where>[^;]+)")
-STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed) on the schematic: (?P<rest>.*)$")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed) on the [^:]+: (?P<rest>.*)$")
+SCHEMATIC_ROWS = {"output_cm", "summing_loop_margin"}
+
+
+def source(name):
+    return "schematic" if name in SCHEMATIC_ROWS else "extracted core"
 NOT_MEASURED = re.compile(r"^stretch row (?P<name>\w+), not measured: (?P<reason>.*)$")
 
 
@@ -28,7 +34,7 @@ def rows(report):
         match = ITEM.match(item["text"])
         if match:
             status = "met" if item["status"] == "pass" else "missed"
-            table.append((item["name"], match["limit"], match["figure"], match["where"], status, "schematic"))
+            table.append((item["name"], match["limit"], match["figure"], match["where"], status, source(item["name"])))
         elif item["status"] == "fail" and "there is no [[bench]]" in item["text"]:
             table.append((item["name"], "", "", "", "not built", ""))
         else:
@@ -39,7 +45,7 @@ def rows(report):
             figure = ITEM.match(match["rest"])
             if not figure:
                 raise ValueError(f"cannot read the stretch note {note!r}")
-            table.append((match["name"], figure["limit"], figure["figure"], figure["where"], f"stretch, {match['verb']}", "schematic"))
+            table.append((match["name"], figure["limit"], figure["figure"], figure["where"], f"stretch, {match['verb']}", source(match["name"])))
         match = NOT_MEASURED.match(note)
         if match:
             table.append((match["name"], "", "", "", f"stretch, not measured: {match['reason']}", ""))

@@ -42,10 +42,10 @@ def test_results_read_met_missed_and_not_built():
         {"name": "pending/offset", "status": "fail", "text": "nothing fails under the pending row"},
     ], ["stretch row noise_stretch, missed on the schematic: 166.5 nV/rtHz (at most 130) at ss_1v62_95; 4 values"]))
     assert table == [
-        ("gain", "at least 3.84, at most 4.16", "3.93", "tt_1v80_27 vicm=0.6", "met", "schematic"),
+        ("gain", "at least 3.84, at most 4.16", "3.93", "tt_1v80_27 vicm=0.6", "met", "extracted core"),
         ("output_cm", "at most 15", "131 mV", "ss_1v62_m40 sample 8", "missed", "schematic"),
         ("flow_hold", "", "", "", "not built", ""),
-        ("noise_stretch", "at most 130", "166.5 nV/rtHz", "ss_1v62_95", "stretch, missed", "schematic"),
+        ("noise_stretch", "at most 130", "166.5 nV/rtHz", "ss_1v62_95", "stretch, missed", "extracted core"),
     ]
 
 
