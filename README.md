@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The table below is the first cut's, from the whole run of 2026-12-25 at 15:28 UTC on the schematic, and no longer describes the circuit: the common-mode loop, the bias, the trim reference and the drawn core have changed since, and output_cm, then missed at 131 mV, is now met on the schematic at 11 mV or less in single-bench runs of the present design (cm bench, 8 samples at the four corners, 2026-12-25 21:45 UTC). The present circuit's figures from single-bench runs while designing are given in Common-mode loop, Drawn core and doc/failures.rst, each with its run; a whole run of the present circuit has not been recorded here yet.
+The table below is the first cut's, from the whole run of 2026-12-25 at 15:28 UTC on the schematic, and no longer describes the circuit: the common-mode loop, the bias, the trim reference and the drawn core have changed since, and output_cm, then missed at 131 mV, came to 10.8 mV at worst on the schematic of the present design, in transient runs of the cm bench's fixture over the same 8 mismatch seeds at the four corners (2026-12-25 at 21:50 UTC, not kept in the project). The present circuit's figures from single-bench runs while designing are given in Common-mode loop, Drawn core and doc/failures.rst, each with its run; a whole run of the present circuit has not been recorded here yet.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
