@@ -73,3 +73,6 @@ Common-mode bench that could not read the drawn core
 Summing diode's own loop with 46 degrees of margin
    The loops bench's new measurement of the level-shifted summing diode, broken between the follower and the mirror gates, gave 45.6 degrees at ff_1v98_m40 and 50.5 at tt_1v80_27 (schematic detector, 2026-12-25), because the follower drives about 0.5 pF of mirror gate while the summing node itself is light. A gate capacitor of about 0.35 pF on the summing node took the margin to 70 degrees but cost 7 degrees of the common-mode loop's margin, which fell to 50.2 at ff_1v98_m40. The capacitor is now about 0.17 pF, and the cmctl diode and the controlled sinks went back from L = 4 to L = 3, which raises the cmctl pole. The summing diode's margin is 62 to 67 degrees and the common-mode loop's 63 to 73 at the four corners on the schematic.
 
+Offset of 252.6 uV at ss_1v62_m40 sample 3
+   In the clean-clone CI run started on 2026-12-25 at 22:15 UTC (extracted core), sample 3 at ss_1v62_m40 ended one trim step (-123 uV) off at 0.5 V, and the Rin and Rg mismatch added about 130 uV at 0.6 V, so the offset row was missed by 2.6 uV. The step there had grown from about 105 to 124 uV when the trim reference's diode was cut from 146 to 118 units to keep the span above 24 mV with low resistors. A span reference that does not follow the resistor corner would let the step shrink again; it is not built, and the row stands in signoff/pending.
+

@@ -142,7 +142,7 @@ The blocks and their ports follow the architecture, with these changes. The trim
 
 Hold en low while the supply ramps and for at least 3 clock cycles after it, with both inputs at 0.5 V. On the rising en, the controller releases through a two-flop synchroniser, turns the bias on and holds code 256 for 32 cycles with the comparator clock stopped. It then runs a binary search with the comparator straight and another with it swapped, 9 bits each, with 3 settling cycles and a majority of 7 decisions a bit. It loads the average of the two codes, rounded half up, raises done 216 cycles after the release and stops the comparator clock and its own sequencer. The multiplexer may select its signal once done is high. A falling en resets the controller at once, and the next rising en calibrates again.
 
-A calibrated code holds the offset only near the temperature and supply at which it was found: the trim DAC's current is fixed, while gm1 of the weak-inversion pair falls as the die warms, so the same code corrects more when warm and less when cold. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). In the whole run of 2026-12-25 at 15:28 UTC (schematic), the held code moved the offset by up to 78 uV over 5 K and 0.1 V (ss_1v62_m40 sample 2), and 23 of the 24 mismatch samples stayed under 250 uV. The 24th, ff_1v98_m40 sample 2, reached 293 uV at 0.4 V, since its calibration had already left 233 uV there; the row stands open in signoff/pending.
+A calibrated code holds the offset only near the temperature and supply at which it was found. The trim DAC's current follows gm1 of the input pair through its reference, so temperature moves a held code little, but the reference still moves the span by about 0.5 % per 0.1 V of supply, and the calibration leaves up to about one step plus the shift over input common mode. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). In the clean-clone CI run started on 2026-12-25 at 22:15 UTC (extracted core, 6 samples at each corner) every held value stayed under 250 uV, the largest 245.7 uV at ss_1v62_m40 sample 3, and the offset row itself was missed by that sample at 252.6 uV (signoff/pending).
 
 ## Setting up and testing
 
