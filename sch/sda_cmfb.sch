@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 220 -780 0 1 {name=l57 lab=vss}
 C {devices/lab_pin.sym} 180 -750 0 0 {name=l58 lab=sum}
 C {devices/lab_pin.sym} 220 -720 0 1 {name=l59 lab=vss}
 C {devices/lab_pin.sym} 220 -750 0 1 {name=l60 lab=vss}
-T {gate capacitance on the summing node, about 0.35 pF: halves the follower loop's unity-gain frequency for phase margin} 240 -770 0 0 0.2 0.2 {}
+T {gate capacitance on the summing node, about 0.17 pF: lowers the follower loop's unity-gain frequency for phase margin} 240 -770 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -750 0 0 {name=MSHIFTSINK L=6 W=60 nf=20}
 C {devices/lab_pin.sym} 620 -780 0 1 {name=l61 lab=shift}

@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 lab=foldp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=cmctl}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vss}
-T {controlled sink 20 uA, 1.5x the cmctl diode; L = 4 keeps the cmctl pole above the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
+T {controlled sink 20 uA, 1.5x the cmctl diode; L = 3 keeps the cmctl pole above the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=6 W=58.3 nf=22}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 lab=foldn}

@@ -83,28 +83,28 @@ CPU minutes of each bench at each corner in the same whole run, summed over its 
 
 The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 600, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V and keeps the detector linear over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates (0.83 V at ss_1v62_m40 with no tone) and the sense devices stay saturated at the 1.05 V output peak. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 1.5 times its current. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance of about 130 uS, so the parts that set currents are matched and Vds-matched:
 
-- the pfet sources of the OTA and the vbp diode are L = 8, the nfet sources on vbn L = 6, the cmctl diode and the controlled sinks L = 4;
+- the pfet sources of the OTA and the vbp diode are L = 8, the nfet sources on vbn L = 6, the cmctl diode and the controlled sinks L = 3;
 - the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp, which took the supply and temperature out of the static error;
 - the mirror has 0.1 V of res_high_po source degeneration, which halves its current mismatch without more gate area on the follower's output;
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks are sized so that the nominal output common mode over the tone is centred over the four corners.
 
-The terms of the mismatch, each the transfer from a 1 mV gate offset of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.86, nfet_01v8_lvt 5.46, nfet_01v8 3.36 mV um), are below for the largest devices. They are from operating points of the cm fixture at the nominal sample, schematic, on 2026-12-25 (not kept in the project); resistor and trim DAC mismatch are not included. Their root sum is 2.91 mV at tt_1v80_27, 2.93 at ss_1v62_95, 3.22 at ss_1v62_m40 and 2.89 at ff_1v98_m40.
+The terms of the mismatch, each the transfer from a 1 mV gate offset of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.86, nfet_01v8_lvt 5.46, nfet_01v8 3.36 mV um), are below for the largest devices. They are from operating points of the cm fixture at the nominal sample at ss_1v62_m40, schematic of the final sizes, on 2026-12-25 at 23:34 UTC (not kept in the project); resistor and trim DAC mismatch are not included. Their root sum is 3.57 mV.
 
 | Device | Cell | Size (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|
-| MDIODE (cmctl diode) | sda_cmfb | 56/4 | 6.76 | 0.224 | 1.52 |
-| MPBRANCH (feeds the vbp diode) | sda_bias | 120/6 | 9.91 | 0.125 | 1.24 |
+| MDIODE (cmctl diode) | sda_cmfb | 42/3 | 6.76 | 0.299 | 2.02 |
+| MPBRANCH (feeds the vbp diode) | sda_bias | 120/6 | 9.83 | 0.125 | 1.23 |
 | MMIRROR | sda_cmfb | 32/2 | 1.68 | 0.733 | 1.23 |
 | MSUM | sda_cmfb | 32/2 | -1.66 | 0.733 | -1.21 |
-| MPDIODE (vbp diode) | sda_bias | 160/8 | 5.96 | 0.164 | 0.97 |
+| MPDIODE (vbp diode) | sda_bias | 160/8 | 5.91 | 0.164 | 0.97 |
 | MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 42/6 | -3.08 | 0.212 | -0.65 each |
-| MCMP, MCMN (controlled sinks) | sda_ota | 84/4 | -3.36 | 0.183 | -0.61 each |
-| MTAIL (OTA tail) | sda_ota | 288/8 | -3.45 | 0.122 | -0.42 |
+| MCMP, MCMN (controlled sinks) | sda_ota | 63/3 | -3.36 | 0.244 | -0.82 each |
+| MTAIL (OTA tail) | sda_ota | 288/8 | -3.42 | 0.122 | -0.42 |
 | MSENSEP, MSENSEN | sda_cmfb | 192/0.32 | -0.49 | 0.697 | -0.34 each |
 | MREFP, MREFN | sda_cmfb | 192/0.32 | 0.48 | 0.697 | 0.33 each |
-| MSINKP, MSINKN (fixed sinks) | sda_ota | 59.7/6 | -1.62 | 0.178 | -0.29 each |
-| MTOPP, MTOPN | sda_ota | 104/8 | -1.23 | 0.203 | -0.25 each |
+| MSINKP, MSINKN (fixed sinks) | sda_ota | 58.3/6 | -1.56 | 0.180 | -0.28 each |
+| MTOPP, MTOPN | sda_ota | 104/8 | -1.22 | 0.203 | -0.25 each |
 
 ## Drawn core
 
