@@ -53,7 +53,7 @@ Vbp branch that did not start
    The cascode on vbnc makes the vbp branch depend on vbnc, which is made from vbp. With vbp at the supply after enable, the first version relied on a 0.2 uA leak to pull vbp down, and against the 45 pF of gate on vbp the startup row rose to 20.3 us at ss_1v62_95. A 2 uA start-up path now pulls vbp down while a weak inverter on vbnc sees it low, and shuts once vbnc is up. The startup row is 10.8 us at its worst.
 
 Mirrors of unequal length or finger width
-   Two early sizings moved every current by 10 to 40 %. The split tails at L = 6, mirrored from an L = 3 diode at the same W/L, carried 40 % more than designed, and a 5 um finger mirrored from 3 um fingers carried 12 % more. Every nfet source on vbn now has the reference diode's L = 6 and fingers of about 3 um, every pfet source has the vbp diode's L = 8 and 4 um fingers, and the cmctl diode has the controlled sinks' L = 4.
+   Two early sizings moved every current by 10 to 40 %. The split tails at L = 6, mirrored from an L = 3 diode at the same W/L, carried 40 % more than designed, and a 5 um finger mirrored from 3 um fingers carried 12 % more. Every nfet source on vbn now has the reference diode's L = 6 and fingers of about 3 um, every pfet source has the vbp diode's L = 8 and 4 um fingers, and the cmctl diode has the controlled sinks' L = 3.
 
 N-well notches and small metal3 pieces in the first core layout
    The first drawing of sda_core had 8 N-well spacing errors (nwell.2a) and 5 to 15 metal3 area errors (m3.6), in Magic and in KLayout alike. Each pfet's own well from the kit's device procedure reaches 0.27 um past its guard ring, while the well drawn over a row of pfets on one body net stopped 0.2 um short of the guard rings, so the gaps between neighbouring wells were left as notches under 1.27 um. The metal3 errors were the trunks of ports that meet a single channel, which were only a 0.4 um square. The row's well now covers every device well of the run, and every trunk is at least 1.4 um long.
