@@ -1,7 +1,7 @@
 cal: one calibration, then the input offset with the code held at three input common modes, before and after drift
 
 .param vdd=1.8 vicm=0.5
-.include chip.inc
+.include chip_schematic.inc
 .include held_code.inc
 vsupply vdd 0 {vdd}
 
@@ -11,6 +11,9 @@ vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
 .save v(outp) v(outn) v(done) v(sourcep) v(vdd)
+* the held-code operating points start from these hints: without them one point at ss_1v62_m40
+* fell back to a transient operating point 4.9 mV away from the transient's own figure
+.nodeset v(xdut.vbp)={vdd-1.25} v(xdut.vbpc)={vdd-1.43} v(xdut.vbnc)=1.07 v(xdut.vbn)=0.63 v(xdut.foldp)=0.35 v(xdut.foldn)=0.35
 * the strongarm decides wrongly at the default reltol of 1e-3
 .options reltol=1e-4 klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
@@ -42,7 +45,7 @@ let t0 = $temp
 let v0 = @vsupply[dc]
 setplot $runplot
 foreach bit $held_bits
-  meas tran level find v(xdut.$bit) at=294u
+  meas tran level find v(xdut.xperiphery.$bit) at=294u
   set level = "$&level"
   setplot const
   let high_$bit = $level gt v0 / 2

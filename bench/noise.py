@@ -36,18 +36,18 @@ def simulate(name, body):
 
 
 def calibrate():
-    body = flattened(ROOT / "bench/chip.inc") + [
+    body = flattened(ROOT / "bench/chip_schematic.inc") + [
         "vsupply vdd 0 {vdd}",
         "vsourcep sourcep 0 {vicm}",
         "vsourcen sourcen 0 {vicm}",
         "venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})",
         ".param vicm=0.5",
-        ".save v(done) " + " ".join(f"v(xdut.{bit})" for bit in BITS),
+        ".save v(done) " + " ".join(f"v(xdut.xperiphery.{bit})" for bit in BITS),
         # klu only here, since it breaks .noise
         ".options reltol=1e-4 klu",
         ".tran 100n 232u 0 1u",
         ".meas tran done_time when v(done)=0.9 rise=1",
-        *(f".meas tran {bit} find v(xdut.{bit}) at=231u" for bit in BITS),
+        *(f".meas tran {bit} find v(xdut.xperiphery.{bit}) at=231u" for bit in BITS),
     ]
     found = simulate("calibrate", body)
     if "done_time" not in found or any(bit not in found for bit in BITS):

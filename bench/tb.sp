@@ -2,7 +2,7 @@ tb: enable, an interrupted calibration, a full calibration, clock stop, then the
 
 .param vdd=1.8 vicm=0.5
 .param tone_amplitude=62.5m
-.include chip.inc
+.include chip_schematic.inc
 vsupply vdd 0 {vdd}
 
 * multiplexer: both inputs held at vicm until the tone starts at 300 us
@@ -12,7 +12,7 @@ vsourcen sourcen 0 sin({vicm} {-tone_amplitude} 10k 300u)
 * en falls during the first calibration and rises again
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd} 60u {vdd} 60.005u 0 70.2u 0 70.205u {vdd})
 
-.save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.clk_cmp) v(xdut.bias_en) i(vsupply)
+.save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.xperiphery.clk_cmp) v(xdut.xperiphery.bias_en) i(vsupply)
 * the strongarm decides wrongly at the default reltol of 1e-3
 .options reltol=1e-4 klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
@@ -25,8 +25,8 @@ run
 let output = v(outp) - v(outn)
 let input = v(inp) - v(inn)
 let done = v(done)
-let clock = v(xdut.clk_cmp)
-let bias = v(xdut.bias_en)
+let clock = v(xdut.xperiphery.clk_cmp)
+let bias = v(xdut.xperiphery.bias_en)
 let current = i(vsupply)
 wrdata tb.txt output input done clock bias current
 .endc
