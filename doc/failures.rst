@@ -76,3 +76,12 @@ Summing diode's own loop with 46 degrees of margin
 Offset of 252.6 uV at ss_1v62_m40 sample 3
    In the clean-clone CI run started on 2026-12-25 at 22:15 UTC (extracted core), sample 3 at ss_1v62_m40 ended one trim step (-123 uV) off at 0.5 V, and the Rin and Rg mismatch added about 130 uV at 0.6 V, so the offset row was missed by 2.6 uV. The step there had grown from about 105 to 124 uV when the trim reference's diode was cut from 146 to 118 units to keep the span above 24 mV with low resistors. A span reference that does not follow the resistor corner would let the step shrink again; it is not built, and the row stands in signoff/pending.
 
+
+CI run over its time limit
+   The CI run of 2026-12-25 was stopped at its limit of 7200 s. Its calibration runs took about 15 CPU minutes each on the extracted core, 359 CPU minutes for the 24 samples, and the dac bench took 14 to 138 CPU minutes a corner for its 8 samples, because each of its 512 operating points on the extracted core fell back to gmin stepping. From the same starting hints, Newton steps through the extracted core failed at nearly every code of a DC sweep (28242 iterations for 21 codes), while the core built from its schematic leaves converged at every code (735 iterations); the extracted netlist has three times as many device instances, one a finger, and its failure was not traced further. The specification judges the offset on schematic transistors, so the cal and tb benches and the noise bench's calibration now build the whole circuit with the core from its schematic leaves and the extraction's wire loads (bench/chip_schematic.inc), which takes about 4 CPU minutes a calibration. The dac bench is one DC sweep over the 512 codes on the same schematic core, 7 CPU seconds a sample. Device bypass halved the calibration's CPU time again but moved the untrimmed figure and one final code, and the held-code check then failed at every sample (27 uV between transient and operating point), so it is still not used.
+
+Held-code operating point on the wrong solution
+   With the core from its schematic leaves, the held-code operating point at 0.4 V of ss_1v62_m40 sample 5 failed gmin and source stepping, fell back to a transient operating point and gave an output 4.9 mV input-referred away from the transient's own figure at the same code, so the run gave no value (2026-12-26). The cal bench now gives nodesets for the bias nets and the folding nodes. The operating point then converges to the transient's figure within 1 uV, and the transient itself is unchanged to seven digits.
+
+Offset of 297.85 uV at ss_1v62_m40 sample 5
+   With the core from its schematic leaves, the whole run of 2026-12-26 missed the offset row at ss_1v62_m40 sample 5 (297.85 uV) and offset_held with it (296.78 uV). The search ended about 1.5 trim steps (-189 uV) off at 0.5 V, and the Rin and Rg mismatch added -109 uV at 0.6 V. A trace of the same deck, with more vectors saved, showed the comparator trip at +2.4 mV of amplifier output in the straight search and at -1.6 mV in the swapped one, and ended at code 233 with +40 uV, two codes above the bench run. Saving vectors changed no figure of the circuit, only the solver's path, so the last decisions of this sample sit within the solver's own noise, and a step of 123 uV leaves no room for them. The row stays in signoff/pending with its three records.

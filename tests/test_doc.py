@@ -54,3 +54,18 @@ def test_results_fail_on_an_unread_row():
         tables.rows(report([{"name": "gain", "status": "fail", "text": "ngspice crashed"}]))
     with pytest.raises(KeyError):
         tables.rows(json.loads('{"checks": {}}'))
+
+
+def test_mismatch_summary_takes_the_largest_in_either_order():
+    from doc import mismatch
+    assert mismatch.summary([1.0, 3.0, 2.0]) == pytest.approx((3, 2.0, 1.0, 3.0))
+    assert mismatch.summary([3.0, 1.0, 2.0])[3] == 3.0
+    assert mismatch.summary([-40.0, -60.0])[3] == -40.0
+
+
+def test_mismatch_table_fails_on_a_missing_row(tmp_path):
+    from doc import mismatch
+    with pytest.raises(ValueError):
+        mismatch.table("tt_1v80_27", {"offset": [(1.0, "uV"), (2.0, "uV")]})
+    with pytest.raises(ValueError):
+        mismatch.summary([1.0])
