@@ -16,12 +16,14 @@ import re
 import sys
 
 ITEM = re.compile(r"^(?P<figure>.+?) \((?P<limit>(?:at (?:least|most)|no limit)[^)]*)\) at (?P<where>[^;]+)")
-STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed) on the [^:]+: (?P<rest>.*)$")
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed)(?: on the [^:]+)?: (?P<rest>.*)$")
 SCHEMATIC_ROWS = {"output_cm", "summing_loop_margin", "offset", "untrimmed_offset", "offset_held",
                   "function_typical", "function", "power", "trim_monotonic"}
 
 
 def source(name):
+    if name == "core_area":
+        return "layout"
     return "schematic" if name in SCHEMATIC_ROWS else "extracted core"
 NOT_MEASURED = re.compile(r"^stretch row (?P<name>\w+), not measured: (?P<reason>.*)$")
 

@@ -69,3 +69,8 @@ def test_mismatch_table_fails_on_a_missing_row(tmp_path):
         mismatch.table("tt_1v80_27", {"offset": [(1.0, "uV"), (2.0, "uV")]})
     with pytest.raises(ValueError):
         mismatch.summary([1.0])
+
+
+def test_results_read_a_stretch_row_measured_on_the_layout():
+    table = tables.rows(report([], ["stretch row core_area, measured: 85280.83 um2 (no limit) at the bounding box of sda_core"]))
+    assert table == [("core_area", "no limit", "85280.83 um2", "the bounding box of sda_core", "stretch, measured", "layout")]

@@ -25,59 +25,60 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The table below is the first cut's, from the whole run of 2026-12-25 at 15:28 UTC on the schematic, and no longer describes the circuit: the common-mode loop, the bias, the trim reference and the drawn core have changed since, and output_cm, then missed at 131 mV, came to 10.8 mV at worst on the schematic of the present design, in transient runs of the cm bench's fixture over the same 8 mismatch seeds at the four corners (2026-12-25 at 21:50 UTC, not kept in the project). The present circuit's figures from single-bench runs while designing are given in Common-mode loop, Drawn core and doc/failures.rst, each with its run; a whole run of the present circuit has not been recorded here yet.
+The table is from the clean-clone CI run of 2026-12-26, started at 03:18 UTC on commit f5e1db2 (`.ci/run`, with `signoff run signoff/sokdiagamp.toml` among its steps), and is generated from that run's report by `python3 doc/tables.py results`. The Source column gives the netlist of the core in each row's bench: the extracted core, or the core built from its schematic leaves with the extraction's wire loads. The other blocks are schematics in every bench. signoff's own report words every row "on the schematic", because every bench holds schematic blocks.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | tt_1v80_27 | met | schematic |
 | function | at most 0 | 0 | tt_1v80_27 | met | schematic |
-| power | at most 300 | 180.092 uW | tt_1v80_27 | met | schematic |
-| offset | at most 250 | 232.86 uV | ff_1v98_m40 sample 2 | met | schematic |
-| trim_span | at least 24 | 26.4 mV | ss_1v62_m40 | met | schematic |
-| trim_monotonic | at least 0 | 0.43988 LSB | ff_1v98_m40 sample 2 | met | schematic |
-| comparator_noise | at most 1 | 0.3287 steps | ff_1v98_m40 | met | schematic |
-| gain | at least 3.84, at most 4.16 | 3.930461 | tt_1v80_27 vicm=0.6 | met | schematic |
-| thd | at most -60 | -79.5724 dBc | ss_1v62_95 vicm=0.4 | met | schematic |
-| noise | at most 180 | 166.5 nV/rtHz | ss_1v62_95 | met | schematic |
-| output_cm | at most 15 | 130.9864 mV | ss_1v62_m40 sample 8 | missed | schematic |
-| cm_ugf_ratio | at least 0.7 | 1.025 | ss_1v62_m40 | met | schematic |
-| dm_phase_margin | at least 55 | 62.02 deg | ss_1v62_m40 vicm=0.4 | met | schematic |
-| cm_phase_margin | at least 55 | 67.9 deg | ff_1v98_m40 | met | schematic |
-| startup | at most 20 | 16.52 us | ss_1v62_m40 | met | schematic |
+| power | at most 300 | 275.732 uW | tt_1v80_27 | met | schematic |
+| offset | at most 250 | 297.85 uV | ss_1v62_m40 sample 5 | missed | schematic |
+| trim_span | at least 24 | 28.012 mV | ff_1v98_m40 | met | extracted core |
+| trim_monotonic | at least 0 | 0.48683 LSB | ff_1v98_m40 sample 4 | met | schematic |
+| comparator_noise | at most 1 | 0.3293 steps | ff_1v98_m40 | met | extracted core |
+| gain | at least 3.84, at most 4.16 | 3.937384 | tt_1v80_27 vicm=0.4 | met | extracted core |
+| thd | at most -60 | -81.0528 dBc | ss_1v62_95 vicm=0.4 | met | extracted core |
+| noise | at most 180 | 156.85 nV/rtHz | ss_1v62_95 | met | extracted core |
+| output_cm | at most 15 | 10.767 mV | ss_1v62_m40 sample 5 | met | schematic |
+| cm_ugf_ratio | at least 0.7 | 1.518 | ss_1v62_m40 | met | extracted core |
+| dm_phase_margin | at least 55 | 62.38 deg | ss_1v62_m40 vicm=0.4 | met | extracted core |
+| cm_phase_margin | at least 55 | 64.26 deg | ff_1v98_m40 | met | extracted core |
+| startup | at most 20 | 12.81 us | ss_1v62_m40 | met | extracted core |
 | model_agreement |  |  |  | not built |  |
 | logic_bench |  |  |  | not built |  |
 | logic_reset |  |  |  | not built |  |
 | flow_setup |  |  |  | not built |  |
 | flow_hold |  |  |  | not built |  |
 | flow_violations |  |  |  | not built |  |
-| offset_held | at most 250 | 293.48 uV | ff_1v98_m40 sample 2 | missed | schematic |
-| untrimmed_offset | no limit | 4684 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
-| thd_stretch | at most -70 | -79.5724 dBc | ss_1v62_95 vicm=0.4 | stretch, met | schematic |
-| noise_stretch | at most 130 | 166.5 nV/rtHz | ss_1v62_95 | stretch, missed | schematic |
-| conversion_mean | no limit | -51.34687 dB | tt_1v80_27, mean of 16 samples | stretch, measured | schematic |
-| conversion_sigma | no limit | 6.624275 dB | tt_1v80_27, sigma of 16 samples | stretch, measured | schematic |
-| conversion_worst | no limit | -46.2009 dB | tt_1v80_27 sample 1 | stretch, measured | schematic |
-| core_area |  |  |  | stretch, not measured: sda_core has no layout yet |  |
+| offset_held | at most 250 | 296.78 uV | ss_1v62_m40 sample 5 | missed | schematic |
+| summing_loop_margin | at least 55 | 62.37 deg | ff_1v98_m40 | met | schematic |
+| untrimmed_offset | no limit | 958.97 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
+| thd_stretch | at most -70 | -81.0528 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
+| noise_stretch | at most 130 | 156.85 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
+| conversion_mean | no limit | -49.01375 dB | tt_1v80_27, mean of 16 samples | stretch, measured | extracted core |
+| conversion_sigma | no limit | 10.80067 dB | tt_1v80_27, sigma of 16 samples | stretch, measured | extracted core |
+| conversion_worst | no limit | -39.688 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
+| core_area | no limit | 85280.83 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-The whole circuit runs at every corner: enable, a calibration that en interrupts, a full calibration, clock stop and the tone, with no function error. The offset after calibration is the worst of 0.4, 0.5 and 0.6 V input common mode with the code found at 0.5 V; offset_held is the same with that code held 5 K and 0.1 V away from the calibration's temperature and supply (see Operation). The output common mode on the tone and offset_held miss their limits and stand in signoff/pending with their analyses. The model and the logic's own benches and flow are not built yet. The configuration signoff/crossings.toml holds the gain at 95 C with the resistors crossed against the transistors: 3.897 at ss_1v62_95 with low resistors and vicm 0.6 V, met, from `signoff run signoff/crossings.toml` in the same `make test`.
+The whole circuit runs at every corner with no function error: enable, a calibration that en interrupts, a full calibration, clock stop and the tone. The offset after calibration is the worst of 0.4, 0.5 and 0.6 V input common mode with the code found at 0.5 V, and offset_held is the same with that code held 5 K and 0.1 V away from the calibration's temperature and supply (see Operation). Both miss their limit at one sample, ss_1v62_m40 sample 5, and stand in signoff/pending with their analysis and records. The model and the logic's own benches and flow are not built yet. In the same CI run, signoff/crossings.toml held the gain at 95 C with the resistors crossed against the transistors (3.905 at worst, ss_1v62_95 with low resistors and vicm 0.4 V) and the trim span at low resistors (25.07 mV at ss_1v62_m40 with low resistors), both met, and signoff/sda_core.toml passed.
 
-CPU minutes of each bench at each corner in the same whole run, summed over its mismatch samples and input common modes, are below. Each run is one single-threaded ngspice process, and its minutes are from the time its command file was written to the time of its last output, which is its CPU time while no more runs than cores are active. The table is generated by `python3 doc/tables.py cpu` from the run folders.
+CPU minutes of each bench at each corner in the same run, summed over its mismatch samples and input common modes, are below. Each run is one single-threaded ngspice process, and its minutes are from the time its command file was written to the time of its last output. That is its CPU time only while no more runs than cores are active: this run used the machine's 8 cores and shared them with a mismatch run at low priority, so the figures include some waiting. The table is generated by `python3 doc/tables.py cpu` from the run folders. The whole `.ci/run` took 31 minutes.
 
 | Bench | ff_1v98_m40 | ss_1v62_95 | ss_1v62_m40 | tt_1v80_27 | Total |
 |---|---|---|---|---|---|
-| cal | 36.90 (6 runs) | 38.07 (6 runs) | 35.15 (6 runs) | 40.85 (6 runs) | 150.98 |
-| cm | 0.73 (8 runs) | 0.65 (8 runs) | 0.91 (8 runs) | 0.69 (8 runs) | 2.98 |
-| comp | 1.67 | 1.51 | 1.68 | 1.71 | 6.57 |
-| conversion |  |  |  | 0.32 (16 runs) | 0.32 |
-| dac | 2.33 (8 runs) | 2.26 (8 runs) | 2.41 (8 runs) | 2.25 (8 runs) | 9.25 |
-| gain | 0.05 (2 runs) | 0.04 (2 runs) | 0.06 (2 runs) | 0.05 (2 runs) | 0.20 |
-| loops | 0.09 (3 runs) | 0.07 (3 runs) | 0.10 (3 runs) | 0.09 (3 runs) | 0.35 |
-| noise | 4.58 | 4.12 | 4.48 | 4.34 | 17.52 |
-| startup | 0.82 | 0.73 | 0.67 | 0.75 | 2.96 |
-| tb | 8.02 | 7.67 | 7.52 | 7.58 | 30.79 |
-| thd | 0.38 (2 runs) | 0.39 (2 runs) | 0.38 (2 runs) | 0.38 (2 runs) | 1.54 |
-| trim | 0.03 | 0.03 | 0.04 | 0.03 | 0.13 |
-| all |  |  |  |  | 223.6 |
+| cal | 28.26 (6 runs) | 26.12 (6 runs) | 30.42 (6 runs) | 30.13 (6 runs) | 114.92 |
+| cm | 1.01 (8 runs) | 0.92 (8 runs) | 1.03 (8 runs) | 0.81 (8 runs) | 3.77 |
+| comp | 7.23 | 6.34 | 6.60 | 6.43 | 26.60 |
+| conversion |  |  |  | 0.96 (16 runs) | 0.96 |
+| dac | 0.90 (8 runs) | 1.92 (8 runs) | 1.20 (8 runs) | 2.17 (8 runs) | 6.19 |
+| gain | 0.59 (2 runs) | 0.26 (2 runs) | 0.62 (2 runs) | 0.36 (2 runs) | 1.84 |
+| loops | 1.23 (3 runs) | 1.18 (3 runs) | 1.61 (3 runs) | 0.96 (3 runs) | 4.98 |
+| noise | 3.71 | 3.55 | 3.89 | 3.54 | 14.69 |
+| startup | 2.27 | 2.01 | 2.06 | 2.23 | 8.56 |
+| tb | 6.58 | 5.56 | 6.24 | 6.02 | 24.40 |
+| thd | 2.13 (2 runs) | 1.88 (2 runs) | 2.10 (2 runs) | 2.07 (2 runs) | 8.18 |
+| trim | 0.23 | 0.07 | 0.19 | 0.13 | 0.62 |
+| all |  |  |  |  | 215.7 |
 
 ## Common-mode loop
 
@@ -142,7 +143,7 @@ The blocks and their ports follow the architecture, with these changes. The trim
 
 Hold en low while the supply ramps and for at least 3 clock cycles after it, with both inputs at 0.5 V. On the rising en, the controller releases through a two-flop synchroniser, turns the bias on and holds code 256 for 32 cycles with the comparator clock stopped. It then runs a binary search with the comparator straight and another with it swapped, 9 bits each, with 3 settling cycles and a majority of 7 decisions a bit. It loads the average of the two codes, rounded half up, raises done 216 cycles after the release and stops the comparator clock and its own sequencer. The multiplexer may select its signal once done is high. A falling en resets the controller at once, and the next rising en calibrates again.
 
-A calibrated code holds the offset only near the temperature and supply at which it was found. The trim DAC's current follows gm1 of the input pair through its reference, so temperature moves a held code little, but the reference still moves the span by about 0.5 % per 0.1 V of supply, and the calibration leaves up to about one step plus the shift over input common mode. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). In the clean-clone CI run started on 2026-12-25 at 22:15 UTC (extracted core, 6 samples at each corner) every held value stayed under 250 uV, the largest 245.7 uV at ss_1v62_m40 sample 3, and the offset row itself was missed by that sample at 252.6 uV (signoff/pending).
+A calibrated code holds the offset only near the temperature and supply at which it was found. The trim DAC's current follows gm1 of the input pair through its reference, so temperature moves a held code little, but the reference still moves the span by about 0.5 % per 0.1 V of supply, and the calibration leaves up to about one step plus the shift over input common mode. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). In the clean-clone CI run of 2026-12-26 (core from its schematic leaves, 6 samples at each corner) the held values lay between 39 and 297 uV. Sample 5 at ss_1v62_m40 missed offset_held at 296.78 uV, as it missed the offset row without drift at 297.85 uV (signoff/pending).
 
 ## Setting up and testing
 
