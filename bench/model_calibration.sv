@@ -1,0 +1,62 @@
+`timescale 1ns / 1ps
+
+module model_calibration #(
+  parameter PARAMETER_FILE = "model.par",
+  parameter bit    NOISE = 1'b0,
+  parameter int    SEED = 1,
+  parameter real   VICM = 0.5,
+  parameter real   INPUT_OFFSET = 0.0
+);
+
+  localparam real PERIOD = 1000.0;
+
+  logic        clk = 1'b0;
+  logic        en = 1'b0;
+  logic        cmp;
+  logic        bias_en;
+  logic        clk_cmp;
+  logic        swap;
+  logic [30:0] therm;
+  logic [3:0]  bin;
+  logic        done;
+  real         inp;
+  real         inn;
+  real         outp;
+  real         outn;
+
+  sda_cal cal (.*);
+
+  sda_amp_model #(.PARAMETER_FILE(PARAMETER_FILE), .NOISE(NOISE), .SEED(SEED)) amplifier (.*);
+
+  function automatic int code();
+    int units = int'(bin);
+    for (int i = 0; i < 31; i++)
+      if (therm[i]) units += 16;
+    return units;
+  endfunction
+
+  // inputs shorted at the common mode, with the offset to be trimmed added at the input
+  assign inp = VICM + INPUT_OFFSET / 2.0;
+  assign inn = VICM - INPUT_OFFSET / 2.0;
+
+  // clock as the transistor bench: first rising edge at 0.5 us, en at 5.2 us
+  initial begin
+    #(PERIOD / 2);
+    forever begin
+      clk = 1'b1;
+      #(PERIOD / 2);
+      clk = 1'b0;
+      #(PERIOD / 2);
+    end
+  end
+
+  initial begin
+    #5200 en = 1'b1;
+    #240000;
+    if (done !== 1'b1) $fatal(1, "model_calibration: done did not rise");
+    $display("code = %0d", code());
+    $display("offset_uv = %.3f", 1.0e6 * (outp - outn) / -amplifier.gain);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,65 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from held_code import BITS
+
+ROOT = Path.cwd()
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def folder():
+    return Path(os.environ["SIGNOFF_DIR"])
+
+
+def flattened(path):
+    """The file with the project's own .include lines read in and $ROOT filled in, as signoff does for decks."""
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"(?i)\.include\s+(\S+)", line)
+        if match and not match[1].startswith("/"):
+            lines += flattened((path.parent / match[1]).resolve())
+        else:
+            lines.append(line)
+    return lines
+
+
+def simulate(bench, name, body):
+    """Runs one deck on signoff's models and cells; returns every 'name = number' that it prints."""
+    deck = folder() / f"{name}.sp"
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    deck.write_text("\n".join([f"{name} at {os.environ['SIGNOFF_CORNER']}", f".include {header}", f".include {netlist}", *body, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
+    (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)", done.stdout + done.stderr):
+        sys.exit(f"{bench}: ngspice failed on {deck.name}; see {name}.log")
+    return {key: float(value) for key, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})", done.stdout)}
+
+
+def calibrate(bench):
+    """Code found by one calibration of the whole circuit with the core from its schematic leaves."""
+    body = flattened(ROOT / "bench/chip_schematic.inc") + [
+        "vsupply vdd 0 {vdd}",
+        "vsourcep sourcep 0 {vicm}",
+        "vsourcen sourcen 0 {vicm}",
+        "venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})",
+        ".param vicm=0.5",
+        ".save v(done) " + " ".join(f"v(xdut.xperiphery.{bit})" for bit in BITS),
+        # klu only here, since it breaks .noise
+        ".options reltol=1e-4 klu",
+        ".tran 100n 232u 0 1u",
+        ".meas tran done_time when v(done)=0.9 rise=1",
+        *(f".meas tran {bit} find v(xdut.xperiphery.{bit}) at=231u" for bit in BITS),
+    ]
+    found = simulate(bench, "calibrate", body)
+    if "done_time" not in found or any(bit not in found for bit in BITS):
+        sys.exit(f"{bench}: the calibration did not finish, so there is no code")
+    half = float(os.environ["SIGNOFF_VDD"]) / 2
+    return sum(weight(bit) * (found[bit] > half) for bit in BITS)
+
+
+def weight(bit):
+    """Units of the trim DAC behind one bit."""
+    return 16 if bit.startswith("therm") else 2 ** int(bit[3:])
