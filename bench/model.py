@@ -63,7 +63,7 @@ def trim_points():
 
 
 def responses():
-    """Closed-loop poles of both loops and the amplifier noise at the comparator, at code 256."""
+    """Closed-loop poles of both loops, the comparator path filter and the amplifier input noise at 10 kHz, at code 256."""
     body = flattened(ROOT / "bench/amplifier.inc") + flattened(ROOT / "spice/sda_core.spice") + [
         f".param code={MIDDLE} vicm=0.5",
         "xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core",
@@ -78,6 +78,7 @@ def responses():
         "meas ac dm_corner when dm = $&dm_low*0.7071068 fall=1",
         "let lowpass = mag((v(filteredp) - v(filteredn)) / (v(outp) - v(outn)))",
         "meas ac lowpass_corner when lowpass = 0.7071068 fall=1",
+        "echo dm_low = $&dm_low",
         "alter vsourcep ac = 0",
         "alter vsourcen ac = 0",
         "alter vreference ac = 1",
@@ -86,13 +87,13 @@ def responses():
         "let cm_low = cm[0]",
         "meas ac cm_corner when cm = $&cm_low*0.7071068 fall=1",
         "alter vreference ac = 0",
-        "noise v(filteredp,filteredn) vsourcep dec 20 100 100meg",
-        "let amplifier = onoise_total",
-        "echo amplifier_noise = $&amplifier",
+        "noise v(outp,outn) vsourcep lin 1 10k 10k",
+        "let density = onoise_spectrum",
+        "echo output_noise = $&density",
         ".endc",
     ]
     found = simulate("model", "responses", body)
-    for name in ("dm_corner", "cm_corner", "lowpass_corner", "amplifier_noise"):
+    for name in ("dm_corner", "cm_corner", "lowpass_corner", "output_noise", "dm_low"):
         if name not in found or found[name] <= 0:
             sys.exit(f"model: {name} not measured")
     from math import pi
@@ -100,7 +101,7 @@ def responses():
         "tau_dm": 1 / (2 * pi * found["dm_corner"]),
         "tau_cm": 1 / (2 * pi * found["cm_corner"]),
         "tau_lowpass": 1 / (2 * pi * found["lowpass_corner"]),
-        "noise_amplifier": found["amplifier_noise"],
+        "noise_density": found["output_noise"] / found["dm_low"],
     }
 
 

@@ -29,7 +29,7 @@ module sda_amp_model #(
   real tau_cm;              // closed-loop common-mode time constant
   real tau_lowpass;         // comparator path filter
   real offset_comparator;   // strongarm offset at its inputs
-  real noise_amplifier;     // amplifier noise at the filter output, rms
+  real noise_density;       // amplifier input noise, white, V/rtHz
   real noise_comparator;    // strongarm input noise a decision, rms
 
   real differential = 0.0;
@@ -56,7 +56,7 @@ module sda_amp_model #(
 
   function automatic string parameter_name(int index);
     string scalars [SCALARS] = '{"gain", "vref", "cm_error", "offset_middle", "tau_dm", "tau_cm",
-                                 "tau_lowpass", "offset_comparator", "noise_amplifier",
+                                 "tau_lowpass", "offset_comparator", "noise_density",
                                  "noise_comparator"};
     if (index < SCALARS) return scalars[index];
     if (index < SCALARS + 31) return $sformatf("therm_weight%0d", index - SCALARS);
@@ -97,7 +97,7 @@ module sda_amp_model #(
     tau_cm = values[5];
     tau_lowpass = values[6];
     offset_comparator = values[7];
-    noise_amplifier = values[8];
+    noise_density = values[8];
     noise_comparator = values[9];
     for (int i = 0; i < 31; i++) therm_weight[i] = values[SCALARS + i];
     for (int j = 0; j < 4; j++) bin_weight[j] = values[SCALARS + 31 + j];
@@ -109,8 +109,10 @@ module sda_amp_model #(
 
   // single-pole responses, integrated exactly over each step
   always #(STEP) begin
-    real target_dm, target_cm;
-    target_dm = bias_en === 1'b1 ? code_offset() - gain * (inp - inn) : 0.0;
+    real target_dm, target_cm, noise;
+    // white input noise sampled every step has a one-sided density of 2 sigma^2 STEP
+    noise = NOISE ? gaussian(noise_density / $sqrt(2.0 * STEP * 1.0e-9)) : 0.0;
+    target_dm = bias_en === 1'b1 ? code_offset() - gain * (inp - inn + noise) : 0.0;
     target_cm = bias_en === 1'b1 ? vref + cm_error : 0.0;
     differential = target_dm + (differential - target_dm) * $exp(-STEP * 1.0e-9 / tau_dm);
     common = target_cm + (common - target_cm) * $exp(-STEP * 1.0e-9 / tau_cm);
@@ -124,7 +126,7 @@ module sda_amp_model #(
   always @(posedge clk_cmp) begin
     real presented;
     presented = (swap ? -filtered : filtered) + offset_comparator;
-    if (NOISE) presented += gaussian(noise_amplifier) + gaussian(noise_comparator);
+    if (NOISE) presented += gaussian(noise_comparator);
     cmp <= presented > 0.0;
   end
 

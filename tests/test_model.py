@@ -1,0 +1,86 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+MODEL = [ROOT / "model" / "sda_amp_model.sv"]
+
+
+def run(tmp_path, top, sources, parameters):
+    build = tmp_path / "model.vvp"
+    overrides = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), *overrides, *map(str, sources)], check=True)
+    done = subprocess.run(["vvp", "-n", str(build)], cwd=tmp_path, capture_output=True, text=True)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done.returncode, figures
+
+
+def calibrate(tmp_path, parameter_file, offset):
+    sources = [ROOT / "bench" / "model_calibration.sv", *MODEL, ROOT / "rtl" / "sda_cal.sv"]
+    return run(tmp_path, "model_calibration", sources,
+               {"PARAMETER_FILE": f'"{parameter_file}"', "INPUT_OFFSET": offset})
+
+
+def written(tmp_path, text):
+    path = tmp_path / "model.par"
+    path.write_text(text)
+    return path
+
+
+# 0.5 mV of output a code, so an input offset of 1 mV (4 mV out) takes 8 codes
+@pytest.mark.parametrize("offset, code", [(0.0, 256), (1e-3, 264), (-1e-3, 248), (-2.5e-3, 236)])
+def test_known_offset_lands_on_known_code(tmp_path, offset, code):
+    returncode, figures = calibrate(tmp_path, CASES / "model_uniform.par", offset)
+    assert returncode == 0
+    assert figures["code"] == code
+    assert abs(figures["offset_uv"]) < 125 / 2 + 1
+
+
+def test_comparator_offset_cancels_in_the_average(tmp_path):
+    shifted = (CASES / "model_uniform.par").read_text().replace("offset_comparator 0.0", "offset_comparator 0.0022")
+    returncode, figures = calibrate(tmp_path, written(tmp_path, shifted), 1e-3)
+    assert returncode == 0
+    assert figures["code"] == 264
+
+
+def test_time_constants_follow_their_parameters(tmp_path):
+    sources = [ROOT / "tests" / "model_response.sv", *MODEL]
+    _, figures = run(tmp_path, "model_response", sources, {"PARAMETER_FILE": f'"{CASES / "model_uniform.par"}"'})
+    assert figures["cm_fraction"] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert figures["dm_fraction"] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    slower = (CASES / "model_uniform.par").read_text().replace("tau_dm 5.0e-8", "tau_dm 1.0e-7")
+    _, figures = run(tmp_path, "model_response", sources, {"PARAMETER_FILE": f'"{written(tmp_path, slower)}"'})
+    assert figures["dm_fraction"] == pytest.approx(1 - math.exp(-1), abs=0.01)
+    assert figures["output_rms"] < 1e-9
+
+
+def test_output_noise_of_a_single_pole(tmp_path):
+    sources = [ROOT / "tests" / "model_response.sv", *MODEL]
+    _, figures = run(tmp_path, "model_response", sources, {"PARAMETER_FILE": f'"{CASES / "model_uniform.par"}"', "NOISE": 1})
+    # white input density through gain 4 and a pole of 50 ns: noise bandwidth 1/(4 tau)
+    expected = 4 * 1e-7 * math.sqrt(1 / (4 * 5e-8))
+    assert figures["output_rms"] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("gain 4.0\n", ""),
+    lambda text: text.replace("gain 4.0", "gain four"),
+    lambda text: text + "gain 4.0\n",
+    lambda text: text + "bandwidth 1e6\n",
+    lambda text: text.replace("tau_cm 3.0e-8", "tau_cm -3.0e-8"),
+])
+def test_bad_parameter_file_fails(tmp_path, change):
+    text = change((CASES / "model_uniform.par").read_text())
+    returncode, figures = calibrate(tmp_path, written(tmp_path, text), 0.0)
+    assert returncode != 0
+    assert "code" not in figures
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    returncode, figures = calibrate(tmp_path, tmp_path / "absent.par", 0.0)
+    assert returncode != 0
+    assert "code" not in figures
