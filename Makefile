@@ -9,7 +9,7 @@ CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset signoff layout picture sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -63,6 +63,9 @@ cal-tb:
 
 cal-cosim: $(CAL_LIBRARY)
 	tests/run_cal_cosim.sh
+
+reset:
+	bench/reset.sh
 
 unit:
 	python3 -c 'import pytest' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check pytest
