@@ -9,7 +9,7 @@ CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset signoff layout picture sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset flow signoff layout picture sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -66,6 +66,9 @@ cal-cosim: $(CAL_LIBRARY)
 
 reset:
 	bench/reset.sh
+
+flow:
+	flow/run.sh
 
 unit:
 	python3 -c 'import pytest' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check pytest
