@@ -169,7 +169,7 @@ OpenSTA infers no gating check on the clk_cmp gate, whose enable enters an inver
 | flow.hold_slack_ns | 0.207 ns (fast corner) | at least 0 | routed layout |
 | flow.violations | 0 | at most 0 | routed layout |
 
-These are from `signoff sim signoff/sokdiagamp.toml reset --corner tt_1v80_27 -j 2` and `signoff sim signoff/sokdiagamp.toml flow --corner tt_1v80_27 -j 2`, run on 2026-12-26 at 06:20 UTC. The flow took 2.6 CPU minutes on one core.
+These are from `signoff sim signoff/sokdiagamp.toml reset --corner tt_1v80_27 -j 2` and `signoff sim signoff/sokdiagamp.toml flow --corner tt_1v80_27 -j 2`, run on 2026-12-26 at 06:20 UTC (reset) and 06:23 UTC (flow). The flow took 2.7 CPU minutes on one core.
 
 ## Setting up and testing
 
