@@ -8,8 +8,9 @@ CAL_LIBRARY := build/cal/sda_cal_cosim.so
 CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
+PLOTTING := python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -66,6 +67,7 @@ cal-cosim: $(CAL_LIBRARY)
 
 unit:
 	python3 -c 'import pytest' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check pytest
+	$(PLOTTING)
 	python3 -m pytest -q tests
 
 signoff: all
@@ -83,6 +85,22 @@ layout: all build/layout/sda_core.gds
 # layout/sda_core.png is committed; KLayout's Python module draws it
 picture: build/layout/sda_core.gds
 	$${PYTHON_EXE:-python3} layout/picture.py $< layout/sda_core.png
+
+# the datasheet's curves in doc/curves/, committed; the histogram waits for the offset sweep's CSV
+CURVE_RUNS := build/signoff/curves
+SWEEP_OFFSETS ?= doc/sweep_offsets.csv
+SWEEP_LABEL ?= model, $(CORNER)
+curves: bench-curves offset-histogram
+
+bench-curves: all
+	$(PLOTTING)
+	signoff sim $(CONFIG) loops thd cm --corner $(CORNER) -j 2 --out $(CURVE_RUNS)
+	python3 -m doc.curves --loops $(CURVE_RUNS)/spec/loops/$(CORNER) --thd $(CURVE_RUNS)/spec/thd/$(CORNER)_vicm_0.4 \
+	  --cm $(CURVE_RUNS)/spec/cm/$(CORNER)_sample_*
+
+offset-histogram:
+	$(PLOTTING)
+	python3 -m doc.curves --offsets $(SWEEP_OFFSETS) --sweep-label '$(SWEEP_LABEL)'
 
 sweep:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

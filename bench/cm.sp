@@ -33,6 +33,9 @@ save v(outp) v(outn) v(vref)
 + @m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmsum.msky130_fd_pr__pfet_01v8[vdsat]
 + @m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vds] @m.xcmfb.xmmirror.msky130_fd_pr__pfet_01v8[vdsat]
 tran 100n 300u
+set wr_singlescale
+set wr_vecnames
+wrdata tone.txt v(outp) v(outn) v(vref)
 
 * peak deviation over two whole periods
 let error = abs((v(outp) + v(outn)) / 2 - v(vref))
