@@ -3,7 +3,9 @@ import argparse
 import csv
 import math
 import re
+import shlex
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -19,10 +21,9 @@ from meas import loops
 from meas.table import BadData, read
 
 OUTPUT = Path(__file__).with_name("curves")
+LIMITS = Path(__file__).parents[1] / "signoff" / "sokdiagamp.limits.toml"
 SIZE = (6.4, 4.0)
 DPI = 100
-CM_LIMIT_MV = 15
-OFFSET_LIMIT_UV = 250
 CORNER = re.compile(r"[a-z]{2}_\d+v\d+_m?\d+")
 TONE_COLUMNS = ["time", "v(outp)", "v(outn)", "v(vref)"]
 OFFSET_COLUMNS = ["offset_before_uv", "offset_after_uv"]
@@ -59,6 +60,31 @@ def source(folder):
     if "sda_ota" in defined:
         return "schematic core"
     raise BadData(f"{folder} holds no core")
+
+
+def limit(row):
+    """The largest value that a row of the locked limits allows."""
+    try:
+        rows = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+        return float(rows[row]["max"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError):
+        raise BadData(f"{LIMITS} gives no maximum for {row}") from None
+
+
+def thd_window(folder):
+    """(frequency, start, periods) that the thd bench's own measurement used, from its command."""
+    command = Path(folder) / "post.log.cmd"
+    if not command.is_file():
+        raise BadData(f"{command} is missing")
+    words = shlex.split(command.read_text())
+    words = shlex.split(words[-1]) if words else []
+    if "meas.thd" not in words:
+        raise BadData(f"{command} does not run meas.thd")
+    try:
+        values = {name: words[words.index(f"--{name}") + 1] for name in ("frequency", "start", "periods")}
+        return float(values["frequency"]), float(values["start"]), int(values["periods"])
+    except (IndexError, ValueError):
+        raise BadData(f"{command} does not give the window of meas.thd") from None
 
 
 def finished(folder):
@@ -195,13 +221,13 @@ def draw_spectrum(path, frequencies, levels, harmonics, thd, frequency, title, r
     save(figure, path, runs)
 
 
-def draw_common_mode(path, traces, title, runs):
+def draw_common_mode(path, traces, bound, title, runs):
     figure, axes = pyplot.subplots(figsize=SIZE)
     for index, (times, common) in enumerate(traces):
         axes.plot(times, common, color="C0", linewidth=0.8, label=f"{len(traces)} mismatch samples" if index == 0 else None)
-    for limit in (CM_LIMIT_MV, -CM_LIMIT_MV):
-        axes.axhline(limit, color="C3", linestyle="--", linewidth=1, label=f"limit +-{CM_LIMIT_MV} mV" if limit > 0 else None)
-    axes.set_ylim(-1.4 * CM_LIMIT_MV, 1.4 * CM_LIMIT_MV)
+    for line in (bound, -bound):
+        axes.axhline(line, color="C3", linestyle="--", linewidth=1, label=f"limit +-{bound:g} mV" if line > 0 else None)
+    axes.set_ylim(-1.4 * bound, 1.4 * bound)
     axes.set_xlabel("time (us)")
     axes.set_ylabel("(outp + outn)/2 - Vref (mV)")
     axes.grid(True, linewidth=0.4)
@@ -211,14 +237,13 @@ def draw_common_mode(path, traces, title, runs):
     save(figure, path, runs)
 
 
-def draw_offsets(path, before, after, title, runs):
+def draw_offsets(path, before, after, bound, title, runs):
     figure, (left, right) = pyplot.subplots(1, 2, figsize=SIZE)
     left.hist(before, bins="auto", color="C0")
     left.set_xlabel("offset before calibration (uV)")
     right.hist(after, bins="auto", color="C2")
-    for limit in (OFFSET_LIMIT_UV, -OFFSET_LIMIT_UV):
-        right.axvline(limit, color="C3", linestyle="--", linewidth=1,
-                      label=f"limit +-{OFFSET_LIMIT_UV} uV" if limit > 0 else None)
+    for line in (bound, -bound):
+        right.axvline(line, color="C3", linestyle="--", linewidth=1, label=f"limit +-{bound:g} uV" if line > 0 else None)
     right.legend(loc="upper right", fontsize=8)
     right.set_xlabel("offset after calibration (uV)")
     for axes in (left, right):
@@ -236,9 +261,6 @@ def main(arguments=None):
     parser.add_argument("--cm", nargs="+", help="run folders of the cm bench, one corner")
     parser.add_argument("--offsets", help="CSV of the offset sweep")
     parser.add_argument("--sweep-label", help="the source and corner of the offset sweep, for the title")
-    parser.add_argument("--frequency", type=float, default=10e3)
-    parser.add_argument("--start", type=float, default=100e-6)
-    parser.add_argument("--periods", type=int, default=4)
     parser.add_argument("--out", type=Path, default=OUTPUT)
     options = parser.parse_args(arguments)
     if not (options.loops or options.thd or options.cm or options.offsets):
@@ -261,12 +283,12 @@ def main(arguments=None):
         if options.thd:
             folder = Path(options.thd)
             corner, extra = condition(folder)
+            frequency, start, periods = thd_window(folder)
             table = read(folder / "thd.txt", ["time", "output"])
-            frequencies, levels, _, harmonics, thd = spectrum(table["time"], table["output"], options.frequency,
-                                                              options.start, options.periods)
+            frequencies, levels, _, harmonics, thd = spectrum(table["time"], table["output"], frequency, start, periods)
             where = ", ".join(filter(None, [source(folder), corner, extra]))
             drawings.append((draw_spectrum, options.out / "spectrum.png", frequencies, levels, harmonics, thd,
-                             options.frequency, f"Output spectrum at 1.0 Vpp and {options.frequency / 1e3:g} kHz, {where}",
+                             frequency, f"Output spectrum at 1.0 Vpp and {frequency / 1e3:g} kHz, {where}",
                              f"{folder}, {finished(folder)}"))
         if options.cm:
             folders = [Path(folder) for folder in options.cm]
@@ -276,11 +298,11 @@ def main(arguments=None):
                 raise BadData("the cm runs differ in corner or source")
             traces = [output_common_mode(folder / "tone.txt") for folder in folders]
             runs = "; ".join(f"{folder}, {finished(folder)}" for folder in folders)
-            drawings.append((draw_common_mode, options.out / "output_cm.png", traces,
+            drawings.append((draw_common_mode, options.out / "output_cm.png", traces, limit("output_cm"),
                              f"Output common mode, {sources.pop()}, {corners.pop()}", runs))
         if options.offsets:
             before, after = offsets(options.offsets)
-            drawings.append((draw_offsets, options.out / "offset_histogram.png", before, after,
+            drawings.append((draw_offsets, options.out / "offset_histogram.png", before, after, limit("offset"),
                              f"Input offset, {options.sweep_label}, {len(before)} cases", str(options.offsets)))
     except BadData as error:
         sys.exit(f"doc/curves.py: {error}")

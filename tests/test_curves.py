@@ -113,12 +113,32 @@ def test_spectrum_refuses_a_wrong_fundamental_and_uneven_samples():
 
 def test_spectrum_is_drawn_from_a_thd_run(tmp_path):
     folder = run_folder(tmp_path / "spec/thd/tt_1v80_27_vicm_0.4", deck="thd\n")
+    (folder / "post.log.cmd").write_text(f"cd {tmp_path} && bash -e -o pipefail -c "
+                                         "'python3 -m meas.thd thd.txt --frequency 10e3 --start 100e-6 --periods 4'\n")
     write(folder / "thd.txt", ["time", "output"], zip(*tone(parts=((1, 0.5), (3, 5e-3)))))
     curves.main(["--thd", str(folder), "--out", str(tmp_path / "curves")])
     assert Image.open(tmp_path / "curves/spectrum.png").size == (640, 400)
     (folder / "thd.txt").write_text((CASES / "ragged_wave.txt").read_text())
     with pytest.raises(SystemExit):
         curves.main(["--thd", str(folder), "--out", str(tmp_path / "again")])
+
+
+def test_spectrum_needs_the_window_of_its_measurement(tmp_path):
+    folder = run_folder(tmp_path / "spec/thd/tt_1v80_27_vicm_0.4", deck="thd\n")
+    write(folder / "thd.txt", ["time", "output"], zip(*tone()))
+    with pytest.raises(SystemExit):
+        curves.main(["--thd", str(folder), "--out", str(tmp_path / "curves")])
+    (folder / "post.log.cmd").write_text("cd /tmp && bash -e -o pipefail -c 'python3 -m meas.thd thd.txt --frequency 10e3'\n")
+    with pytest.raises(SystemExit):
+        curves.main(["--thd", str(folder), "--out", str(tmp_path / "curves")])
+    assert not (tmp_path / "curves").exists()
+
+
+def test_limit_lines_come_from_their_rows():
+    assert curves.limit("output_cm") == 15
+    assert curves.limit("offset") == 250
+    with pytest.raises(BadData):
+        curves.limit("trim_span")
 
 
 def test_output_common_mode_in_millivolts(tmp_path):
