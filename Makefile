@@ -108,8 +108,10 @@ offset-histogram:
 	$(PLOTTING)
 	python3 -m doc.curves --offsets $(SWEEP_OFFSETS) --sweep-label '$(SWEEP_LABEL)'
 
-sweep:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+# long model runs at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv
+sweep: all
+	python3 model/sweep.py
+	$(MAKE) offset-histogram SWEEP_LABEL='model with noise, four corners'
 
 clean:
 	rm -rf build

@@ -55,7 +55,8 @@ module model_calibration #(
     #240000;
     if (done !== 1'b1) $fatal(1, "model_calibration: done did not rise");
     $display("code = %0d", code());
-    $display("offset_uv = %.3f", 1.0e6 * (outp - outn) / -amplifier.gain);
+    $display("untrimmed_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.offset_middle / amplifier.gain));
+    $display("offset_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.code_offset() / amplifier.gain));
     $finish;
   end
 

@@ -1,0 +1,155 @@
+"""Long runs of the real-number model, outside CI: make sweep."""
+import argparse
+import csv
+import datetime
+import statistics
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from meas.spectrum import analyse  # noqa: E402
+from meas.table import BadData, read  # noqa: E402
+
+CONFIG = "signoff/sokdiagamp.toml"
+CORNERS = ["tt_1v80_27", "ss_1v62_95", "ss_1v62_m40", "ff_1v98_m40"]
+SOURCES = [ROOT / "model/sda_amp_model.sv", ROOT / "rtl/sda_cal.sv"]
+LIMIT_UV = 250
+
+
+def parameters(path):
+    values = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, value = line.split()
+            values[name] = float(value)
+    return values
+
+
+def trim_output(values, code):
+    """Differential output that the trim adds at a code, as the model computes it."""
+    total = values["offset_middle"]
+    total += sum(values[f"therm_weight{index}"] * ((code // 16 > index) - (index < 16)) for index in range(31))
+    total += sum(values[f"bin_weight{index}"] * ((code >> index) & 1) for index in range(4))
+    return total
+
+
+def simulate(top, sources, overrides, folder):
+    build = folder / f"{top}.vvp"
+    options = [f"-P{top}.{name}={value}" for name, value in overrides.items()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), *options, *map(str, sources)], check=True)
+    done = subprocess.run(["vvp", "-n", str(build)], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"{top} failed: {done.stdout[-400:]}{done.stderr[-400:]}")
+    return dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
+def calibration(parameter_file, offset, seed):
+    with tempfile.TemporaryDirectory() as folder:
+        found = simulate("model_calibration", [ROOT / "bench/model_calibration.sv", *SOURCES],
+                         {"PARAMETER_FILE": f'"{parameter_file}"', "NOISE": 1, "SEED": seed, "INPUT_OFFSET": offset},
+                         Path(folder))
+    return int(found["code"]), float(found["untrimmed_uv"]), float(found["offset_uv"])
+
+
+def spectrum(parameter_file, folder):
+    samples = folder / "spectrum.txt"
+    simulate("model_spectrum", [ROOT / "bench/model_spectrum.sv", *SOURCES],
+             {"PARAMETER_FILE": f'"{parameter_file}"', "SAMPLE_FILE": f'"{samples}"', "SEED": 1}, folder)
+    table = read(samples, ["time", "differential", "common"])
+    result = analyse(table["time"], table["differential"], 10e3)
+    result["common_error_mv"] = max(abs(value - 0.8) for value in table["common"]) * 1e3
+    return result
+
+
+def characterise(corner, out):
+    """The model bench at one corner, for its parameter file."""
+    folder = ROOT / "build/signoff" / f"sweep.{corner}"
+    done = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    (out / f"characterise.{corner}.log").write_text(done.stdout + done.stderr)
+    path = folder / "spec/model" / corner / "model.par"
+    if done.returncode != 0 or not path.is_file():
+        raise RuntimeError(f"the model bench failed at {corner}; see characterise.{corner}.log")
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="model/sweep.py")
+    parser.add_argument("--cases", type=int, default=200)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--csv", type=Path, default=ROOT / "doc/sweep_offsets.csv")
+    parser.add_argument("--report", type=Path, default=ROOT / "doc/sweep.rst")
+    options = parser.parse_args()
+    out = ROOT / "build/sweep"
+    out.mkdir(parents=True, exist_ok=True)
+    started = datetime.datetime.now(datetime.timezone.utc)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+
+    with ThreadPoolExecutor(options.jobs) as pool:
+        files = dict(zip(CORNERS, pool.map(lambda corner: characterise(corner, out), CORNERS)))
+
+        # offsets evenly over the trim span, one seed a case
+        cases = []
+        for corner, path in files.items():
+            values = parameters(path)
+            low, high = trim_output(values, 0) / values["gain"], trim_output(values, 511) / values["gain"]
+            for number in range(options.cases):
+                offset = low + (high - low) * number / (options.cases - 1)
+                cases.append((corner, path, offset, number + 1))
+        results = list(pool.map(lambda case: calibration(case[1], case[2], case[3]), cases))
+
+        folders = {corner: out / f"spectrum.{corner}" for corner in CORNERS}
+        for folder in folders.values():
+            folder.mkdir(exist_ok=True)
+        spectra = dict(zip(CORNERS, pool.map(lambda corner: spectrum(files[corner], folders[corner]), CORNERS)))
+
+    with open(options.csv, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["corner", "seed", "offset_before_uv", "code", "offset_after_uv"])
+        for (corner, _, _, seed), (code, before, after) in zip(cases, results):
+            writer.writerow([corner, seed, f"{before:.2f}", code, f"{after:.2f}"])
+
+    lines = ["Model sweep", "===========", "",
+             f"Generated by model/sweep.py (`make sweep`), run from {started:%Y-%m-%d %H:%M} UTC on commit {commit}"
+             + (" with uncommitted changes" if dirty else "") + ", outside CI. "
+             "Every figure here comes from the real-number model, with noise on, and its parameters come from the model bench "
+             "at each corner in the same run.", "",
+             "Calibration over the trim span", "------------------------------", "",
+             f"At each corner {options.cases} input offsets are spread evenly from one end of the trim span to the other, "
+             "each with its own seed (1 to the number of cases), and calibrated once. The cases are in doc/sweep_offsets.csv. "
+             f"A case fails when its offset after calibration exceeds {LIMIT_UV} uV.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Cases", "     - Mean after (uV)", "     - Sigma after (uV)", "     - Largest after (uV)",
+             "     - Failures"]
+    for corner in CORNERS:
+        after = [result[2] for case, result in zip(cases, results) if case[0] == corner]
+        worst = max(after, key=abs)
+        failures = sum(abs(value) > LIMIT_UV for value in after)
+        lines += [f"   * - {corner}", f"     - {len(after)}", f"     - {statistics.mean(after):.1f}",
+                  f"     - {statistics.stdev(after):.1f}", f"     - {worst:.1f}", f"     - {failures}"]
+    lines += ["", "Output spectrum", "---------------", "",
+              "One calibration and then a 10 kHz tone of 1.0 Vpp differential output, recorded for 100 ms (1000 periods) at "
+              "1 MHz with noise on, seed 1. The model has no distortion, so its harmonics lie at the noise floor, and noise "
+              "above 500 kHz folds into the record.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Corner", "     - Tone (Vpp)", "     - SNR (dB)", "     - Output noise (nV/rtHz)",
+              "     - Harmonics 2 to 9 (dBc)", "     - Output common-mode error (mV)"]
+    for corner in CORNERS:
+        result = spectra[corner]
+        lines += [f"   * - {corner}", f"     - {result['tone_vpp']:.4f}", f"     - {result['snr_db']:.1f}",
+                  f"     - {result['noise_density'] * 1e9:.0f}", f"     - {max(result['harmonics_dbc']):.1f} or lower",
+                  f"     - {result['common_error_mv']:.2f}"]
+    options.report.write_text("\n".join(lines) + "\n")
+    print(f"model/sweep.py: wrote {options.report} and {options.csv}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BadData, RuntimeError, subprocess.CalledProcessError) as error:
+        sys.exit(f"model/sweep.py: {error}")
