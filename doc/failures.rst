@@ -85,3 +85,15 @@ Held-code operating point on the wrong solution
 
 Offset of 297.85 uV at ss_1v62_m40 sample 5
    With the core from its schematic leaves, the whole run of 2026-12-26 missed the offset row at ss_1v62_m40 sample 5 (297.85 uV) and offset_held with it (296.78 uV). The search ended about 1.5 trim steps (-189 uV) off at 0.5 V, and the Rin and Rg mismatch added -109 uV at 0.6 V. A trace of the same deck, with more vectors saved, showed the comparator trip at +2.4 mV of amplifier output in the straight search and at -1.6 mV in the swapped one, and ended at code 233 with +40 uV, two codes above the bench run. Saving vectors changed no figure of the circuit, only the solver's path, so the last decisions of this sample sit within the solver's own noise, and a step of 123 uV leaves no room for them. The row stays in signoff/pending with its three records.
+
+Slew violations of the controller's inputs at the slow corner
+   The first constraints of the controller's flow gave its inputs 5 ns transitions, above the 1.5 ns limit of the slow Liberty, so timing counted 4 slew violations. The inputs come from kit cell buffers, so they now have 1 ns transitions.
+
+Sequencer clock gate missing its hold margin at the fast corner
+   The sequencer gate's hold check failed by 0.237 ns at the fast corner of the routed controller. OpenSTA's write_sdc drops every set_clock_gating_check, so the flow's later stages repaired without the 0.5 ns gating margin, and clock tree synthesis had delayed the stop latch's clock to balance it against the gated tree. flow/gating.tcl sets the gating check again before clock tree synthesis, global routing and the final report, and the check now has 0.47 ns of slack.
+
+Comparator clock gate lost by the constraints
+   Once the flow put a hold buffer between the compare_gate latch and the clk_cmp gate, the constraints' net lookup found no gate pin. The constraints now walk from the latch through single-input cells to the first two-input cell.
+
+Comparator clock gate left untimed
+   OpenSTA infers no gating check where the enable enters the inverted input of the nor2b gate, and a setup data check through the borrowing latch was paired with the wrong edge (-505 ns). Setup is now covered by a 400 ns borrow limit and hold by a data check moved to the same edge, with 0.53 ns of slack at the fast corner.

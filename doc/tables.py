@@ -1,6 +1,7 @@
 """Prints the README's tables from one whole signoff run (build/signoff/sokdiagamp by default).
 
-results: every row of report.json with its limit, figure, worst corner and source. The benches simulate
+results: every row of report.json with its limit, figure, worst corner and source (results-rst: the same
+as a reStructuredText list-table for the datasheet). The benches simulate
 the extracted core with the other blocks from their schematics, except those of SCHEMATIC_ROWS, which
 build the core from its schematic leaves; a row without a figure has no bench yet.
 
@@ -21,9 +22,14 @@ SCHEMATIC_ROWS = {"output_cm", "summing_loop_margin", "offset", "untrimmed_offse
                   "function_typical", "function", "power", "trim_monotonic"}
 
 
+OTHER_SOURCES = {"core_area": "layout", "model_agreement": "model and schematic", "trim_step": "model",
+                 "logic_bench": "RTL and model", "logic_reset": "RTL", "flow_setup": "routed logic",
+                 "flow_hold": "routed logic", "flow_violations": "routed logic"}
+
+
 def source(name):
-    if name == "core_area":
-        return "layout"
+    if name in OTHER_SOURCES:
+        return OTHER_SOURCES[name]
     return "schematic" if name in SCHEMATIC_ROWS else "extracted core"
 NOT_MEASURED = re.compile(r"^stretch row (?P<name>\w+), not measured: (?P<reason>.*)$")
 
@@ -63,6 +69,13 @@ def results_markdown(table):
     return "\n".join(lines)
 
 
+def results_rst(table):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [("Row", "Limit", "Figure", "Worst at", "Status", "Source"), *table]:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines)
+
+
 SAMPLE = re.compile(r"_(?:sample_\d+|vicm_[0-9.]+)$")
 
 
@@ -98,14 +111,15 @@ def cpu_markdown(table):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="doc/tables.py")
-    parser.add_argument("table", choices=["results", "cpu"])
+    parser.add_argument("table", choices=["results", "results-rst", "cpu"])
     parser.add_argument("run", nargs="?", default="build/signoff/sokdiagamp")
     options = parser.parse_args(arguments)
     run = pathlib.Path(options.run)
     try:
-        if options.table == "results":
+        if options.table in ("results", "results-rst"):
             with open(run / "report.json") as stream:
-                print(results_markdown(rows(json.load(stream))))
+                table = rows(json.load(stream))
+            print(results_markdown(table) if options.table == "results" else results_rst(table))
         else:
             print(cpu_markdown(minutes(run / "spec")))
     except (OSError, KeyError, ValueError) as error:

@@ -49,6 +49,16 @@ def test_results_read_met_missed_and_not_built():
     ]
 
 
+def test_results_name_the_model_and_logic_sources():
+    table = tables.rows(report([
+        {"name": "model_agreement", "status": "pass", "text": "1 codes (at most 1) at ss_1v62_m40; 4 values"},
+        {"name": "flow_hold", "status": "pass", "text": "0.207 ns (at least 0) at tt_1v80_27; 1 values"},
+    ]))
+    assert [row[5] for row in table] == ["model and schematic", "routed logic"]
+    text = tables.results_rst(table)
+    assert "   * - model_agreement\n     - at most 1\n     - 1 codes\n     - ss_1v62_m40\n     - met" in text
+
+
 def test_results_fail_on_an_unread_row():
     with pytest.raises(ValueError):
         tables.rows(report([{"name": "gain", "status": "fail", "text": "ngspice crashed"}]))
