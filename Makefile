@@ -9,7 +9,7 @@ CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim signoff layout picture sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim logic signoff layout picture sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -60,6 +60,9 @@ loops: all
 
 cal-tb:
 	tests/run_cal_tb.sh
+
+logic:
+	bench/logic.sh
 
 cal-cosim: $(CAL_LIBRARY)
 	tests/run_cal_cosim.sh
