@@ -10,7 +10,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 PLOTTING := python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset flow signoff layout picture curves bench-curves offset-histogram sweep clean
+.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -61,6 +61,9 @@ loops: all
 
 cal-tb:
 	tests/run_cal_tb.sh
+
+logic:
+	bench/logic.sh
 
 cal-cosim: $(CAL_LIBRARY)
 	tests/run_cal_cosim.sh
