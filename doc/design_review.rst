@@ -22,7 +22,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 3. The StrongARM sees the whole amplifier bandwidth, so decision noise exceeds the trim step.
      - serious
      - sda_lowpass (about 223 kOhm and 2 pF of gate, 0.5 us) ahead of sda_swap, and 3 settling cycles a bit.
-     - Row comparator_noise. The comp bench prints the total decision noise per step beside the comparator's own.
+     - Row comparator_noise. The comp bench prints the total decision noise per step beside the comparator's own. The model carries the amplifier's noise through the lowpass and the comparator's noise into each decision, and doc/sweep.rst records the offset spread after calibration with noise over the trim span at the four corners.
    * - 4. The trim span falls below 24 mV at the cold corners.
      - serious
      - DAC full scale of about 5.1 uA with the noise gain of 6.8 counted in the span, which leaves 26 mV at ss_1v62_m40 and keeps the step small.
@@ -38,7 +38,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 7. An en pulse shorter than a clock period cuts the bias while the synchroniser misses it.
      - serious
      - bias_en is the synchronised enable, en resets the controller asynchronously and is released through two flops.
-     - The logic testbench tests/cal_tb.sv, with a 200 ns en pulse, and the tb case in which en falls during calibration and rises again. The reset test of the logic is not built yet.
+     - Row logic_bench: en pulses of 250 to 400 ns between clock edges and long ones, falling while waiting, in each search, in the final phase and after done, with bias_en checked against the synchronised enable and each restarted calibration checked in full. Row logic_reset (every output known from reset on). The logic testbench tests/cal_tb.sv with a 200 ns en pulse, and the tb case in which en falls during calibration and rises again.
    * - 8. A tone at the rising edge of en would be calibrated in.
      - serious
      - The multiplexer holds both inputs at 0.5 V from before en until done.

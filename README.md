@@ -21,7 +21,7 @@ sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loo
  iref (bench) -> sda_bias -> vbp vbpc vbnc vbn vbdac;  bias_en <== sda_cal;  done ==>
 ```
 
-The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnitudes. Input-referred figures are the differential output divided by 4.00.
+The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnitudes. Input-referred figures are the differential output divided by 4.00. The datasheet for a user of the IP, with its ports, operation, every row's figure, its curves and the real-number model, is doc/datasheet.rst.
 
 ## Results
 
@@ -149,6 +149,8 @@ A calibrated code holds the offset only near the temperature and supply at which
 
 ## Controller checks
 
+The self-checking bench (bench/logic_tb.sv, run by bench/logic.sh in Icarus) runs sda_cal around four copies of the real-number model, whose parameters (bench/logic_model.par) are typed from the model bench at tt_1v80_27; the copies differ only in their comparator offset (as measured, zero, +2.4 mV and -1.7 mV). From each copy's own parameters it works out the code that nulls the offset, the result of each search and the rounded average, and checks 22 full calibrations over the trim span (both ends, 1 mV beyond each, zero and seven values between), 11 calibrations that en interrupts in every phase, each followed by a full one, and two en pulses shorter than a clock period that must not release the controller. It also checks, every half cycle, bias_en against a two-flop synchroniser of its own, 7 clk_cmp pulses a bit and none outside the searches, done exactly once 216 cycles after the release, a sequencer that stops after done, and no unknown output. It prints each failure with its case and ends with logic.failures. The planted fault average_rounded_down (the +1 of the average dropped) gives 15 failures. With noise off every decision of a bit agrees, so the majority of seven is covered by tests/cal_tb.sv, whose comparator gives three of seven decisions wrongly.
+
 The reset bench (bench/reset_tb.sv, run by bench/reset.sh in Icarus) starts sda_cal from power-up with every flop, latch and input unknown. The clock is unknown for the first 2.3 us and en falls at 0.3 us, so en is low while the supply ramps and for 3 clock cycles after the clock starts. From then on every output bit is checked for x or z at each clock edge and at each output change, through a calibration against a fixed pseudo-random comparator pattern, a falling en and a second calibration. The figure unknown_outputs counts output bits, each bit once however often it is unknown. The bench fails without a figure when the simulation does not build or run, or when done does not rise. Its unit test plants an unreset swap in a copy of the controller and reads 36 unknown bits (swap, therm and bin).
 
 flow/run.sh takes sda_cal through the stock OpenROAD-flow-scripts flow for sky130hd (flow/config.mk), routes it and runs the flow's KLayout DRC on the final GDS. The flow repairs at the slow and fast corners of the kit's Liberty (ss_100C_1v60 and ff_n40C_1v95) with 0.2 ns of setup and hold margin. OpenSTA then times the routed database with its extracted parasitics at each corner alone, with the 5 % derate of flow/sda_cal.sdc. The constraints are listed below.
@@ -175,7 +177,7 @@ These are from `signoff sim signoff/sokdiagamp.toml reset --corner tt_1v80_27 -j
 
 ## Setting up and testing
 
-`make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS), `make reset` (the controller's reset test), `make flow` (the controller through OpenROAD-flow-scripts) and `make curves CORNER=...` (the loops, thd and cm benches and the curves in doc/curves/, then the offset histogram from the sweep's CSV `SWEEP_OFFSETS`, by default doc/sweep_offsets.csv; `make bench-curves` and `make offset-histogram` draw each part alone). `make sweep` is not built yet.
+`make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS), `make reset` (the controller's reset test), `make flow` (the controller through OpenROAD-flow-scripts), `make logic` (the controller's self-checking bench around the model), `make sweep` (long runs of the model at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv, and the offset histogram) and `make curves CORNER=...` (the loops, thd and cm benches and the curves in doc/curves/, then the offset histogram from the sweep's CSV `SWEEP_OFFSETS`, by default doc/sweep_offsets.csv; `make bench-curves` and `make offset-histogram` draw each part alone).
 
 The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic (which draws the core), OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), python3 with pytest and matplotlib (installed from PyPI by `make test` where missing) and the SKY130 kit under PDK_ROOT. `make picture` also needs KLayout's Python module. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
 
@@ -187,9 +189,10 @@ The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Veril
 | spice/ | sda_core, the top level sokdiagamp and sda_logic |
 | layout/ | the Magic script that draws sda_core, and the script that draws its picture, layout/sda_core.png |
 | rtl/ | sda_cal and its co-simulation wrapper |
+| model/ | the real-number model sda_amp_model and model/sweep.py, which runs `make sweep` |
 | flow/ | the controller's flow script, its configuration, constraints and timing script |
-| bench/ | ngspice benches, their fixtures, the noise bench's command, the controller's reset bench, and held_code.inc with the script that generates it |
-| meas/ | measurements that the benches' scripts run: THD, loop margins, settling, conversion gain, offset, span, comparator noise, whole-circuit function |
+| bench/ | ngspice benches, their fixtures, the commands of the noise and model benches (with spice_run.py, which they share), the model's calibration and spectrum tops, the controller's reset and self-checking benches, and held_code.inc with the script that generates it |
+| meas/ | measurements that the benches' scripts run: THD, loop margins, settling, conversion gain, offset, span, comparator noise, whole-circuit function, and the coherent spectrum of the model sweep |
 | tests/ | tests of the measurements, the controller's testbench, a co-simulation case and the planted faults |
 | signoff/ | the configurations, the copy of the locked limits and the list of open items |
-| doc/ | design review, design failures, the scripts that generate the README's tables of results and CPU minutes, and the datasheet's curves in doc/curves/ with doc/curves.py, which draws them |
+| doc/ | the datasheet, design review, design failures, the mismatch and sweep records with their generators, the scripts that generate the README's tables of results and CPU minutes, and the datasheet's curves in doc/curves/ with doc/curves.py, which draws them |
