@@ -78,12 +78,102 @@ RESULTS
 Statistics
 ----------
 
-STATISTICS
+Conversion gain from differential to common-mode output, over fixed-seed mismatch samples of the transistors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Source
+     - Corner
+     - Samples
+     - Mean (dB)
+     - Sigma (dB)
+     - Worst (dB)
+CONVERSION_CI
+   * - mismatch record, 2026-12-26 (doc/mismatch.rst)
+     - schematic
+     - tt_1v80_27
+     - 32
+     - -47.68
+     - 7.7
+     - -35.0
+   * - mismatch record, 2026-12-26 (doc/mismatch.rst)
+     - schematic
+     - ss_1v62_m40
+     - 32
+     - -47.58
+     - 9.39
+     - -34.46
+
+Offset after calibration with noise, from the model (`make sweep` of 2026-12-26 from 06:35 UTC, doc/sweep.rst): at each corner 200 input offsets spread evenly over the whole trim span, one seed each, were calibrated with the amplifier's and the comparator's noise on. The search keeps the last code at or below the null, so the residual lies between 0 and one step before noise, and its mean is positive.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cases
+     - Mean (uV)
+     - Sigma (uV)
+     - Largest (uV)
+     - Above 250 uV
+   * - tt_1v80_27
+     - 200
+     - 38.4
+     - 56.0
+     - 161.6
+     - 0
+   * - ss_1v62_95
+     - 200
+     - 41.3
+     - 57.1
+     - 170.4
+     - 0
+   * - ss_1v62_m40
+     - 200
+     - 40.8
+     - 52.4
+     - 158.4
+     - 0
+   * - ff_1v98_m40
+     - 200
+     - 34.6
+     - 48.9
+     - 143.4
+     - 0
+
+The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the shift over input common mode and the comparator's kickback, so these spreads are smaller than those of the transistor samples in the offset row.
+
+AREA
 
 Curves
 ------
 
-CURVES
+The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves come from `make curves CORNER=tt_1v80_27`, run on 2026-12-26 from 06:16 to 06:20 UTC, and each title names its corner and source.
+
+.. figure:: curves/dm_loop.png
+
+   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.13 MHz, phase margin 69.1 degrees.
+
+.. figure:: curves/cm_loop.png
+
+   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 3.73 MHz, phase margin 68.6 degrees.
+
+.. figure:: curves/spectrum.png
+
+   Output spectrum at 1.0 Vpp differential and 10 kHz, extracted core, tt_1v80_27, 0.4 V input common mode: THD -87.0 dBc over harmonics 2 to 9.
+
+.. figure:: curves/output_cm.png
+
+   Output common mode less vref over the 1.0 Vpp tone, core from its schematic leaves with the extraction's wire loads, tt_1v80_27, 8 mismatch samples.
+
+.. figure:: curves/offset_histogram.png
+
+   Input offset before and after calibration, model with noise, 800 cases at the four corners (`make sweep` of 2026-12-26).
+
+.. figure:: ../layout/sda_core.png
+
+   The drawn core, sda_core, drawn from its GDS by layout/picture.py (`make picture`) on the layout of 2026-12-25.
 
 Real-number model
 -----------------
@@ -131,6 +221,6 @@ Both targets are 0 while bias_en is low. t_i and bin_j are the controller's ther
      - V_os and sigma_cmp at the StrongARM inputs
      - the StrongARM held in its integration phase: the input that balances its pair's currents, and its .noise weighted by the measured integration window
 
-The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
+The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The StrongARM's offset and noise come from a copy in the comparator bench's fixture, so at a mismatch sample they are that copy's draw, not those of the comparator in the calibrated circuit. The model_agreement row runs at the nominal sample of each corner. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
 
 MODEL_RESULTS

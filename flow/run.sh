@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh from the project's root; works in $SIGNOFF_DIR, or build/flow without it
 set -euo pipefail
 
 root=$(pwd)
