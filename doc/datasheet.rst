@@ -73,7 +73,205 @@ Recalibration
 Characteristics
 ---------------
 
-RESULTS
+The table gives every row of the specification and the project's own rows, from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller. Rows marked stretch gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Worst at
+     - Status
+     - Source
+   * - function_typical
+     - at most 0
+     - 0
+     - tt_1v80_27
+     - met
+     - schematic
+   * - function
+     - at most 0
+     - 0
+     - tt_1v80_27
+     - met
+     - schematic
+   * - power
+     - at most 300
+     - 275.732 uW
+     - tt_1v80_27
+     - met
+     - schematic
+   * - offset
+     - at most 250
+     - 297.85 uV
+     - ss_1v62_m40 sample 5
+     - missed
+     - schematic
+   * - trim_span
+     - at least 24
+     - 28.012 mV
+     - ff_1v98_m40
+     - met
+     - extracted core
+   * - trim_monotonic
+     - at least 0
+     - 0.48683 LSB
+     - ff_1v98_m40 sample 4
+     - met
+     - schematic
+   * - comparator_noise
+     - at most 1
+     - 0.3293 steps
+     - ff_1v98_m40
+     - met
+     - extracted core
+   * - gain
+     - at least 3.84, at most 4.16
+     - 3.937384
+     - tt_1v80_27 vicm=0.4
+     - met
+     - extracted core
+   * - thd
+     - at most -60
+     - -81.0528 dBc
+     - ss_1v62_95 vicm=0.4
+     - met
+     - extracted core
+   * - noise
+     - at most 180
+     - 156.85 nV/rtHz
+     - ss_1v62_95
+     - met
+     - extracted core
+   * - output_cm
+     - at most 15
+     - 10.767 mV
+     - ss_1v62_m40 sample 5
+     - met
+     - schematic
+   * - cm_ugf_ratio
+     - at least 0.7
+     - 1.518
+     - ss_1v62_m40
+     - met
+     - extracted core
+   * - dm_phase_margin
+     - at least 55
+     - 62.38 deg
+     - ss_1v62_m40 vicm=0.4
+     - met
+     - extracted core
+   * - cm_phase_margin
+     - at least 55
+     - 64.26 deg
+     - ff_1v98_m40
+     - met
+     - extracted core
+   * - startup
+     - at most 20
+     - 12.81 us
+     - ss_1v62_m40
+     - met
+     - extracted core
+   * - model_agreement
+     - at most 1
+     - 1 codes
+     - ss_1v62_m40
+     - met
+     - model and schematic
+   * - logic_bench
+     - at most 0
+     - 0
+     - tt_1v80_27
+     - met
+     - RTL and model
+   * - logic_reset
+     - at most 0
+     - 0
+     - tt_1v80_27
+     - met
+     - RTL
+   * - flow_setup
+     - at least 0
+     - 192.109 ns
+     - tt_1v80_27
+     - met
+     - routed logic
+   * - flow_hold
+     - at least 0
+     - 0.207 ns
+     - tt_1v80_27
+     - met
+     - routed logic
+   * - flow_violations
+     - at most 0
+     - 0
+     - tt_1v80_27
+     - met
+     - routed logic
+   * - offset_held
+     - at most 250
+     - 296.78 uV
+     - ss_1v62_m40 sample 5
+     - missed
+     - schematic
+   * - summing_loop_margin
+     - at least 55
+     - 62.37 deg
+     - ff_1v98_m40
+     - met
+     - schematic
+   * - trim_step
+     - at most 190
+     - 133 uV
+     - ss_1v62_95
+     - met
+     - model
+   * - untrimmed_offset
+     - no limit
+     - 958.97 uV
+     - tt_1v80_27 sample 1
+     - stretch, measured
+     - schematic
+   * - thd_stretch
+     - at most -70
+     - -81.0528 dBc
+     - ss_1v62_95 vicm=0.4
+     - stretch, met
+     - extracted core
+   * - noise_stretch
+     - at most 130
+     - 156.85 nV/rtHz
+     - ss_1v62_95
+     - stretch, missed
+     - extracted core
+   * - conversion_mean
+     - no limit
+     - -49.01375 dB
+     - tt_1v80_27, mean of 16 samples
+     - stretch, measured
+     - extracted core
+   * - conversion_sigma
+     - no limit
+     - 10.80067 dB
+     - tt_1v80_27, sigma of 16 samples
+     - stretch, measured
+     - extracted core
+   * - conversion_worst
+     - no limit
+     - -39.688 dB
+     - tt_1v80_27 sample 1
+     - stretch, measured
+     - extracted core
+   * - core_area
+     - no limit
+     - 85280.83 um2
+     - the bounding box of sda_core
+     - stretch, measured
+     - layout
+
+The offset row, and offset_held with it, miss at one mismatch sample of ss_1v62_m40 (297.85 and 296.78 uV), where the search ends about 1.5 steps off and the input resistors' mismatch adds about 109 uV at 0.6 V input common mode. Both stand as open items with their records. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample, and the largest of its 16 values is -35.0 dB.
 
 Statistics
 ----------
@@ -90,7 +288,13 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - Mean (dB)
      - Sigma (dB)
      - Worst (dB)
-CONVERSION_CI
+   * - CI run, 2026-12-26 06:48 UTC (conversion bench)
+     - extracted core
+     - tt_1v80_27
+     - 16
+     - -49.01
+     - 10.80
+     - -35.0
    * - mismatch record, 2026-12-26 (doc/mismatch.rst)
      - schematic
      - tt_1v80_27
@@ -106,7 +310,7 @@ CONVERSION_CI
      - 9.39
      - -34.46
 
-Offset after calibration with noise, from the model (`make sweep` of 2026-12-26 from 06:35 UTC, doc/sweep.rst): at each corner 200 input offsets spread evenly over the whole trim span, one seed each, were calibrated with the amplifier's and the comparator's noise on. The search keeps the last code at or below the null, so the residual lies between 0 and one step before noise, and its mean is positive.
+Offset after calibration with noise, from the model (``make sweep`` of 2026-12-26 from 06:35 UTC, doc/sweep.rst): at each corner 200 input offsets spread evenly over the whole trim span, one seed each, were calibrated with the amplifier's and the comparator's noise on. The search keeps the last code at or below the null, so the residual lies between 0 and one step before noise, and its mean is positive.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +348,12 @@ Offset after calibration with noise, from the model (`make sweep` of 2026-12-26 
 
 The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the shift over input common mode and the comparator's kickback, so these spreads are smaller than those of the transistor samples in the offset row.
 
-AREA
+The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 85281 um2 by its bounding box, from the layout in the same CI run. The other blocks are not drawn.
 
 Curves
 ------
 
-The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves come from `make curves CORNER=tt_1v80_27`, run on 2026-12-26 from 06:16 to 06:20 UTC, and each title names its corner and source.
+The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves come from ``make curves CORNER=tt_1v80_27``, run on 2026-12-26 from 06:16 to 06:20 UTC, and each title names its corner and source.
 
 .. figure:: curves/dm_loop.png
 
@@ -169,11 +373,11 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: curves/offset_histogram.png
 
-   Input offset before and after calibration, model with noise, 800 cases at the four corners (`make sweep` of 2026-12-26).
+   Input offset before and after calibration, model with noise, 800 cases at the four corners (``make sweep`` of 2026-12-26).
 
 .. figure:: ../layout/sda_core.png
 
-   The drawn core, sda_core, drawn from its GDS by layout/picture.py (`make picture`) on the layout of 2026-12-25.
+   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``) on the layout of 2026-12-25.
 
 Real-number model
 -----------------
@@ -223,4 +427,4 @@ Both targets are 0 while bias_en is low. t_i and bin_j are the controller's ther
 
 The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The StrongARM's offset and noise come from a copy in the comparator bench's fixture, so at a mismatch sample they are that copy's draw, not those of the comparator in the calibrated circuit. The model_agreement row runs at the nominal sample of each corner. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
 
-MODEL_RESULTS
+In the CI run of 2026-12-26 at 06:48 UTC the model's code and the transistor calibration's agreed exactly at tt_1v80_27, ss_1v62_95 and ff_1v98_m40 (code 255) and differed by one code at ss_1v62_m40 (model 255, transistors 256). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27), so either code is a correct result. The mean trim step that the model takes from its cells is 111.5 to 133 uV over the corners.

@@ -109,6 +109,6 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Rows cm_phase_margin (which refuses positive feedback) and startup at every corner.
    * - 25. The model's calibrations bring CI to about 31 minutes before the layout and the flow.
      - minor
-     - The calibration transients use KLU, about 28 % less CPU a run with the same codes. A coarser step did not help, since the clock edges set it. The CI run of 2026-12-25 still passed its 7200 s limit, so the cal and tb benches and the noise bench's calibration now build the core from its schematic leaves with the extraction's wire loads (about 4 CPU minutes a calibration instead of 15), and the DAC bench is one DC sweep. The clean-clone CI run of 2026-12-26 took 31 minutes on 8 cores, before the model and the flow are built.
+     - The calibration transients use KLU, about 28 % less CPU a run with the same codes. A coarser step did not help, since the clock edges set it. The CI run of 2026-12-25 still passed its 7200 s limit, so the cal and tb benches and the noise bench's calibration now build the core from its schematic leaves with the extraction's wire loads (about 4 CPU minutes a calibration instead of 15), and the DAC bench is one DC sweep. The clean-clone CI run of 2026-12-26 took 31 minutes on 8 cores before the model and the flow were built. With the model bench (one transistor calibration a corner), the controller's benches, its flow and the planted faults, the clean-clone CI run of 2026-12-26 at 06:48 UTC took 51 minutes on 8 cores: 274 CPU minutes of benches and 647 s of faults, most of them the model bench rerun at four corners for the DAC fault. The 30-minute aim is missed; the calibration transients of the cal, tb, noise and model benches are 200 of the 274 CPU minutes.
      - The README's table of CPU minutes for each bench at each corner.
 

@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The table is from the clean-clone CI run of 2026-12-26, started at 03:18 UTC on commit f5e1db2 (`.ci/run`, with `signoff run signoff/sokdiagamp.toml` among its steps), and is generated from that run's report by `python3 doc/tables.py results`. The Source column gives the netlist of the core in each row's bench: the extracted core, or the core built from its schematic leaves with the extraction's wire loads. The other blocks are schematics in every bench. signoff's own report words every row "on the schematic", because every bench holds schematic blocks.
+The table is from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d (`.ci/run`, with `signoff run signoff/sokdiagamp.toml` among its steps), and is generated from that run's report by `python3 doc/tables.py results`. The Source column gives what each row's bench simulates: the extracted core, or the core built from its schematic leaves with the extraction's wire loads (schematic), the real-number model, the controller's RTL, or the routed controller. The other blocks are schematics in every analog bench. signoff's own report words every row "on the schematic", because every bench holds schematic blocks.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
@@ -44,14 +44,15 @@ The table is from the clean-clone CI run of 2026-12-26, started at 03:18 UTC on 
 | dm_phase_margin | at least 55 | 62.38 deg | ss_1v62_m40 vicm=0.4 | met | extracted core |
 | cm_phase_margin | at least 55 | 64.26 deg | ff_1v98_m40 | met | extracted core |
 | startup | at most 20 | 12.81 us | ss_1v62_m40 | met | extracted core |
-| model_agreement |  |  |  | not built |  |
-| logic_bench |  |  |  | not built |  |
-| logic_reset |  |  |  | not built |  |
-| flow_setup |  |  |  | not built |  |
-| flow_hold |  |  |  | not built |  |
-| flow_violations |  |  |  | not built |  |
+| model_agreement | at most 1 | 1 codes | ss_1v62_m40 | met | model and schematic |
+| logic_bench | at most 0 | 0 | tt_1v80_27 | met | RTL and model |
+| logic_reset | at most 0 | 0 | tt_1v80_27 | met | RTL |
+| flow_setup | at least 0 | 192.109 ns | tt_1v80_27 | met | routed logic |
+| flow_hold | at least 0 | 0.207 ns | tt_1v80_27 | met | routed logic |
+| flow_violations | at most 0 | 0 | tt_1v80_27 | met | routed logic |
 | offset_held | at most 250 | 296.78 uV | ss_1v62_m40 sample 5 | missed | schematic |
 | summing_loop_margin | at least 55 | 62.37 deg | ff_1v98_m40 | met | schematic |
+| trim_step | at most 190 | 133 uV | ss_1v62_95 | met | model |
 | untrimmed_offset | no limit | 958.97 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
 | thd_stretch | at most -70 | -81.0528 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
 | noise_stretch | at most 130 | 156.85 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
@@ -60,27 +61,33 @@ The table is from the clean-clone CI run of 2026-12-26, started at 03:18 UTC on 
 | conversion_worst | no limit | -39.688 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
 | core_area | no limit | 85280.83 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-The whole circuit runs at every corner with no function error: enable, a calibration that en interrupts, a full calibration, clock stop and the tone. The offset after calibration is the worst of 0.4, 0.5 and 0.6 V input common mode with the code found at 0.5 V, and offset_held is the same with that code held 5 K and 0.1 V away from the calibration's temperature and supply (see Operation). Both miss their limit at one sample, ss_1v62_m40 sample 5, and stand in signoff/pending with their analysis and records. A record of 32 mismatch samples at tt_1v80_27 and ss_1v62_m40 (offset, output common mode and conversion gain, outside CI) is in doc/mismatch.rst: output_cm holds at 8.4 and 10.8 mV at worst, and the offset misses at two samples of ss_1v62_m40. The model and the logic's self-checking bench are not built yet. The logic's reset test and flow are described under Controller checks, from runs outside that CI run. In the same CI run, signoff/crossings.toml held the gain at 95 C with the resistors crossed against the transistors (3.905 at worst, ss_1v62_95 with low resistors and vicm 0.4 V) and the trim span at low resistors (25.07 mV at ss_1v62_m40 with low resistors), both met, and signoff/sda_core.toml passed.
+The whole circuit runs at every corner with no function error: enable, a calibration that en interrupts, a full calibration, clock stop and the tone. The offset after calibration is the worst of 0.4, 0.5 and 0.6 V input common mode with the code found at 0.5 V, and offset_held is the same with that code held 5 K and 0.1 V away from the calibration's temperature and supply (see Operation). Both miss their limit at one sample, ss_1v62_m40 sample 5, and stand in signoff/pending with their analysis and records. A record of 32 mismatch samples at tt_1v80_27 and ss_1v62_m40 (offset, output common mode and conversion gain, outside CI) is in doc/mismatch.rst: output_cm holds at 8.4 and 10.8 mV at worst, and the offset misses at two samples of ss_1v62_m40. The model's final code agrees with the transistor calibration's within one code at every corner (0, 0, 1 and 0 codes at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40; at the nominal sample the null lies half way between codes 255 and 256, and the two runs take either), and trim_step, a row of the project's own, holds the model's mean trim step under the 190 uV that the offset budget allows. conversion_worst has no limit, so signoff prints the first sample's figure; the largest of its 16 values is -35.0 dB. In the same CI run, signoff/crossings.toml held the gain at 95 C with the resistors crossed against the transistors (3.905 at worst, ss_1v62_95 with low resistors and vicm 0.4 V) and the trim span at low resistors (25.07 mV at ss_1v62_m40 with low resistors), both met, and signoff/sda_core.toml passed.
+
+Each planted fault was caught in that run: rin_drawn_length (layout) by gain at 4.988, dac_unit_length (trim DAC generator) by trim_step at 193 to 280 uV, and average_rounded_down (controller) by logic_bench with 15 failures. In signoff/sda_core.toml, pair_well_on_supply (layout) and rin_segment_length (schematic) were caught by LVS.
 
 The curves in doc/curves/ are drawn by doc/curves.py from `make curves CORNER=tt_1v80_27`, run on 2026-12-26 from 06:16 to 06:20 UTC. The differential and common-mode loop gains (dm_loop.png, cm_loop.png) and the output spectrum at 1.0 Vpp, 10 kHz and 0.4 V input common mode (spectrum.png) are from the extracted core. The output common mode over the tone (output_cm.png) is from the core built from its schematic leaves with the extraction's wire loads, over 8 mismatch samples. Each title names its corner and source, and each marked figure (unity-gain frequency, phase margin, THD) agrees with what its bench printed in the same run. The histogram of the offset before and after calibration (offset_histogram.png) is drawn from the CSV of the model sweep (doc/sweep_offsets.csv, 800 cases at the four corners with noise, `make sweep` of 2026-12-26 from 06:35 UTC on commit 1edc888), so it comes from the model.
 
-CPU minutes of each bench at each corner in the same run, summed over its mismatch samples and input common modes, are below. Each run is one single-threaded ngspice process, and its minutes are from the time its command file was written to the time of its last output. That is its CPU time only while no more runs than cores are active: this run used the machine's 8 cores and shared them with a mismatch run at low priority, so the figures include some waiting. The table is generated by `python3 doc/tables.py cpu` from the run folders. The whole `.ci/run` took 31 minutes.
+CPU minutes of each bench at each corner in the same run, summed over its mismatch samples and input common modes, are below. Each run is one single-threaded process, and its minutes are from the time its command file was written to the time of its last output, so with more runs than cores they include some waiting. The table is generated by `python3 doc/tables.py cpu` from the run folders. The planted faults took a further 647 s, mostly the model bench at four corners for dac_unit_length. The whole `.ci/run` took 51 minutes on 8 cores.
 
 | Bench | ff_1v98_m40 | ss_1v62_95 | ss_1v62_m40 | tt_1v80_27 | Total |
 |---|---|---|---|---|---|
-| cal | 28.26 (6 runs) | 26.12 (6 runs) | 30.42 (6 runs) | 30.13 (6 runs) | 114.92 |
-| cm | 1.01 (8 runs) | 0.92 (8 runs) | 1.03 (8 runs) | 0.81 (8 runs) | 3.77 |
-| comp | 7.23 | 6.34 | 6.60 | 6.43 | 26.60 |
-| conversion |  |  |  | 0.96 (16 runs) | 0.96 |
-| dac | 0.90 (8 runs) | 1.92 (8 runs) | 1.20 (8 runs) | 2.17 (8 runs) | 6.19 |
-| gain | 0.59 (2 runs) | 0.26 (2 runs) | 0.62 (2 runs) | 0.36 (2 runs) | 1.84 |
-| loops | 1.23 (3 runs) | 1.18 (3 runs) | 1.61 (3 runs) | 0.96 (3 runs) | 4.98 |
-| noise | 3.71 | 3.55 | 3.89 | 3.54 | 14.69 |
-| startup | 2.27 | 2.01 | 2.06 | 2.23 | 8.56 |
-| tb | 6.58 | 5.56 | 6.24 | 6.02 | 24.40 |
-| thd | 2.13 (2 runs) | 1.88 (2 runs) | 2.10 (2 runs) | 2.07 (2 runs) | 8.18 |
-| trim | 0.23 | 0.07 | 0.19 | 0.13 | 0.62 |
-| all |  |  |  |  | 215.7 |
+| cal | 32.83 (6 runs) | 32.80 (6 runs) | 35.12 (6 runs) | 31.69 (6 runs) | 132.44 |
+| cm | 1.10 (8 runs) | 0.86 (8 runs) | 1.14 (8 runs) | 1.07 (8 runs) | 4.17 |
+| comp | 8.21 | 7.22 | 7.30 | 6.87 | 29.59 |
+| conversion |  |  |  | 0.88 (16 runs) | 0.88 |
+| dac | 1.09 (8 runs) | 2.11 (8 runs) | 1.18 (8 runs) | 2.11 (8 runs) | 6.49 |
+| flow |  |  |  | 2.54 | 2.54 |
+| gain | 0.55 (2 runs) | 0.24 (2 runs) | 0.51 (2 runs) | 0.43 (2 runs) | 1.73 |
+| logic |  |  |  | 0.23 | 0.23 |
+| loops | 1.51 (3 runs) | 1.59 (3 runs) | 1.95 (3 runs) | 1.44 (3 runs) | 6.49 |
+| model | 6.27 | 5.46 | 6.64 | 6.26 | 24.64 |
+| noise | 5.19 | 4.49 | 4.70 | 5.18 | 19.56 |
+| reset |  |  |  | 0.00 | 0.00 |
+| startup | 2.92 | 2.55 | 2.61 | 2.87 | 10.94 |
+| tb | 6.25 | 5.92 | 6.11 | 5.74 | 24.01 |
+| thd | 2.59 (2 runs) | 2.49 (2 runs) | 2.30 (2 runs) | 2.50 (2 runs) | 9.88 |
+| trim | 0.16 | 0.07 | 0.18 | 0.14 | 0.55 |
+| all |  |  |  |  | 274.2 |
 
 ## Common-mode loop
 
