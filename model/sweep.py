@@ -1,4 +1,3 @@
-"""Long runs of the real-number model, outside CI: make sweep."""
 import argparse
 import csv
 import datetime
