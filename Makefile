@@ -8,9 +8,9 @@ CAL_LIBRARY := build/cal/sda_cal_cosim.so
 CONFIG := signoff/sokdiagamp.toml
 CORNER ?= tt_1v80_27
 SAMPLES ?= 6
-PLOTTING := python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check matplotlib
+PACKAGES := python3-pytest python3-numpy python3-matplotlib python3-pil patch
 
-.PHONY: all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
+.PHONY: packages all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -50,6 +50,12 @@ $(CAL_LIBRARY): rtl/sda_cal_cosim.sv rtl/sda_cal.sv
 	test "$$(grep VL_DATA build/cal/_obj_dir/outputs.h | tr '\n' ' ')" = "VL_DATA(8,control,7,0) VL_DATA(,therm,30,0) "
 	mv build/cal/.so $@
 
+# the distribution's python3 is externally managed, so what the scripts import comes from apt
+packages:
+	@python3 -c 'import pytest, numpy, matplotlib, PIL' 2> /dev/null && command -v patch > /dev/null || \
+	  { apt-get update -qq && apt-get install -y -qq $(PACKAGES) > /dev/null; }
+	@python3 -c 'import pytest, numpy, matplotlib, PIL' || { echo "python3 on PATH lacks $(PACKAGES)" >&2; exit 1; }
+
 tb: all
 	signoff sim $(CONFIG) tb --corner $(CORNER)
 
@@ -74,9 +80,7 @@ reset:
 flow:
 	flow/run.sh
 
-unit:
-	python3 -c 'import pytest' 2> /dev/null || python3 -m pip install -q --disable-pip-version-check pytest
-	$(PLOTTING)
+unit: packages
 	python3 -m pytest -q tests
 
 signoff: all
@@ -101,14 +105,12 @@ SWEEP_OFFSETS ?= doc/sweep_offsets.csv
 SWEEP_LABEL ?= model, $(CORNER)
 curves: bench-curves offset-histogram
 
-bench-curves: all
-	$(PLOTTING)
+bench-curves: all packages
 	signoff sim $(CONFIG) loops thd cm --corner $(CORNER) -j 2 --out $(CURVE_RUNS)
 	python3 -m doc.curves --loops $(CURVE_RUNS)/spec/loops/$(CORNER) --thd $(CURVE_RUNS)/spec/thd/$(CORNER)_vicm_0.4 \
 	  --cm $(CURVE_RUNS)/spec/cm/$(CORNER)_sample_*
 
-offset-histogram:
-	$(PLOTTING)
+offset-histogram: packages
 	python3 -m doc.curves --offsets $(SWEEP_OFFSETS) --sweep-label '$(SWEEP_LABEL)'
 
 # long model runs at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv

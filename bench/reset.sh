@@ -1,4 +1,5 @@
 #!/bin/sh
+# usage: bench/reset.sh [RTL]; runs in $SIGNOFF_DIR, or build/reset without it
 set -e
 rtl=$(realpath "${1:-rtl/sda_cal.sv}")
 root=$(pwd)

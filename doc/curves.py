@@ -1,3 +1,4 @@
+"""Draws the datasheet's curves into doc/curves/ from `signoff sim` run folders and the offset sweep's CSV."""
 import argparse
 import csv
 import math

@@ -1,4 +1,5 @@
 #!/usr/bin/env bash
+# usage: flow/figures.sh FOLDER, the folder of flow/run.sh
 # each count must be read once, and a missing line is an error, never a zero
 set -euo pipefail
 

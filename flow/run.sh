@@ -1,4 +1,5 @@
 #!/usr/bin/env bash
+# usage: flow/run.sh from the project's root; works in $SIGNOFF_DIR, or build/flow without it
 set -euo pipefail
 
 root=$(pwd)

@@ -1,3 +1,4 @@
+"""Long runs of the real-number model, outside CI: make sweep."""
 import argparse
 import csv
 import datetime
