@@ -47,7 +47,7 @@ $(CAL_LIBRARY): rtl/sda_cal_cosim.sv rtl/sda_cal.sv
 	rm -rf build/cal
 	mkdir -p build/cal
 	cd build/cal && env -u CXXFLAGS -u CPPFLAGS -u LDFLAGS -u MAKEFLAGS ngspice vlnggen -- --top-module sda_cal_cosim $(addprefix ../../,$^) > vlnggen.log 2>&1
-	test "$$(grep VL_DATA build/cal/_obj_dir/outputs.h | tr '\n' ' ')" = "VL_DATA(8,control,7,0) VL_DATA(,therm,30,0) "
+	test "$$(grep VL_DATA build/cal/_obj_dir/outputs.h | tr '\n' ' ')" = "VL_DATA(16,control,8,0) VL_DATA(,therm,30,0) "
 	mv build/cal/.so $@
 
 # the distribution's python3 is externally managed, so what the scripts import comes from apt

@@ -15,7 +15,7 @@ rvref vref_source vref 1k
 xbias vdd 0 iref en vbp vbpc vbnc vbn vbdac sda_bias
 xdac vdd 0 foldp foldn vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 sda_trim_dac
++ bin3 bin2 bin1 bin0 half sda_trim_dac
 vtherm0 therm0 0 {floor(code/16) > 0 ? vdd : 0}
 vtherm1 therm1 0 {floor(code/16) > 1 ? vdd : 0}
 vtherm2 therm2 0 {floor(code/16) > 2 ? vdd : 0}
@@ -51,6 +51,7 @@ vbin0 bin0 0 {floor(code/1) - 2*floor(code/2) > 0.5 ? vdd : 0}
 vbin1 bin1 0 {floor(code/2) - 2*floor(code/4) > 0.5 ? vdd : 0}
 vbin2 bin2 0 {floor(code/4) - 2*floor(code/8) > 0.5 ? vdd : 0}
 vbin3 bin3 0 {floor(code/8) - 2*floor(code/16) > 0.5 ? vdd : 0}
+vhalf half 0 {floor(2*code) - 2*floor(code) > 0.5 ? vdd : 0}
 xlowpass 0 outp outn filteredp filteredn sda_lowpass
 xswap vdd 0 filteredp filteredn 0 vdd comparep comparen sda_swap
 xcomparator vdd 0 comparep comparen 0 decision sda_strongarm

@@ -1,4 +1,4 @@
-sda_trim_dac monotonicity over all 512 codes, into the folding nodes of the core
+sda_trim_dac monotonicity over all 512 codes and their half steps, into the folding nodes of the core
 
 .param vicm=0.5
 * the core from its schematic leaves: Newton steps through the extracted core fail at most codes
@@ -42,7 +42,7 @@ xdac dac_supply 0 dac_p dac_n vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21
 + therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11
 + therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 sda_trim_dac
++ bin3 bin2 bin1 bin0 half sda_trim_dac
 
 * control bits decoded from the swept code; each point starts from the last one, so no point needs gmin stepping
 vcode code 0 0
@@ -81,12 +81,13 @@ bbin3 bin3 0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.2
 bbin2 bin2 0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
 bbin1 bin1 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
 bbin0 bin0 0 v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
+bhalf half 0 v = {vdd} * (floor(2 * v(code) + 0.5) - 2 * floor((2 * v(code) + 0.5) / 2))
 
 .save i(vsense_p) i(vsense_n) v(foldp) v(foldn) v(code)
 + @m.xdac.xmsink_positive.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmsink_negative.msky130_fd_pr__nfet_01v8[id]
 * the step is 0.4 % of either current, so the solver tolerance must sit far below it
 .options reltol=1e-6 abstol=1e-15
-.dc vcode 0 511 1
+.dc vcode 0 511.5 0.5
 
 .control
 run

@@ -1,7 +1,8 @@
+"""Writes bench/held_code.inc, the trim code and bias_en held for the held-code runs: python3 bench/held_code.py"""
 from pathlib import Path
 
 # the trim bits, most significant first; the cal and noise benches take their names from here
-BITS = [f"therm{index}" for index in range(30, -1, -1)] + [f"bin{index}" for index in range(3, -1, -1)]
+BITS = [f"therm{index}" for index in range(30, -1, -1)] + [f"bin{index}" for index in range(3, -1, -1)] + ["half"]
 
 
 def main():

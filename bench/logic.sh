@@ -1,4 +1,5 @@
 #!/bin/sh
+# usage: bench/logic.sh; the self-checking bench of the controller around the model, in $SIGNOFF_DIR or build/logic
 set -e
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${SIGNOFF_DIR:-$root/build/logic}

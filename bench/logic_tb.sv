@@ -42,6 +42,7 @@ module logic_tb;
   logic        swap;
   logic [30:0] therm;
   logic [3:0]  bin;
+  logic        half;
   logic        done;
   real         inp = VICM;
   real         inn = VICM;
@@ -55,6 +56,7 @@ module logic_tb;
   real offset_comparator [MODELS];
   real therm_weight [MODELS * 31];
   real bin_weight [MODELS * 4];
+  real half_weight [MODELS];
 
   // one amplifier is powered and clocked at a time, the others stay off
   // icarus reads the genvar as z inside the block, so a local copy is used
@@ -77,6 +79,7 @@ module logic_tb;
       .swap(swap),
       .therm(therm),
       .bin(bin),
+      .half(half),
       .outp(outp),
       .outn(outn),
       .cmp(cmp)
@@ -89,6 +92,7 @@ module logic_tb;
       offset_comparator[INDEX] = model.offset_comparator;
       for (int i = 0; i < 31; i++) therm_weight[INDEX * 31 + i] = model.therm_weight[i];
       for (int j = 0; j < 4; j++) bin_weight[INDEX * 4 + j] = model.bin_weight[j];
+      half_weight[INDEX] = model.half_weight;
     end
   end
 
@@ -125,6 +129,11 @@ module logic_tb;
     return sum;
   endfunction
 
+  // the same at a code in half steps, the half-step cell on for an odd count
+  function automatic real output_at_half(int model, int halves, real input_offset);
+    return output_at(model, halves >> 1, input_offset) + ((halves & 1) ? half_weight[model] : 0.0);
+  endfunction
+
   // input offset that the amplifier nulls at a fractional code
   function automatic real offset_at(int model, real position);
     int low = position < 0.0 ? 0 : position >= 511.0 ? 510 : int'($floor(position));
@@ -133,10 +142,12 @@ module logic_tb;
     return (below + (position - real'(low)) * (above - below)) / gain[model];
   endfunction
 
+  // in half steps
   function automatic int ideal_code(int model, real input_offset);
     int best = 0;
-    for (int c = 1; c < 512; c++)
-      if (magnitude(output_at(model, c, input_offset)) < magnitude(output_at(model, best, input_offset))) best = c;
+    for (int h = 1; h < 1024; h++)
+      if (magnitude(output_at_half(model, h, input_offset)) < magnitude(output_at_half(model, best, input_offset)))
+        best = h;
     return best;
   endfunction
 
@@ -167,6 +178,10 @@ module logic_tb;
     return units;
   endfunction
 
+  function automatic int dac_halves();
+    return 2 * dac_code() + (half === 1'b1 ? 1 : 0);
+  endfunction
+
   function automatic bit thermometer();
     for (int i = 1; i < 31; i++)
       if (therm[i] && !therm[i - 1]) return 1'b0;
@@ -175,7 +190,7 @@ module logic_tb;
 
   // icarus gives $isunknown wrong on vectors wider than 32 bits, so the parity is used
   function automatic bit unknown();
-    return (^{bias_en, clk_cmp, swap, therm, bin, done}) === 1'bx;
+    return (^{bias_en, clk_cmp, swap, therm, bin, half, done}) === 1'bx;
   endfunction
 
   // failures
@@ -276,14 +291,15 @@ module logic_tb;
   task automatic expect_outputs(bit low_phase);
     if (!released) begin
       pattern(0, bias_en === 1'b0);
-      pattern(6, swap === 1'b0 && done === 1'b0 && clk_cmp === 1'b0 && dac_code() == 256);
+      pattern(6, swap === 1'b0 && done === 1'b0 && clk_cmp === 1'b0 && dac_halves() == 512);
     end else begin
       pattern(0, bias_en === 1'b1);
       pattern(1, swap === (cycle >= SWAP_START && cycle < SEARCH_END));
       pattern(2, done === (cycle >= CALIBRATION_CYCLES));
       pattern(3, clk_cmp === (low_phase && cycle >= WAIT_CYCLES && cycle < SEARCH_END &&
                               (cycle - WAIT_CYCLES) % BIT_CYCLES >= SETTLE_CYCLES));
-      if (cycle < WAIT_CYCLES + BIT_CYCLES) pattern(4, dac_code() == 256);
+      if (cycle < WAIT_CYCLES + BIT_CYCLES) pattern(4, dac_halves() == 512);
+      if (cycle < SEARCH_END) pattern(4, half === 1'b0);
     end
     pattern(5, thermometer());
   endtask
@@ -331,7 +347,7 @@ module logic_tb;
 
   always @(posedge clk) if (en === 1'b1) armed = 1'b1;
 
-  always @(bias_en, clk_cmp, swap, therm, bin, done, cmp, clk)
+  always @(bias_en, clk_cmp, swap, therm, bin, half, done, cmp, clk)
     if (armed && (unknown() || (cmp !== 1'b0 && cmp !== 1'b1))) begin
       if (unknown_outputs == 0) $display("FAIL %s: unknown output at %0d ns", case_name, $time);
       unknown_outputs++;
@@ -341,7 +357,7 @@ module logic_tb;
   always @(negedge en) begin
     #1;
     check("bias_en low and outputs reset at once after en fell",
-          bias_en === 1'b0 && swap === 1'b0 && done === 1'b0 && clk_cmp === 1'b0 && dac_code() == 256);
+          bias_en === 1'b0 && swap === 1'b0 && done === 1'b0 && clk_cmp === 1'b0 && dac_halves() == 512);
     check("sequencer registers reset after en fell",
           dut.phase == 0 && dut.step == 0 && dut.trial == 256 && dut.ones == 0 && dut.code == 256 &&
           dut.first_code == 0);
@@ -373,7 +389,7 @@ module logic_tb;
     repeat (cycles) @(posedge clk);
   endtask
 
-  // a full calibration from its release: timing, both searches, the average, the code and the gate
+  // a full calibration from its release: timing, both searches, their centre, the code and the gate
   int odd_sums = 0;
   int even_sums = 0;
 
@@ -383,6 +399,7 @@ module logic_tb;
     int expected_second = search_result(model, input_offset, 1'b1);
     int ideal = ideal_code(model, input_offset);
     int final_code;
+    int centre;
     real level;
     real step;
     string limit;
@@ -398,30 +415,32 @@ module logic_tb;
     @(negedge clk);
     #2;
 
-    final_code = dac_code();
+    // both searches round down, so the centre is half a step above their mean
+    final_code = dac_halves();
+    centre = first_code + second_code + 1;
     check($sformatf("first search %0d, expected %0d", first_code, expected_first), first_code == expected_first);
     check($sformatf("second search %0d, expected %0d", second_code, expected_second),
           second_code == expected_second);
-    check($sformatf("final code %0d, the average of %0d and %0d rounded half up is %0d", final_code, first_code,
-                    second_code, (first_code + second_code + 1) >> 1),
-          final_code == (first_code + second_code + 1) >> 1);
+    check($sformatf("final code %.1f, the centre of %0d and %0d is %.1f", final_code / 2.0, first_code,
+                    second_code, centre / 2.0),
+          final_code == centre);
     if ((first_code + second_code) % 2 != 0) odd_sums++;
     else even_sums++;
 
     level = differential_output();
-    step = trim_step(model, final_code);
+    step = trim_step(model, final_code >> 1);
     check($sformatf("output %.2f uV, the model gives %.2f uV at the code", level * 1e6,
-                    output_at(model, final_code, input_offset) * 1e6),
-          magnitude(level - output_at(model, final_code, input_offset)) < 1e-6);
+                    output_at_half(model, final_code, input_offset) * 1e6),
+          magnitude(level - output_at_half(model, final_code, input_offset)) < 1e-6);
 
     // beyond the span the code saturates, and near its ends a comparator offset can drive one
     // search into the end of the range, which the average then cannot cancel
     if (output_at(model, 0, input_offset) > 0.0) begin
       limit = "below the span";
-      check($sformatf("final code %0d below the span", final_code), final_code == 0);
+      check($sformatf("final code %.1f below the span", final_code / 2.0), final_code <= 1);
     end else if (output_at(model, 511, input_offset) < 0.0) begin
       limit = "above the span";
-      check($sformatf("final code %0d above the span", final_code), final_code == 511);
+      check($sformatf("final code %.1f above the span", final_code / 2.0), final_code >= 1022);
     end else if (expected_first != expected_second && (expected_first == 0 || expected_first == 511 ||
                                                        expected_second == 0 || expected_second == 511)) begin
       limit = "search at the end of the range";
@@ -431,13 +450,14 @@ module logic_tb;
         check($sformatf("searches %0d and %0d differ by more than one code", first_code, second_code),
               first_code - second_code <= 1 && second_code - first_code <= 1);
       else if (magnitude(offset_comparator[model]) > 1.5 * step)
-        check($sformatf("searches %0d and %0d do not straddle the ideal code %0d", first_code, second_code, ideal),
-              (first_code < ideal && ideal < second_code) || (second_code < ideal && ideal < first_code));
-      check($sformatf("final code %0d more than one code from the ideal %0d", final_code, ideal),
+        check($sformatf("searches %0d and %0d do not straddle the ideal code %.1f", first_code, second_code, ideal / 2.0),
+              (2 * first_code < ideal && ideal < 2 * second_code) || (2 * second_code < ideal && ideal < 2 * first_code));
+      check($sformatf("final code %.1f more than half a code from the ideal %.1f", final_code / 2.0, ideal / 2.0),
             final_code >= ideal - 1 && final_code <= ideal + 1);
-      check($sformatf("residual %.1f uV at the input, trim step %.1f uV", level / gain[model] * 1e6,
-                      step / gain[model] * 1e6),
-            magnitude(level) <= step);
+      // centred: within half a step, widened by the half-step cell's own error
+      check($sformatf("residual %.1f uV at the input, half the trim step %.1f uV", level / gain[model] * 1e6,
+                      step / 2.0 / gain[model] * 1e6),
+            magnitude(level) <= step / 2.0 + magnitude(half_weight[model] - step / 2.0) + 1e-9);
     end
 
     foreach (pulses[b])
@@ -446,10 +466,10 @@ module logic_tb;
     check($sformatf("done rose %0d times", done_rises), done_rises == 1);
     check($sformatf("sequencer clocked %0d times after done", stopped_edges), stopped_edges == 0);
     check($sformatf("sequencer registers changed %0d times after done", frozen_changes), frozen_changes == 0);
-    check("done high and the code held after done", done === 1'b1 && dac_code() == final_code);
+    check("done high and the code held after done", done === 1'b1 && dac_halves() == final_code);
     report_pattern();
-    $display("%-50s model %0d  input %9.3f uV  searches %3d %3d  code %3d  ideal %3d  residual %6.1f uV  %s",
-             case_name, model, input_offset * 1e6, first_code, second_code, final_code, ideal,
+    $display("%-50s model %0d  input %9.3f uV  searches %3d %3d  code %5.1f  ideal %5.1f  residual %6.1f uV  %s",
+             case_name, model, input_offset * 1e6, first_code, second_code, final_code / 2.0, ideal / 2.0,
              level / gain[model] * 1e6, limit);
   endtask
 
@@ -512,8 +532,8 @@ module logic_tb;
     for (int m = 0; m < MODELS; m++) begin
       bit monotonic;
       monotonic = 1'b1;
-      for (int c = 0; c < 511; c++)
-        if (output_at(m, c + 1, 0.0) <= output_at(m, c, 0.0)) monotonic = 1'b0;
+      for (int h = 0; h < 1023; h++)
+        if (output_at_half(m, h + 1, 0.0) <= output_at_half(m, h, 0.0)) monotonic = 1'b0;
       check($sformatf("model %0d is monotonic in the code", m), monotonic);
     end
     check("comparator offsets of the written files",

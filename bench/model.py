@@ -14,8 +14,9 @@ STEP_INPUT = 2e-3
 
 
 def levels(code):
-    """Logic level of each trim bit at a code, as the controller's decoder drives it."""
-    return {bit: (code // 16 > int(bit[5:])) if bit.startswith("therm") else (code >> int(bit[3:])) & 1 for bit in BITS}
+    """Logic level of each trim bit at a whole code, as the controller's decoder drives it; the half-step cell is off."""
+    return {bit: False if bit == "half" else (code // 16 > int(bit[5:])) if bit.startswith("therm") else (code >> int(bit[3:])) & 1
+            for bit in BITS}
 
 
 def trim_points():
@@ -57,7 +58,7 @@ def trim_points():
     for bit in BITS:
         # output step of the cell turning on, from code 256 either way
         change = found[f"{bit}_dm"] - found["middle_dm"]
-        name = f"therm_weight{bit[5:]}" if bit.startswith("therm") else f"bin_weight{bit[3:]}"
+        name = "half_weight" if bit == "half" else f"therm_weight{bit[5:]}" if bit.startswith("therm") else f"bin_weight{bit[3:]}"
         parameters[name] = -change if middle[bit] else change
     return parameters
 
@@ -176,7 +177,7 @@ def run_model(parameter_file, noise=False, seed=1):
     lines = [line.split("=") for line in done.stdout.splitlines() if line.startswith("code = ")]
     if done.returncode != 0 or len(lines) != 1:
         sys.exit("model: the model's calibration did not finish; see model_run.log")
-    return int(lines[0][1])
+    return float(lines[0][1])
 
 
 def main():
@@ -187,7 +188,7 @@ def main():
     transistor_code = calibrate("model")
     print(f"transistor_code = {transistor_code}")
     print(f"model_code = {model_code}")
-    print(f"code_error = {abs(model_code - transistor_code)}")
+    print(f"code_error = {abs(model_code - transistor_code):g}")
     print(f"gain = {parameters['gain']:.5g}")
     span = sum(parameters[f"therm_weight{index}"] for index in range(31)) + sum(parameters[f"bin_weight{index}"] for index in range(4))
     print(f"lsb_uv = {span / 511 / parameters['gain'] * 1e6:.4g}")

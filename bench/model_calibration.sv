@@ -18,6 +18,7 @@ module model_calibration #(
   logic        swap;
   logic [30:0] therm;
   logic [3:0]  bin;
+  logic        half;
   logic        done;
   real         inp;
   real         inn;
@@ -28,11 +29,12 @@ module model_calibration #(
 
   sda_amp_model #(.PARAMETER_FILE(PARAMETER_FILE), .NOISE(NOISE), .SEED(SEED)) amplifier (.*);
 
-  function automatic int code();
+  // in codes, with the half step
+  function automatic real code();
     int units = int'(bin);
     for (int i = 0; i < 31; i++)
       if (therm[i]) units += 16;
-    return units;
+    return units + (half ? 0.5 : 0.0);
   endfunction
 
   // inputs shorted at the common mode, with the offset to be trimmed added at the input
@@ -54,7 +56,7 @@ module model_calibration #(
     #5200 en = 1'b1;
     #240000;
     if (done !== 1'b1) $fatal(1, "model_calibration: done did not rise");
-    $display("code = %0d", code());
+    $display("code = %.1f", code());
     $display("untrimmed_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.offset_middle / amplifier.gain));
     $display("offset_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.code_offset() / amplifier.gain));
     $finish;

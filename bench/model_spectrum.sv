@@ -23,6 +23,7 @@ module model_spectrum #(
   logic        swap;
   logic [30:0] therm;
   logic [3:0]  bin;
+  logic        half;
   logic        done;
   real         inp;
   real         inn;

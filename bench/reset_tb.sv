@@ -5,7 +5,7 @@ module reset_tb;
   localparam real PERIOD = 1000.0;
   localparam int RESET_CYCLES = 3;
   localparam int CALIBRATION_CYCLES = 216;
-  localparam int OUTPUT_BITS = 39;
+  localparam int OUTPUT_BITS = 40;
 
   // no initial values: every flop, latch and input starts unknown as after power-up
   logic        clk;
@@ -16,6 +16,7 @@ module reset_tb;
   logic        swap;
   logic [30:0] therm;
   logic [3:0]  bin;
+  logic        half;
   logic        done;
 
   logic [OUTPUT_BITS - 1:0] outputs;
@@ -26,14 +27,15 @@ module reset_tb;
 
   sda_cal dut (.*);
 
-  assign outputs = {bias_en, clk_cmp, swap, therm, bin, done};
+  assign outputs = {bias_en, clk_cmp, swap, therm, bin, half, done};
 
   function automatic string bit_name(int i);
-    if (i == 38) return "bias_en";
-    if (i == 37) return "clk_cmp";
-    if (i == 36) return "swap";
-    if (i >= 5) return $sformatf("therm[%0d]", i - 5);
-    if (i >= 1) return $sformatf("bin[%0d]", i - 1);
+    if (i == 39) return "bias_en";
+    if (i == 38) return "clk_cmp";
+    if (i == 37) return "swap";
+    if (i >= 6) return $sformatf("therm[%0d]", i - 6);
+    if (i >= 2) return $sformatf("bin[%0d]", i - 2);
+    if (i == 1) return "half";
     return "done";
   endfunction
 

@@ -61,5 +61,7 @@ def calibrate(bench):
 
 
 def weight(bit):
-    """Units of the trim DAC behind one bit."""
+    """Codes of the trim DAC behind one bit."""
+    if bit == "half":
+        return 0.5
     return 16 if bit.startswith("therm") else 2 ** int(bit[3:])

@@ -13,6 +13,7 @@ module sda_amp_model #(
   input  logic        swap,
   input  logic [30:0] therm,
   input  logic [3:0]  bin,
+  input  logic        half,
   output real         outp,
   output real         outn,
   output logic        cmp
@@ -25,6 +26,7 @@ module sda_amp_model #(
   real offset_middle;       // differential output at code 256, inputs shorted
   real therm_weight [31];   // output step of each unary cell turning on
   real bin_weight [4];      // output step of each binary cell turning on
+  real half_weight;         // output step of the half-step cell turning on
   real tau_dm;              // closed-loop differential time constant
   real tau_cm;              // closed-loop common-mode time constant
   real tau_lowpass;         // comparator path filter
@@ -43,6 +45,7 @@ module sda_amp_model #(
       sum += therm_weight[i] * ((therm[i] ? 1.0 : 0.0) - (i < 16 ? 1.0 : 0.0));
     for (int j = 0; j < 4; j++)
       sum += bin_weight[j] * (bin[j] ? 1.0 : 0.0);
+    sum += half_weight * (half ? 1.0 : 0.0);
     return sum;
   endfunction
 
@@ -52,7 +55,7 @@ module sda_amp_model #(
 
   // parameter file: one name and value a line, every name exactly once, # for comments
   localparam int SCALARS = 10;
-  localparam int PARAMETERS = SCALARS + 35;
+  localparam int PARAMETERS = SCALARS + 36;
 
   function automatic string parameter_name(int index);
     string scalars [SCALARS] = '{"gain", "vref", "cm_error", "offset_middle", "tau_dm", "tau_cm",
@@ -60,7 +63,8 @@ module sda_amp_model #(
                                  "noise_comparator"};
     if (index < SCALARS) return scalars[index];
     if (index < SCALARS + 31) return $sformatf("therm_weight%0d", index - SCALARS);
-    return $sformatf("bin_weight%0d", index - SCALARS - 31);
+    if (index < SCALARS + 35) return $sformatf("bin_weight%0d", index - SCALARS - 31);
+    return "half_weight";
   endfunction
 
   task automatic read_parameters();
@@ -101,6 +105,7 @@ module sda_amp_model #(
     noise_comparator = values[9];
     for (int i = 0; i < 31; i++) therm_weight[i] = values[SCALARS + i];
     for (int j = 0; j < 4; j++) bin_weight[j] = values[SCALARS + 31 + j];
+    half_weight = values[SCALARS + 35];
     if (tau_dm <= 0.0 || tau_cm <= 0.0 || tau_lowpass <= 0.0)
       $fatal(1, "sda_amp_model: time constants must be positive");
   endtask

@@ -30,7 +30,7 @@ def parameters(path):
 
 
 def trim_output(values, code):
-    """Differential output that the trim adds at a code, as the model computes it."""
+    """Differential output that the trim adds at a whole code, as the model computes it."""
     total = values["offset_middle"]
     total += sum(values[f"therm_weight{index}"] * ((code // 16 > index) - (index < 16)) for index in range(31))
     total += sum(values[f"bin_weight{index}"] * ((code >> index) & 1) for index in range(4))
@@ -52,7 +52,7 @@ def calibration(parameter_file, offset, seed):
         found = simulate("model_calibration", [ROOT / "bench/model_calibration.sv", *SOURCES],
                          {"PARAMETER_FILE": f'"{parameter_file}"', "NOISE": 1, "SEED": seed, "INPUT_OFFSET": offset},
                          Path(folder))
-    return int(found["code"]), float(found["untrimmed_uv"]), float(found["offset_uv"])
+    return float(found["code"]), float(found["untrimmed_uv"]), float(found["offset_uv"])
 
 
 def spectrum(parameter_file, folder):

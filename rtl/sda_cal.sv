@@ -7,13 +7,14 @@ module sda_cal (
   output logic        swap,
   output logic [30:0] therm,
   output logic [3:0]  bin,
+  output logic        half,
   output logic        done
 );
 
   localparam int WAIT_CYCLES = 32;
   localparam int SETTLE_CYCLES = 3;
   localparam int COMPARISONS = 7;
-  // one cycle loads the average and three settle the amplifier on it before done
+  // one cycle loads the centre and three settle the amplifier on it before done
   localparam int FINAL_CYCLES = 4;
   localparam int BIT_CYCLES = SETTLE_CYCLES + COMPARISONS;
   localparam logic [8:0] MID_CODE = 9'd256;
@@ -43,7 +44,6 @@ module sda_cal (
   logic       keep;
   logic [8:0] resolved;
   logic [9:0] sum;
-  logic [8:0] average;
 
   // enable synchroniser
   always_ff @(posedge clk or negedge en)
@@ -71,8 +71,9 @@ module sda_cal (
   assign majority = ({1'b0, ones} + {3'b000, cmp}) >= 4'd4;
   assign keep = swap ? majority : ~majority;
   assign resolved = keep ? code : code & ~trial;
+  // both searches round down, so the centre of the two codes is half a step above their mean;
+  // the sum's least significant bit goes to the half-step cell
   assign sum = {1'b0, first_code} + {1'b0, code} + 10'd1;
-  assign average = 9'(sum >> 1);
   assign compare = (phase == SEARCH) && (step >= 5'(SETTLE_CYCLES));
 
   // sequencer
@@ -84,6 +85,7 @@ module sda_cal (
       ones <= '0;
       code <= MID_CODE;
       first_code <= '0;
+      half <= 1'b0;
       swap <= 1'b0;
       done <= 1'b0;
     end else begin
@@ -120,7 +122,7 @@ module sda_cal (
 
         FINAL: begin
           step <= step + 5'd1;
-          if (step == '0) code <= average;
+          if (step == '0) {code, half} <= sum;
           if (step == 5'(FINAL_CYCLES - 1)) begin
             phase <= STOPPED;
             done <= 1'b1;

@@ -1,10 +1,10 @@
-// vlnggen lists the ports narrowest type first, so control (8 bits) comes before therm
+// vlnggen lists the ports narrowest type first, so control (a 16-bit type) comes before therm
 // (a 32-bit type) in the d_cosim output list, and the first node of each port is its
 // most significant bit. no port may be wider than 32 bits, because the ngspice shim
 // reads output bits with a 32-bit shift.
 module sda_cal_cosim (
   input  logic [2:0]  inputs,
-  output logic [7:0]  control,
+  output logic [8:0]  control,
   output logic [30:0] therm
 );
 
@@ -12,11 +12,12 @@ module sda_cal_cosim (
     .clk     (inputs[2]),
     .en      (inputs[1]),
     .cmp     (inputs[0]),
-    .bias_en (control[7]),
-    .clk_cmp (control[6]),
-    .swap    (control[5]),
+    .bias_en (control[8]),
+    .clk_cmp (control[7]),
+    .swap    (control[6]),
     .therm   (therm),
-    .bin     (control[4:1]),
+    .bin     (control[5:2]),
+    .half    (control[1]),
     .done    (control[0])
   );
 

@@ -13,7 +13,7 @@ xdac vdd vss foldp foldn vbdac
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 sda_trim_dac
++ bin3 bin2 bin1 bin0 half sda_trim_dac
 xlowpass vss outp outn filteredp filteredn sda_lowpass
 xswap vdd vss filteredp filteredn swap swapb comparep comparen sda_swap
 xcomparator vdd vss comparep comparen clk_cmp cmp sda_strongarm
@@ -21,5 +21,5 @@ xlogic vdd vss clk en cmp bias_en clk_cmp swap swapb
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 done sda_logic
++ bin3 bin2 bin1 bin0 half done sda_logic
 .ends

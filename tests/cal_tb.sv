@@ -14,6 +14,7 @@ module cal_tb;
   logic        swap;
   logic [30:0] therm;
   logic [3:0]  bin;
+  logic        half;
   logic        done;
 
   real target = 0.0;
@@ -41,6 +42,11 @@ module cal_tb;
     return units;
   endfunction
 
+  // in half codes
+  function automatic int dac_halves();
+    return 2 * dac_code() + (half === 1'b1 ? 1 : 0);
+  endfunction
+
   function automatic bit thermometer();
     for (int i = 1; i < 31; i++)
       if (therm[i] && !therm[i - 1]) return 1'b0;
@@ -49,7 +55,7 @@ module cal_tb;
 
   // icarus gives $isunknown wrong on vectors wider than 32 bits, so the parity is used
   function automatic bit unknown();
-    return (^{bias_en, clk_cmp, swap, therm, bin, done}) === 1'bx;
+    return (^{bias_en, clk_cmp, swap, therm, bin, half, done}) === 1'bx;
   endfunction
 
   function automatic bit compare_cycle(int cycle);
@@ -74,7 +80,7 @@ module cal_tb;
     logic decision;
     int place;
     if (clk !== 1'b0) phase_errors++;
-    difference = (swap ? -1.0 : 1.0) * (real'(dac_code()) - target) + offset;
+    difference = (swap ? -1.0 : 1.0) * (dac_halves() / 2.0 - target) + offset;
     decision = difference > 0.0;
     place = (comparisons % 7 + comparisons / 7) % 7;
     if (place == 0 || place == 2 || place == 5) decision = ~decision;
@@ -95,7 +101,8 @@ module cal_tb;
       cycle = edges - release_edge + 1;
       if (bias_en !== 1'b1) pattern_errors++;
       if (!thermometer()) pattern_errors++;
-      if (cycle <= 42 && dac_code() != 256) pattern_errors++;
+      if (cycle <= 42 && dac_halves() != 512) pattern_errors++;
+      if (cycle <= 212 && half !== 1'b0) pattern_errors++;
       if (swap !== (cycle > 122 && cycle <= 212)) pattern_errors++;
       if (done !== (cycle > CALIBRATION_CYCLES)) pattern_errors++;
       if (clk_cmp !== compare_cycle(cycle)) pattern_errors++;
@@ -109,7 +116,7 @@ module cal_tb;
     release_edge = -1;
     #1;
     check("reset: outputs cleared without a clock edge",
-          bias_en === 1'b0 && clk_cmp === 1'b0 && swap === 1'b0 && done === 1'b0 && dac_code() == 256);
+          bias_en === 1'b0 && clk_cmp === 1'b0 && swap === 1'b0 && done === 1'b0 && dac_halves() == 512);
     repeat (cycles) @(posedge clk);
   endtask
 
@@ -138,6 +145,7 @@ module cal_tb;
     raise_en();
   endtask
 
+  // the final code in half codes
   task automatic finish(string name, int first_expected, int second_expected, int final_expected);
     int final_code;
     int stopped_edges;
@@ -149,11 +157,11 @@ module cal_tb;
     check({name, ": done 216 cycles after release"}, done === 1'b1 && edges - release_edge == CALIBRATION_CYCLES);
     @(negedge clk);
     #2;
-    final_code = dac_code();
+    final_code = dac_halves();
     check({name, ": first search"}, int'(dut.first_code) == first_expected);
     check({name, ": second search"}, second_code == second_expected);
-    check({name, ": rounded average"}, final_code == final_expected);
-    check({name, ": within one code of the target"}, (real'(final_code) - target) ** 2 <= 1.0);
+    check({name, ": centre of the two searches"}, final_code == final_expected);
+    check({name, ": within half a code of the target"}, (final_code / 2.0 - target) ** 2 <= 0.25);
     check({name, ": seven comparisons a bit"}, comparisons == COMPARISONS);
     check({name, ": clk_cmp only in the low phase of clk"}, phase_errors == 0);
     check({name, ": cycle pattern"}, pattern_errors == 0);
@@ -161,7 +169,7 @@ module cal_tb;
     stopped_edges = sequencer_edges;
     repeat (40) @(posedge clk);
     check({name, ": clocks stopped after done"},
-          comparisons == COMPARISONS && sequencer_edges == stopped_edges && dac_code() == final_code && done === 1'b1);
+          comparisons == COMPARISONS && sequencer_edges == stopped_edges && dac_halves() == final_code && done === 1'b1);
   endtask
 
   task automatic calibrate(string name, real new_target, real new_offset,
@@ -176,15 +184,15 @@ module cal_tb;
     en = 1'b0;
     #1;
     check("reset: no unknown output before the first clock edge", !unknown());
-    check("reset: code 256", dac_code() == 256 && thermometer() && therm[15] && !therm[16] && bin == 4'd0);
+    check("reset: code 256", dac_halves() == 512 && thermometer() && therm[15] && !therm[16] && bin == 4'd0);
     repeat (3) @(posedge clk);
 
-    calibrate("middle, half rounded up", 255.6, 3.45, 252, 259, 256);
-    calibrate("low end", 0.4, 0.0, 0, 0, 0);
-    calibrate("low end with offset", 2.3, -1.2, 3, 1, 2);
-    calibrate("high end", 510.7, 0.0, 510, 510, 510);
-    calibrate("high end with offset", 508.6, 1.7, 506, 510, 508);
-    calibrate("offset of six codes", 100.2, 6.3, 93, 106, 100);
+    calibrate("middle, odd sum", 255.6, 3.45, 252, 259, 512);
+    calibrate("low end", 0.4, 0.0, 0, 0, 1);
+    calibrate("low end with offset", 2.3, -1.2, 3, 1, 5);
+    calibrate("high end", 510.7, 0.0, 510, 510, 1021);
+    calibrate("high end with offset", 508.6, 1.7, 506, 510, 1017);
+    calibrate("offset of six codes", 100.2, 6.3, 93, 106, 200);
 
     // en falls in the second search, then a fresh calibration
     reset_for(3);
@@ -192,7 +200,7 @@ module cal_tb;
     repeat (150) @(posedge clk);
     reset_for(3);
     start(300.7, -4.6);
-    finish("after en fell in the second search", 305, 296, 301);
+    finish("after en fell in the second search", 305, 296, 602);
 
     // en low for 200 ns inside one low phase of the wait
     reset_for(3);
@@ -202,10 +210,10 @@ module cal_tb;
     en = 1'b0;
     release_edge = -1;
     #1;
-    check("short en pulse: reset without a clock edge", bias_en === 1'b0 && done === 1'b0 && dac_code() == 256);
+    check("short en pulse: reset without a clock edge", bias_en === 1'b0 && done === 1'b0 && dac_halves() == 512);
     #199;
     raise_en();
-    finish("after a short en pulse", 38, 42, 40);
+    finish("after a short en pulse", 38, 42, 81);
 
     check("no unknown output after reset", unknown_outputs == 0);
     summary();

@@ -10,6 +10,7 @@ module model_response #(
   logic        swap = 1'b0;
   logic [30:0] therm = 31'h0000ffff;
   logic [3:0]  bin = 4'd0;
+  logic        half = 1'b0;
   logic        cmp;
   real         inp = 0.5;
   real         inn = 0.5;

@@ -31,8 +31,10 @@ def written(tmp_path, text):
     return path
 
 
-# 0.5 mV of output a code, so an input offset of 1 mV (4 mV out) takes 8 codes
-@pytest.mark.parametrize("offset, code", [(0.0, 256), (1e-3, 264), (-1e-3, 248), (-2.5e-3, 236)])
+# 0.5 mV of output a code, so an input offset of 1 mV (4 mV out) takes 8 codes from the null at 256.5;
+# with an ideal comparator both searches end at the code below the null, and the centre is half a code above it
+@pytest.mark.parametrize("offset, code", [(0.0375e-3, 256.5), (1.0875e-3, 265.5), (-1.0375e-3, 248.5),
+                                          (-2.5125e-3, 236.5)])
 def test_known_offset_lands_on_known_code(tmp_path, offset, code):
     returncode, figures = calibrate(tmp_path, CASES / "model_uniform.par", offset)
     assert returncode == 0
@@ -40,11 +42,15 @@ def test_known_offset_lands_on_known_code(tmp_path, offset, code):
     assert abs(figures["offset_uv"]) < 125 / 2 + 1
 
 
-def test_comparator_offset_cancels_in_the_average(tmp_path):
+# 2.2 mV at the comparator is 4.4 codes, so the searches end 8 or 9 codes apart and their centre
+# falls within half a code (62.5 uV) of the null
+@pytest.mark.parametrize("offset, code, residual_uv", [(1e-3, 264.5, 0.0), (1.0375e-3, 265, -25.0), (1.0875e-3, 265, 25.0)])
+def test_comparator_offset_cancels_in_the_centre(tmp_path, offset, code, residual_uv):
     shifted = (CASES / "model_uniform.par").read_text().replace("offset_comparator 0.0", "offset_comparator 0.0022")
-    returncode, figures = calibrate(tmp_path, written(tmp_path, shifted), 1e-3)
+    returncode, figures = calibrate(tmp_path, written(tmp_path, shifted), offset)
     assert returncode == 0
-    assert figures["code"] == 264
+    assert figures["code"] == code
+    assert figures["offset_uv"] == pytest.approx(residual_uv, abs=1)
 
 
 def test_time_constants_follow_their_parameters(tmp_path):

@@ -28,7 +28,7 @@ def test_unreset_swap_is_caught(tmp_path):
     code, figures, printed = reset_bench(tmp_path, copy / "rtl/sda_cal.sv")
     # swap, the 31 therm bits and the 4 bin bits
     assert code == 0
-    assert figures == ["36"]
+    assert figures == ["37"]
     assert "swap unknown" in printed
     assert "done unknown" not in printed and "bias_en unknown" not in printed
 

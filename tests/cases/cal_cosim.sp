@@ -16,15 +16,15 @@ xlogic vdd 0 clk en cmp bias_en clk_cmp swap swapb
 + therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20
 + therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10
 + therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ bin3 bin2 bin1 bin0 done sda_logic
++ bin3 bin2 bin1 bin0 half done sda_logic
 
-* dac code in lsb
+* dac code in lsb, with the half step
 bcode code 0 v = (v(therm30) + v(therm29) + v(therm28) + v(therm27) + v(therm26) + v(therm25)
 + + v(therm24) + v(therm23) + v(therm22) + v(therm21) + v(therm20) + v(therm19) + v(therm18)
 + + v(therm17) + v(therm16) + v(therm15) + v(therm14) + v(therm13) + v(therm12) + v(therm11)
 + + v(therm10) + v(therm9) + v(therm8) + v(therm7) + v(therm6) + v(therm5) + v(therm4)
 + + v(therm3) + v(therm2) + v(therm1) + v(therm0)) * 16 / {vdd}
-+ + (8 * v(bin3) + 4 * v(bin2) + 2 * v(bin1) + v(bin0)) / {vdd}
++ + (8 * v(bin3) + 4 * v(bin2) + 2 * v(bin1) + v(bin0) + 0.5 * v(half)) / {vdd}
 
 * comparator stand-in
 * outp - outn rises with the code, the swap exchanges the inputs, and the offset stays
@@ -42,10 +42,10 @@ xcomparator_buffer held 0 0 vdd vdd cmp sky130_fd_sc_hd__buf_2
 
 .control
 save v(code) v(bias_en) v(done) v(clk_cmp)
-compose expected values 20 256 491
+compose expected values 20 256 490.5
 let failures = 0
 let index = 0
-foreach target 20.3 255.6 490.7
+foreach target 20.3 255.6 490.5
   alterparam target = $target
   reset
   tran 100n 220u

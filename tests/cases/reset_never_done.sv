@@ -1,3 +1,5 @@
+// deliberately broken controller, a test input of the reset test: done never rises, so the
+// bench must fail without a figure
 module sda_cal (
   input  logic        clk,
   input  logic        en,
@@ -7,6 +9,7 @@ module sda_cal (
   output logic        swap,
   output logic [30:0] therm,
   output logic [3:0]  bin,
+  output logic        half,
   output logic        done
 );
 
@@ -15,6 +18,7 @@ module sda_cal (
   assign swap = 1'b0;
   assign therm = '0;
   assign bin = '0;
+  assign half = 1'b0;
   assign done = 1'b0;
 
 endmodule
