@@ -1,4 +1,4 @@
-sda_trim_dac monotonicity over all 512 codes and their half steps, into the folding nodes of the core
+sda_trim_dac monotonicity over all 512 codes, and its half-step cell, into the folding nodes of the core
 
 .param vicm=0.5
 * the core from its schematic leaves: Newton steps through the extracted core fail at most codes
@@ -81,13 +81,14 @@ bbin3 bin3 0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.2
 bbin2 bin2 0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
 bbin1 bin1 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
 bbin0 bin0 0 v = {vdd} * (floor((v(code) + 0.25) / 1) - 2 * floor((v(code) + 0.25) / 2))
-bhalf half 0 v = {vdd} * (floor(2 * v(code) + 0.5) - 2 * floor((2 * v(code) + 0.5) / 2))
+* the half-step cell is off in the first sweep and on in the second
+vhalf half 0 0
 
 .save i(vsense_p) i(vsense_n) v(foldp) v(foldn) v(code)
 + @m.xdac.xmsink_positive.msky130_fd_pr__nfet_01v8[id] @m.xdac.xmsink_negative.msky130_fd_pr__nfet_01v8[id]
 * the step is 0.4 % of either current, so the solver tolerance must sit far below it
 .options reltol=1e-6 abstol=1e-15
-.dc vcode 0 511.5 0.5
+.dc vcode 0 511 1
 
 .control
 run
@@ -101,6 +102,12 @@ let code = v(code)
 set wr_singlescale
 set wr_vecnames
 wrdata dac.txt code differential total
+let supply = @vsupply[dc]
+alter vhalf dc = $&supply
+dc vcode 0 511 73
+let differential = i(vsense_p) - i(vsense_n)
+let code = v(code)
+wrdata dac_half.txt code differential
 .endc
 
 .end

@@ -287,45 +287,30 @@ def test_comparator_refuses_negative_density_and_missing_values(tmp_path):
         comparator.main([str(tmp_path / "absent.txt"), str(tmp_path / "absent_values.txt")])
 
 
-def ramp(shortfall_at=None, shortfall=0.0, unit=13.7e-9, half=0.5):
-    """Differential current at every half code, a whole code 2 units and the half-step cell `half` of a code."""
+def ramp(shortfall_at=None, shortfall=0.0, unit=13.7e-9):
     differential = []
-    for halves in range(1024):
-        code, odd = divmod(halves, 2)
-        value = (2 * (code + half * odd) - 511) * unit
+    for code in range(512):
+        value = (2 * code - 511) * unit
         if shortfall_at is not None and code >= shortfall_at:
             value -= shortfall
         differential.append(value)
-    return list(range(1024)), differential, [7e-6] * 1024
+    return list(range(512)), differential, [7e-6] * 512
 
 
 def test_dac_smallest_step_at_a_rollover():
     codes, differential, total = ramp(shortfall_at=256, shortfall=2 * 13.7e-9 * 1.5)
-    figures = dac.steps(codes, differential, total)
-    average = (differential[1022] - differential[0]) / 511
-    assert figures["min_step_code"] == 256
-    assert figures["min_step_lsb"] == pytest.approx((2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / average)
-    assert figures["full_scale_ua"] == pytest.approx((511 * 2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / 2 * 1e6)
-    assert figures["total_spread_ppm"] == 0
-    # the falling step lies between 255.5 and 256
-    assert figures["min_half_step_code"] == 256
-    assert figures["min_half_step_lsb"] == pytest.approx((13.7e-9 - 2 * 13.7e-9 * 1.5) / average)
+    smallest, where, full_scale, spread = dac.steps(codes, differential, total)
+    average = (differential[511] - differential[0]) / 511
+    assert where == 256
+    assert smallest == pytest.approx((2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / average)
+    assert full_scale == pytest.approx((511 * 2 * 13.7e-9 - 2 * 13.7e-9 * 1.5) / 2 * 1e6)
+    assert spread == 0
 
 
 def test_dac_finds_the_smallest_step_wherever_it_lies():
     for where in (17, 496):
         codes, differential, total = ramp(shortfall_at=where, shortfall=13.7e-9)
-        assert dac.steps(codes, differential, total)["min_step_code"] == where
-
-
-def test_dac_half_step_cell_weight():
-    for half, smallest in ((0.5, 0.5), (0.3, 0.3), (0.8, 0.2)):
-        codes, differential, total = ramp(half=half)
-        figures = dac.steps(codes, differential, total)
-        average = (differential[1022] - differential[0]) / 511
-        assert figures["half_step_lsb"] * average == pytest.approx(2 * half * 13.7e-9)
-        assert figures["min_half_step_lsb"] == pytest.approx(smallest * 2 * 13.7e-9 / average)
-        assert figures["min_step_lsb"] == pytest.approx(1.0)
+        assert dac.steps(codes, differential, total)[1] == where
 
 
 def test_dac_refuses_a_falling_ramp_and_a_moving_total():
@@ -336,5 +321,30 @@ def test_dac_refuses_a_falling_ramp_and_a_moving_total():
         dac.steps(codes, differential, [7e-6 + 1e-8 * code for code in codes])
     with pytest.raises(table.BadData):
         dac.steps(codes[:-1], differential[:-1], total[:-1])
+
+
+def test_dac_half_step_cell_in_lsb():
+    codes, differential, total = ramp()
+    average = (differential[511] - differential[0]) / 511
+    points = [0, 255, 511]
+    for cell in (0.5, 0.3):
+        raised = [differential[code] + 2 * 13.7e-9 * cell for code in points]
+        mean, low, high = dac.half_steps(differential, points, raised)
+        assert mean == pytest.approx(cell)
+        assert low == pytest.approx(mean) and high == pytest.approx(mean)
+    raised = [differential[0] + 13.7e-9 * 1.2, differential[255] + 13.7e-9 * 0.8, differential[511] + 13.7e-9]
+    mean, low, high = dac.half_steps(differential, points, raised)
+    assert (low, high) == (pytest.approx(13.7e-9 * 0.8 / average), pytest.approx(13.7e-9 * 1.2 / average))
+
+
+def test_dac_half_step_refuses_bad_codes(tmp_path):
+    codes, differential, total = ramp()
     with pytest.raises(table.BadData):
-        dac.steps(codes[::2], differential[::2], total[::2])
+        dac.half_steps(differential, [255], [differential[255]])
+    with pytest.raises(table.BadData):
+        dac.half_steps(differential, [255, 512], [0.0, 0.0])
+    with pytest.raises(table.BadData):
+        dac.half_steps(differential, [3, 3], [0.0, 0.0])
+    write(tmp_path / "dac.txt", ["code", "differential", "total"], zip(codes, differential, total))
+    with pytest.raises(SystemExit):
+        dac.main([str(tmp_path / "dac.txt"), str(tmp_path / "absent.txt")])
