@@ -10,7 +10,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 PACKAGES := python3-pytest python3-numpy python3-matplotlib python3-pil patch
 
-.PHONY: packages all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
+.PHONY: packages logic-par all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -70,6 +70,11 @@ cal-tb:
 
 logic:
 	bench/logic.sh
+
+# the logic bench's parameters, generated from the model bench at tt_1v80_27 and committed
+logic-par: all
+	signoff sim $(CONFIG) model --corner tt_1v80_27 --out build/signoff/logic-par
+	python3 bench/logic_par.py build/signoff/logic-par/spec/model/tt_1v80_27
 
 cal-cosim: $(CAL_LIBRARY)
 	tests/run_cal_cosim.sh

@@ -26,11 +26,12 @@ def trim_points():
     control += [f"alter rhold_{net} = 1" for net in BITS + ["bias_en"]]
     control += [f"alter vhold_bias_en dc = {vdd}"]
     middle = levels(MIDDLE)
-    cases = [("middle", {}, 0.0)] + [(bit, {bit: not middle[bit]}, 0.0) for bit in BITS] + [("input", {}, STEP_INPUT)]
-    for name, toggled, differential in cases:
+    cases = [("middle", {}, 0.0, 0.5)] + [(bit, {bit: not middle[bit]}, 0.0, 0.5) for bit in BITS]
+    cases += [("input", {}, STEP_INPUT, 0.5), ("cm_low", {}, 0.0, 0.4), ("cm_high", {}, 0.0, 0.6)]
+    for name, toggled, differential, common in cases:
         for bit in BITS:
             control.append(f"alter vhold_{bit} dc = {vdd if toggled.get(bit, middle[bit]) else 0}")
-        control += [f"alter vsourcep dc = {0.5 + differential / 2}", f"alter vsourcen dc = {0.5 - differential / 2}", "op",
+        control += [f"alter vsourcep dc = {common + differential / 2}", f"alter vsourcen dc = {common - differential / 2}", "op",
                     "let dm = v(outp) - v(outn)", "let cm = (v(outp) + v(outn)) / 2 - v(vref)",
                     f"echo {name}_dm = $&dm", f"echo {name}_cm = $&cm"]
     control += ["let reference = v(vref)", "echo reference = $&reference", ".endc"]
@@ -46,14 +47,17 @@ def trim_points():
         *control,
     ]
     found = simulate("model", "trim_points", body)
-    missing = [name for name, _, _ in cases if f"{name}_dm" not in found] + (["reference"] if "reference" not in found else [])
+    missing = [name for name, _, _, _ in cases if f"{name}_dm" not in found] + (["reference"] if "reference" not in found else [])
     if missing:
         sys.exit(f"model: operating points missing: {' '.join(missing)}")
+    gain = -(found["input_dm"] - found["middle_dm"]) / STEP_INPUT
     parameters = {
-        "gain": -(found["input_dm"] - found["middle_dm"]) / STEP_INPUT,
+        "gain": gain,
         "vref": found["reference"],
         "cm_error": found["middle_cm"],
         "offset_middle": found["middle_dm"],
+        # the output falls by the gain times an input offset, over the 0.2 V between the two points
+        "offset_cm_slope": -(found["cm_high_dm"] - found["cm_low_dm"]) / gain / 0.2,
     }
     for bit in BITS:
         # output step of the cell turning on, from code 256 either way

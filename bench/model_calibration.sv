@@ -5,7 +5,9 @@ module model_calibration #(
   parameter bit    NOISE = 1'b0,
   parameter int    SEED = 1,
   parameter real   VICM = 0.5,
-  parameter real   INPUT_OFFSET = 0.0
+  parameter real   INPUT_OFFSET = 0.0,
+  // a sample's own input offset per volt of input common mode, added to the model's
+  parameter real   MISMATCH_CM_SLOPE = 0.0
 );
 
   localparam real PERIOD = 1000.0;
@@ -38,8 +40,17 @@ module model_calibration #(
   endfunction
 
   // inputs shorted at the common mode, with the offset to be trimmed added at the input
-  assign inp = VICM + INPUT_OFFSET / 2.0;
-  assign inn = VICM - INPUT_OFFSET / 2.0;
+  function automatic real applied(real common_mode);
+    return INPUT_OFFSET + MISMATCH_CM_SLOPE * (common_mode - 0.5);
+  endfunction
+
+  // input-referred offset left at a common mode with the code held, in uV
+  function automatic real residual_uv(real common_mode);
+    return 1.0e6 * (applied(common_mode) + amplifier.input_offset(common_mode) - amplifier.code_offset() / amplifier.gain);
+  endfunction
+
+  assign inp = VICM + applied(VICM) / 2.0;
+  assign inn = VICM - applied(VICM) / 2.0;
 
   // clock as the transistor bench: first rising edge at 0.5 us, en at 5.2 us
   initial begin
@@ -57,8 +68,10 @@ module model_calibration #(
     #240000;
     if (done !== 1'b1) $fatal(1, "model_calibration: done did not rise");
     $display("code = %.1f", code());
-    $display("untrimmed_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.offset_middle / amplifier.gain));
-    $display("offset_uv = %.3f", 1.0e6 * (INPUT_OFFSET - amplifier.code_offset() / amplifier.gain));
+    $display("untrimmed_uv = %.3f", 1.0e6 * (applied(VICM) + amplifier.input_offset(VICM) - amplifier.offset_middle / amplifier.gain));
+    $display("offset_uv = %.3f", residual_uv(VICM));
+    $display("offset_low_uv = %.3f", residual_uv(0.4));
+    $display("offset_high_uv = %.3f", residual_uv(0.6));
     $finish;
   end
 

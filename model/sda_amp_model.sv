@@ -23,7 +23,8 @@ module sda_amp_model #(
   real gain;                // closed-loop differential gain, inverting
   real vref;                // output common-mode reference
   real cm_error;            // static output common-mode error
-  real offset_middle;       // differential output at code 256, inputs shorted
+  real offset_middle;       // differential output at code 256, inputs shorted at 0.5 V
+  real offset_cm_slope;     // input offset per volt of input common mode from 0.5 V
   real therm_weight [31];   // output step of each unary cell turning on
   real bin_weight [4];      // output step of each binary cell turning on
   real half_weight;         // output step of the half-step cell turning on
@@ -33,6 +34,9 @@ module sda_amp_model #(
   real offset_comparator;   // strongarm offset at its inputs
   real noise_density;       // amplifier input noise, white, V/rtHz
   real noise_comparator;    // strongarm input noise a decision, rms
+
+  // the input common mode of the calibration
+  localparam real CALIBRATION_CM = 0.5;
 
   real differential = 0.0;
   real common = 0.0;
@@ -49,18 +53,23 @@ module sda_amp_model #(
     return sum;
   endfunction
 
+  // offset of the amplifier at an input common mode, beyond what code_offset() gives at 0.5 V
+  function automatic real input_offset(real common_mode);
+    return offset_cm_slope * (common_mode - CALIBRATION_CM);
+  endfunction
+
   function automatic real gaussian(real sigma);
     return sigma * $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
   // parameter file: one name and value a line, every name exactly once, # for comments
-  localparam int SCALARS = 10;
+  localparam int SCALARS = 11;
   localparam int PARAMETERS = SCALARS + 36;
 
   function automatic string parameter_name(int index);
     string scalars [SCALARS] = '{"gain", "vref", "cm_error", "offset_middle", "tau_dm", "tau_cm",
                                  "tau_lowpass", "offset_comparator", "noise_density",
-                                 "noise_comparator"};
+                                 "noise_comparator", "offset_cm_slope"};
     if (index < SCALARS) return scalars[index];
     if (index < SCALARS + 31) return $sformatf("therm_weight%0d", index - SCALARS);
     if (index < SCALARS + 35) return $sformatf("bin_weight%0d", index - SCALARS - 31);
@@ -103,6 +112,7 @@ module sda_amp_model #(
     offset_comparator = values[7];
     noise_density = values[8];
     noise_comparator = values[9];
+    offset_cm_slope = values[10];
     for (int i = 0; i < 31; i++) therm_weight[i] = values[SCALARS + i];
     for (int j = 0; j < 4; j++) bin_weight[j] = values[SCALARS + 31 + j];
     half_weight = values[SCALARS + 35];
@@ -117,7 +127,7 @@ module sda_amp_model #(
     real target_dm, target_cm, noise;
     // white input noise sampled every step has a one-sided density of 2 sigma^2 STEP
     noise = NOISE ? gaussian(noise_density / $sqrt(2.0 * STEP * 1.0e-9)) : 0.0;
-    target_dm = bias_en === 1'b1 ? code_offset() - gain * (inp - inn + noise) : 0.0;
+    target_dm = bias_en === 1'b1 ? code_offset() - gain * (inp - inn + noise + input_offset((inp + inn) / 2.0)) : 0.0;
     target_cm = bias_en === 1'b1 ? vref + cm_error : 0.0;
     differential = target_dm + (differential - target_dm) * $exp(-STEP * 1.0e-9 / tau_dm);
     common = target_cm + (common - target_cm) * $exp(-STEP * 1.0e-9 / tau_cm);

@@ -53,6 +53,19 @@ def test_comparator_offset_cancels_in_the_centre(tmp_path, offset, code, residua
     assert figures["offset_uv"] == pytest.approx(residual_uv, abs=1)
 
 
+def test_common_mode_slope_moves_the_held_offset(tmp_path):
+    # the model's own 2 mV/V and a sample's 1 mV/V: 300 uV per volt, 30 uV over 0.1 V
+    sloped = (CASES / "model_uniform.par").read_text().replace("offset_cm_slope 0.0", "offset_cm_slope 2e-3")
+    returncode, figures = run(tmp_path, "model_calibration",
+                              [ROOT / "bench" / "model_calibration.sv", *MODEL, ROOT / "rtl" / "sda_cal.sv"],
+                              {"PARAMETER_FILE": f'"{written(tmp_path, sloped)}"', "INPUT_OFFSET": 1.0375e-3,
+                               "MISMATCH_CM_SLOPE": 1e-3})
+    assert returncode == 0
+    assert figures["offset_low_uv"] == pytest.approx(figures["offset_uv"] - 300, abs=0.01)
+    assert figures["offset_high_uv"] == pytest.approx(figures["offset_uv"] + 300, abs=0.01)
+    assert abs(figures["offset_uv"]) < 125 / 2
+
+
 def test_time_constants_follow_their_parameters(tmp_path):
     sources = [ROOT / "tests" / "model_response.sv", *MODEL]
     _, figures = run(tmp_path, "model_response", sources, {"PARAMETER_FILE": f'"{CASES / "model_uniform.par"}"'})
