@@ -8,13 +8,21 @@ from .table import BadData, read
 
 def harmonics(times, values, frequency, start, periods, count):
     """Amplitudes of the fundamental and its harmonics over whole periods, by direct Fourier sums."""
+    if periods < 1 or frequency <= 0:
+        raise BadData("give at least one period of a positive frequency")
     span = periods / frequency
     window = [(time, value) for time, value in zip(times, values) if start <= time < start + span * (1 - 1e-9)]
     if len(window) < 8 * count * periods:
         raise BadData(f"{len(window)} samples in the window are too few for {count} harmonics")
     steps = {round(b[0] - a[0], 15) for a, b in zip(window, window[1:])}
-    if max(steps) > min(steps) * 1.001:
+    if min(steps) <= 0 or max(steps) > min(steps) * 1.001:
         raise BadData("the samples are not evenly spaced")
+
+    # a record that starts late or stops early leaves part of the periods out
+    step = min(steps)
+    covered = (window[-1][0] - window[0][0] + step) * frequency
+    if window[0][0] > start + step * 1.001 or abs(covered - periods) > 1.5 * step * frequency:
+        raise BadData(f"the record covers {covered:.3g} of the {periods} periods from {start:.6g} s")
     amplitudes = []
     for order in range(1, count + 1):
         total = sum(value * cmath.exp(-2j * math.pi * order * frequency * (time - start)) for time, value in window)

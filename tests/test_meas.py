@@ -43,6 +43,18 @@ def test_thd_refuses_missing_and_garbled_input(tmp_path):
         thd.main([str(CASES / "ragged_wave.txt"), "--frequency", "10e3", "--start", "0", "--periods", "1"])
 
 
+def test_thd_refuses_a_record_shorter_than_the_periods_asked_for(tmp_path):
+    times, values = sampled(10e3, 4, 400, [(1, 0.5), (2, 5e-4)])
+    write(tmp_path / "half.txt", ["time", "output"], list(zip(times, values))[:800])
+    write(tmp_path / "late.txt", ["time", "output"], list(zip(times, values))[800:])
+    with pytest.raises(table.BadData):
+        thd.harmonics(times[:800], values[:800], 10e3, 0.0, 4, 9)
+    for name, start in (("half.txt", "0"), ("late.txt", "0"), ("late.txt", "-100e-6")):
+        with pytest.raises(SystemExit):
+            thd.main([str(tmp_path / name), "--frequency", "10e3", "--start", start, "--periods", "4"])
+    thd.main([str(tmp_path / "half.txt"), "--frequency", "10e3", "--start", "0", "--periods", "2"])
+
+
 def measured(loop_gain, load=1e-6, drive=2e-6):
     """The two probe runs that a circuit with this loop gain gives."""
     forward = -loop_gain * (drive + load)
