@@ -44,7 +44,7 @@ def trim_points():
         ".options reltol=1e-4 klu",
         *control,
     ]
-    found = simulate("model", "trim_points", body)
+    found = simulate("model", "trim_points", body, operating_points=True)
     missing = [name for name, _, _ in cases if f"{name}_dm" not in found] + (["reference"] if "reference" not in found else [])
     if missing:
         sys.exit(f"model: operating points missing: {' '.join(missing)}")

@@ -26,15 +26,55 @@ def flattened(path):
     return lines
 
 
-def simulate(bench, name, body):
-    """Runs one deck on signoff's models and cells; returns every 'name = number' that it prints."""
+def defined(path):
+    """Names, in lower case, of the subcircuits that a netlist and the files that it includes define."""
+    text = Path(path).read_text()
+    names = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    for included in re.findall(r"(?im)^\.include\s+\"?([^\"\s]+)\"?", text):
+        if Path(included).is_file():
+            names |= defined(included)
+    return names
+
+
+def without(lines, cells):
+    """The lines less the .subckt blocks of the given cells, as signoff drops a plain deck's own copies of its cells."""
+    kept, dropping = [], None
+    for line in lines:
+        words = line.split()
+        if dropping is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in cells:
+            dropping = words[1].lower()
+        elif dropping is None:
+            kept.append(line)
+        elif words and words[0].lower() == ".ends":
+            dropping = None
+    if dropping is not None:
+        raise ValueError(f"the .subckt {dropping} has no .ends")
+    return kept
+
+
+def simulate(bench, name, body, operating_points=False):
+    """Runs one deck on signoff's models and cells; returns every 'name = number' that it prints.
+
+    The deck's own copies of the cells in signoff's netlist are left out. With operating_points, an
+    operating point that converged only through ngspice's transient fallback fails the run.
+    """
     deck = folder() / f"{name}.sp"
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        body = without(body, defined(netlist))
+    except ValueError as error:
+        sys.exit(f"{bench}: {error} in the deck {deck.name}")
     deck.write_text("\n".join([f"{name} at {os.environ['SIGNOFF_CORNER']}", f".include {header}", f".include {netlist}", *body, ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder(), capture_output=True, text=True)
-    (folder() / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)", done.stdout + done.stderr):
+    log = done.stdout + done.stderr
+    (folder() / f"{name}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)", log):
         sys.exit(f"{bench}: ngspice failed on {deck.name}; see {name}.log")
+    # ngspice keeps the first definition and goes on
+    if re.search(r"(?i)redefinition of \.subckt", log):
+        sys.exit(f"{bench}: {deck.name} defines a subcircuit twice; see {name}.log")
+    if operating_points and "Transient op started" in log:
+        sys.exit(f"{bench}: an operating point of {deck.name} converged only through ngspice's transient fallback; see {name}.log")
     return {key: float(value) for key, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})", done.stdout)}
 
 
