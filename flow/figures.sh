@@ -21,8 +21,19 @@ value() {
 # routing DRC, antennas of the last check of the route, KLayout DRC
 drc_report=$reports/5_route_drc.rpt
 test -f "$drc_report" || fail "no routing DRC report"
-route_drc=$(grep -c '^violation type' "$drc_report" || true)
 test -f "$route_log" || fail "no route log"
+# each marker is a 'violation type:' line and its indented srcs, comment and bbox lines
+route_drc=$(awk '
+  /^violation type: ./ { markers++; next }
+  markers && /^\t(srcs:|comment:|bbox = \(.*\) - \(.*\) on Layer .)/ { next }
+  /^[ \t]*$/ { next }
+  { unread++ }
+  END { print unread ? "unread " unread : markers + 0 }' "$drc_report")
+[[ $route_drc =~ ^[0-9]+$ ]] || fail "routing DRC report: ${route_drc#unread } lines not read"
+# the router's own count after its last iteration must agree with the report
+logged_drc=$(sed -n -E 's/.*DRT-0199\] +Number of violations = ([0-9]+)\.$/\1/p' "$route_log" | tail -n 1)
+test -n "$logged_drc" || fail "no violation count in the route log"
+test "$route_drc" = "$logged_drc" || fail "the routing DRC report holds $route_drc violations, the route log $logged_drc"
 antenna_nets=$(sed -n -E 's/.*ANT-0002\] Found ([0-9]+) net violations.*/\1/p' "$route_log" | tail -n 1)
 antenna_pins=$(sed -n -E 's/.*ANT-0001\] Found ([0-9]+) pin violations.*/\1/p' "$route_log" | tail -n 1)
 test -n "$antenna_nets" && test -n "$antenna_pins" || fail "antenna counts not read from the route log"

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "flow_figures"
+ROUTE_DRC = ROOT / "tests" / "cases" / "route_drc"
 REPORTS = Path("orfs/reports/sky130hd/sda_cal/base")
 ROUTE_LOG = Path("orfs/logs/sky130hd/sda_cal/base/5_2_route.log")
 
@@ -44,12 +45,16 @@ def test_worse_corner_in_either_order_and_sign(folder):
     assert values["setup_slack_ns"] == "96.2"
 
 
+def route_log(folder, counts, antenna=(0, 0)):
+    """A route log whose detailed-routing iterations end with these violation counts."""
+    lines = [f"[INFO DRT-0199]   Number of violations = {count}." for count in counts]
+    lines += [f"[INFO ANT-0002] Found {antenna[0]} net violations.", f"[INFO ANT-0001] Found {antenna[1]} pin violations."]
+    (folder / ROUTE_LOG).write_text("\n".join(lines) + "\n")
+
+
 def test_violations_add_up(folder):
-    (folder / REPORTS / "5_route_drc.rpt").write_text(
-        "violation type: Short\n  srcs: net1 net2\n  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
-        "violation type: Cut Spacing\n  srcs: net3\n  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer via\n")
-    (folder / ROUTE_LOG).write_text((folder / ROUTE_LOG).read_text() + "[INFO ANT-0002] Found 1 net violations.\n"
-                                    "[INFO ANT-0001] Found 2 pin violations.\n")
+    shutil.copy(ROUTE_DRC / "two_markers.rpt", folder / REPORTS / "5_route_drc.rpt")
+    route_log(folder, [155, 80, 2], antenna=(1, 2))
     (folder / REPORTS / "6_drc_count.rpt").write_text("4\n")
     replace(folder / "sta_fast.log", "slew_violations_fast = 0", "slew_violations_fast = 8")
     code, values = figures(folder)
@@ -80,3 +85,21 @@ def test_missing_or_garbled_input_fails(folder, damage):
     code, values = figures(folder)
     assert code != 0
     assert values == {}
+
+
+@pytest.mark.parametrize("report, counts", [("foreign.rpt", [0]), ("garbled.rpt", [0]), ("garbled.rpt", [1]),
+                                            ("two_markers.rpt", [2, 0]), ("two_markers.rpt", [0, 2, 3]), ("two_markers.rpt", [])])
+def test_route_drc_report_must_be_read_and_agree_with_the_route_log(folder, report, counts):
+    shutil.copy(ROUTE_DRC / report, folder / REPORTS / "5_route_drc.rpt")
+    route_log(folder, counts)
+    code, values = figures(folder)
+    assert code != 0
+    assert values == {}
+
+
+def test_clean_report_with_blank_lines_reads_zero(folder):
+    (folder / REPORTS / "5_route_drc.rpt").write_text("\n\n")
+    route_log(folder, [3, 0])
+    code, values = figures(folder)
+    assert code == 0
+    assert values["route_drc"] == "0"
