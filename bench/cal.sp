@@ -33,7 +33,8 @@ echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
 
 * drift window: operating points with the code held after 5 K and 0.1 V, within -40 to 95 C
 * and 1.62 to 1.98 V, at the three common modes; the undrifted points must give back the above,
-* and each point reports the temperature and supply that it ran at.
+* and each point reports the temperature and supply that it ran at. The line echoed before each
+* point lets meas.offset find a transient fallback of ngspice in the log.
 * each analysis restarts the co-simulated controller, so en is held low and the calibrated code
 * and bias_en are held at the buffer outputs through 1 ohm; vectors that outlive an analysis are
 * kept in the const plot. held_code.inc sets held_bits, the names of the trim bits
@@ -72,6 +73,7 @@ foreach dt 0 -5 5
       foreach cm $vicm0 0.4 0.6
         alter @vsourcep[pwl] = [ 0 $cm 1u $cm ]
         alter @vsourcen[pwl] = [ 0 $cm 1u $cm ]
+        echo "operating point $dt K $dv V $cm V"
         op
         let held = v(outp) - v(outn)
         let temperature = @rhold_bias_en[temp]

@@ -11,16 +11,20 @@ rsourcen common inn 200
 
 .control
 save v(outp) v(outn)
+* meas.trim finds ngspice's transient fallback in the log by these lines
+echo "operating point code 256"
 op
 let difference = v(outp) - v(outn)
 set middle = $&difference
 alterparam code=0
 reset
+echo "operating point code 0"
 op
 let difference = v(outp) - v(outn)
 set bottom = $&difference
 alterparam code=511
 reset
+echo "operating point code 511"
 op
 let difference = v(outp) - v(outn)
 echo "bottom middle top" > trim.txt

@@ -1,12 +1,15 @@
 import argparse
 import sys
 
-from .table import BadData, read
+from .table import BadData, locate, read
 
 COLUMNS = ["done", "untrimmed", "middle", "low", "high"]
 HELD_COLUMNS = ["dt", "dv", "cm", "temperature", "supply", "difference"]
 # undrifted, the held code must give back the calibration's offsets at its three common modes
 REPRODUCED_UV = 20.0
+# ngspice 45 prints this on stderr when .op fails and it falls back to a transient operating point
+FALLBACK = "Transient op started"
+MARKER = "operating point "
 
 
 def offsets(table, latest_done):
@@ -44,16 +47,43 @@ def held_offset(held, calibrated):
     return max(drifted)
 
 
+def fallbacks(text):
+    """(every operating point, those that needed ngspice's transient fallback), each named by the line
+    that the deck echoes before it; the log before the first such line is not read."""
+    points, fell = [], []
+    for line in text.splitlines():
+        if line.startswith(MARKER):
+            points.append(line[len(MARKER):].strip())
+        elif FALLBACK in line and points:
+            fell.append(points[-1])
+    return points, fell
+
+
+def check_operating_points(name, count):
+    """Fails unless the log holds count marked operating points, none through the transient fallback."""
+    path = locate(name)
+    if not path.is_file():
+        raise BadData(f"{path} is missing")
+    points, fell = fallbacks(path.read_text(errors="replace"))
+    if len(points) != count:
+        raise BadData(f"{path} marks {len(points)} operating points, not {count}")
+    if fell:
+        raise BadData(f"the operating point at {', '.join(fell)} converged only through ngspice's transient fallback")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.offset")
     parser.add_argument("file")
     parser.add_argument("--held", required=True)
     parser.add_argument("--latest-done", type=float, required=True)
+    parser.add_argument("--log", required=True, help="ngspice's log, with a marked line before each held-code point")
     options = parser.parse_args(arguments)
     try:
         table = read(options.file, COLUMNS)
         trimmed, untrimmed = offsets(table, options.latest_done)
-        held = held_offset(read(options.held, HELD_COLUMNS), [table[column][0] for column in ("middle", "low", "high")])
+        held_runs = read(options.held, HELD_COLUMNS)
+        check_operating_points(options.log, len(held_runs["dt"]))
+        held = held_offset(held_runs, [table[column][0] for column in ("middle", "low", "high")])
     except BadData as error:
         sys.exit(f"meas.offset: {error}")
     print(f"offset_uv = {trimmed:.5g}")

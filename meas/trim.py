@@ -1,6 +1,7 @@
 import argparse
 import sys
 
+from .offset import check_operating_points
 from .table import BadData, read
 
 
@@ -15,9 +16,11 @@ def span(bottom, middle, top):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.trim")
     parser.add_argument("file")
+    parser.add_argument("--log", required=True, help="ngspice's log, with a marked line before each of the three points")
     options = parser.parse_args(arguments)
     try:
         table = read(options.file, ["bottom", "middle", "top"])
+        check_operating_points(options.log, 3)
         smaller, step = span(table["bottom"][0], table["middle"][0], table["top"][0])
     except BadData as error:
         sys.exit(f"meas.trim: {error}")

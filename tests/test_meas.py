@@ -216,10 +216,29 @@ def test_held_offset_refuses_an_unreproduced_code_and_a_drift_that_did_not_happe
 
 
 def test_offset_prints_every_figure_and_refuses_a_missing_held_file(capsys):
-    offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"])
+    log = ["--log", str(CASES / "held_points.log")]
+    offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"] + log)
     assert capsys.readouterr().out.split() == ["offset_uv", "=", "275", "untrimmed_offset_uv", "=", "3000", "held_offset_uv", "=", "225"]
     with pytest.raises(SystemExit):
-        offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "absent.txt"), "--latest-done", "234e-6"])
+        offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "absent.txt"), "--latest-done", "234e-6"] + log)
+
+
+def test_offset_fails_on_a_transient_fallback_at_a_drifted_point(capsys):
+    arguments = [str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"]
+    offset.main(arguments + ["--log", str(CASES / "held_points.log")])
+    assert "held_offset_uv = 225" in capsys.readouterr().out
+    with pytest.raises(SystemExit, match="5 K 0.1 V 0.4 V converged only through"):
+        offset.main(arguments + ["--log", str(CASES / "held_fallback.log")])
+    for log in ("trim_points.log", "absent.log", "ragged_wave.txt"):
+        with pytest.raises(SystemExit):
+            offset.main(arguments + ["--log", str(CASES / log)])
+
+
+def test_fallbacks_name_each_point():
+    points, fell = offset.fallbacks((CASES / "held_fallback.log").read_text())
+    assert len(points) == 9 and points[0] == "0 K 0 V 0.5 V"
+    assert fell == ["5 K 0.1 V 0.4 V"]
+    assert offset.fallbacks((CASES / "trim_points.log").read_text()) == (["code 256", "code 0", "code 511"], [])
 
 
 def test_trim_span_is_the_smaller_end_in_either_order():
@@ -231,7 +250,16 @@ def test_trim_span_is_the_smaller_end_in_either_order():
 
 def test_trim_refuses_an_empty_file():
     with pytest.raises(SystemExit):
-        trim.main([str(CASES / "empty_trim.txt")])
+        trim.main([str(CASES / "empty_trim.txt"), "--log", str(CASES / "trim_points.log")])
+
+
+def test_trim_fails_on_a_transient_fallback(tmp_path, capsys):
+    write(tmp_path / "trim.txt", ["bottom", "middle", "top"], [(-0.1, 0.0, 0.12)])
+    trim.main([str(tmp_path / "trim.txt"), "--log", str(CASES / "trim_points.log")])
+    assert capsys.readouterr().out.split() == ["span_mv", "=", "25", "lsb_uv", "=", "107.63"]
+    for log in ("trim_fallback.log", "held_points.log", "absent.log"):
+        with pytest.raises(SystemExit):
+            trim.main([str(tmp_path / "trim.txt"), "--log", str(CASES / log)])
 
 
 def whole_run(done_at=250e-6, clock_stops=True, gain=-4.0):
