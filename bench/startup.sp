@@ -8,27 +8,41 @@ vsourcen sourcen 0 {vicm}
 venable enable_source 0 pwl(0 0 {ramp > 0.5 ? 12u : 0.3u} 0 {ramp > 0.5 ? 12.005u : 0.305u} {vdd})
 .ic v(outp)={from_top * vdd} v(outn)={from_top * vdd}
 
-* each run ends before the controller leaves its 32-cycle wait
+* each run ends before the controller leaves its 32-cycle wait. meas.settle takes each record to
+* its stop time, the common mode to v(vref) and the difference to the expected one in startup.txt
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn)
-tran 20n 33u
+save v(outp) v(outn) v(vref) v(en)
+echo "stop expected" > startup.txt
+set stop = 33e-6
+tran 20n $stop
 let common = (v(outp) + v(outn)) / 2
 let difference = v(outp) - v(outn)
-wrdata start_low.txt common difference
+let reference = v(vref)
+let enable = v(en)
+wrdata start_low.txt common difference reference enable
+* inputs shorted, so no difference
+echo "$stop 0" >> startup.txt
 alterparam from_top=1
 reset
-tran 20n 33u
+tran 20n $stop
 let common = (v(outp) + v(outn)) / 2
 let difference = v(outp) - v(outn)
-wrdata start_high.txt common difference
+let reference = v(vref)
+let enable = v(en)
+wrdata start_high.txt common difference reference enable
+echo "$stop 0" >> startup.txt
 alterparam from_top=0
 alterparam ramp=1
 reset
-tran 20n 44u
+set stop = 44e-6
+tran 20n $stop
 let common = (v(outp) + v(outn)) / 2
 let difference = v(outp) - v(outn)
-wrdata start_ramp.txt common difference
+let reference = v(vref)
+let enable = v(en)
+wrdata start_ramp.txt common difference reference enable
+echo "$stop 0" >> startup.txt
 .endc
 .end

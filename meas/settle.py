@@ -3,38 +3,81 @@ import sys
 
 from .table import BadData, read
 
+RECORD = ["time", "common", "difference", "reference", "enable"]
+RUNS = ["stop", "expected"]
+# least rise of the enable, V
+LOGIC_SWING = 0.5
+
 
 def settling_time(times, values, target, tolerance, start):
-    """Time after start at which the signal enters target +- tolerance for good; BadData if it never does."""
-    if len(times) != len(values) or len(times) < 2:
+    """Time after start at which the signal enters target +- tolerance for good, interpolated between samples.
+
+    target is one value or one a sample. BadData if the signal ends outside.
+    """
+    targets = target if isinstance(target, list) else [target] * len(values)
+    if not len(times) == len(values) == len(targets) or len(times) < 2:
         raise BadData("the waveform is empty")
     if times[-1] <= start:
         raise BadData("the waveform ends before its start event")
-    if abs(values[-1] - target) > tolerance:
-        raise BadData(f"the signal ends at {values[-1]:.6g}, outside {target:.6g} +- {tolerance:.3g}")
-    last_outside = start
-    for time, value in zip(times, values):
-        if time >= start and abs(value - target) > tolerance:
-            last_outside = time
-    return last_outside - start
+    errors = [abs(value - aim) for value, aim in zip(values, targets)]
+    if errors[-1] > tolerance:
+        raise BadData(f"the signal ends at {values[-1]:.6g}, outside {targets[-1]:.6g} +- {tolerance:.3g}")
+    outside = [index for index, time in enumerate(times) if time >= start and errors[index] > tolerance]
+    if not outside:
+        return 0.0
+    last = outside[-1]
+    share = (errors[last] - tolerance) / (errors[last] - errors[last + 1])
+    return times[last] + share * (times[last + 1] - times[last]) - start
+
+
+def rising_edge(times, values):
+    """Time at which a logic signal rises through half its final level, the only time that it crosses it."""
+    final = values[-1]
+    if final - min(values) < LOGIC_SWING:
+        raise BadData("the enable does not end high")
+    half = final / 2
+    crossings = [index for index in range(1, len(values)) if (values[index - 1] < half) != (values[index] < half)]
+    if len(crossings) != 1 or values[crossings[0]] < half:
+        raise BadData(f"the enable crosses half its level {len(crossings)} times, not once rising")
+    index = crossings[0]
+    share = (half - values[index - 1]) / (values[index] - values[index - 1])
+    return times[index - 1] + share * (times[index] - times[index - 1])
+
+
+def run_settling(record, stop, expected, cm_tolerance, dm_tolerance):
+    """(common-mode, differential) settling times after the enable's rising edge of one start-up run.
+
+    The common mode settles to the reference sample by sample, the difference to expected, and the
+    record must reach the run's stop time.
+    """
+    times = record["time"]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BadData("the times do not rise")
+    if abs(times[-1] - stop) > stop * 1e-6:
+        raise BadData(f"the record stops at {times[-1]:.6g} s, not at the run's stop time {stop:.6g} s")
+    start = rising_edge(times, record["enable"])
+    common = settling_time(times, record["common"], record["reference"], cm_tolerance, start)
+    difference = settling_time(times, record["difference"], expected, dm_tolerance, start)
+    return common, difference
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.settle")
-    parser.add_argument("files", nargs="+")
-    parser.add_argument("--starts", type=float, nargs="+", required=True, help="time of the release in each file")
+    parser.add_argument("files", nargs="+", help="one record a run, in the order of the runs table")
+    parser.add_argument("--runs", required=True, help="the deck's table of each run's stop time and expected difference")
     parser.add_argument("--cm-tolerance", type=float, required=True)
     parser.add_argument("--dm-tolerance", type=float, required=True)
     options = parser.parse_args(arguments)
     worst = 0
     try:
-        if len(options.starts) != len(options.files):
-            raise BadData("give one start time for each file")
-        for name, start in zip(options.files, options.starts):
-            table = read(name, ["time", "common", "difference"])
-            times = table["time"]
-            common = settling_time(times, table["common"], table["common"][-1], options.cm_tolerance, start)
-            difference = settling_time(times, table["difference"], table["difference"][-1], options.dm_tolerance, start)
+        runs = read(options.runs, RUNS)
+        if len(runs["stop"]) != len(options.files):
+            raise BadData(f"{options.runs} holds {len(runs['stop'])} runs for {len(options.files)} records")
+        for name, stop, expected in zip(options.files, runs["stop"], runs["expected"]):
+            try:
+                common, difference = run_settling(read(name, RECORD), stop, expected, options.cm_tolerance, options.dm_tolerance)
+            except BadData as error:
+                raise BadData(f"{name}: {error}") from None
             print(f"settle_cm_us = {common * 1e6:.4g}")
             print(f"settle_dm_us = {difference * 1e6:.4g}")
             worst = max(worst, common, difference)

@@ -144,12 +144,36 @@ def test_loops_main_fails_on_a_garbled_local_loop(tmp_path):
         loops.main([str(tmp_path / "dm.txt"), str(tmp_path / "cm.txt"), str(CASES / "garbled_loop.txt")])
 
 
+def start_up(tau=2e-6, enable_at=1e-6, final=0.8, reference=0.8, rail=1.8, offset=5e-3, stop=33e-6, step=2e-8,
+             dm_tau=1e-6, falling=False):
+    """Record of one start-up: outputs released from a rail at the enable's edge towards final."""
+    rows = []
+    for index in range(round(stop / step) + 1):
+        time = index * step
+        after = max(0.0, time - enable_at)
+        common = final + (rail - final) * math.exp(-after / tau)
+        difference = offset * math.exp(-after / dm_tau)
+        enable = 1.8 if (time >= enable_at) != falling else 0.0
+        rows.append((time, common, difference, reference, enable))
+    return rows
+
+
+def settle_files(tmp_path, records, stops=None, name="startup.txt"):
+    for index, rows in enumerate(records):
+        write(tmp_path / f"run{index}.txt", settle.RECORD, rows)
+    write(tmp_path / name, settle.RUNS, [(stop, 0.0) for stop in (stops or [33e-6] * len(records))])
+    return [str(tmp_path / f"run{index}.txt") for index in range(len(records))] + ["--runs", str(tmp_path / name)]
+
+
+TOLERANCES = ["--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"]
+
+
 def test_settling_of_exponentials_from_either_side():
     times = [index * 1e-8 for index in range(3001)]
     for sign in (1, -1):
         values = [0.8 + sign * 0.8 * math.exp(-max(0.0, time - 1e-6) / 2e-6) for time in times]
         expected = 2e-6 * math.log(0.8 / 0.015)
-        assert settle.settling_time(times, values, 0.8, 0.015, 1e-6) == pytest.approx(expected, rel=0.01)
+        assert settle.settling_time(times, values, 0.8, 0.015, 1e-6) == pytest.approx(expected, rel=1e-3)
 
 
 def test_settling_refuses_a_signal_that_never_settles():
@@ -157,24 +181,63 @@ def test_settling_refuses_a_signal_that_never_settles():
         settle.settling_time([0, 1e-6, 2e-6], [0.0, 0.5, 0.7], 0.8, 0.015, 0.0)
 
 
+def test_start_up_from_either_rail_settles_to_the_reference_after_the_enable(tmp_path, capsys):
+    # the enable's step between samples puts its edge half a sample, 0.01 us, before the release
+    for rail, start in ((0.0, 0.8), (1.8, 1.0)):
+        settle.main(settle_files(tmp_path, [start_up(rail=rail, enable_at=3e-6)]) + TOLERANCES)
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed["settle_cm_us"]) == pytest.approx(2 * math.log(start / 0.015) + 0.01, abs=2e-3)
+        assert float(printed["settle_dm_us"]) == pytest.approx(math.log(5) + 0.01, abs=2e-3)
+        assert float(printed["settle_us"]) == float(printed["settle_cm_us"])
+
+
 def test_settle_main_takes_the_worst_in_either_order(tmp_path, capsys):
-    times = [index * 1e-8 for index in range(3001)]
-    fast = [(time, 0.8 + 0.2 * math.exp(-time / 1e-6), 0.0) for time in times]
-    slow = [(time, 0.8 - 0.2 * math.exp(-time / 3e-6), 0.0) for time in times]
-    write(tmp_path / "fast.txt", ["time", "common", "difference"], fast)
-    write(tmp_path / "slow.txt", ["time", "common", "difference"], slow)
-    for order in (("fast.txt", "slow.txt"), ("slow.txt", "fast.txt")):
-        settle.main([str(tmp_path / name) for name in order] + ["--starts", "0", "0", "--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"])
+    fast, slow = start_up(tau=1e-6), start_up(tau=3e-6)
+    for order in ((fast, slow), (slow, fast)):
+        settle.main(settle_files(tmp_path, order) + TOLERANCES)
         name, value = capsys.readouterr().out.splitlines()[-1].split(" = ")
         assert name == "settle_us"
-        assert float(value) == pytest.approx(3 * math.log(0.2 / 0.015), rel=2e-3)
+        assert float(value) == pytest.approx(3 * math.log(1.0 / 0.015) + 0.01, abs=2e-3)
 
 
-def test_settle_main_needs_a_start_for_each_file(tmp_path):
-    times = [index * 1e-8 for index in range(300)]
-    write(tmp_path / "one.txt", ["time", "common", "difference"], [(time, 0.8, 0.0) for time in times])
+def test_settle_fails_a_bias_that_never_starts(tmp_path):
+    # the outputs fall to 0.35 V and rest there: settled to their own last sample, not to vref
+    with pytest.raises(SystemExit, match="outside"):
+        settle.main(settle_files(tmp_path, [start_up(final=0.35)]) + TOLERANCES)
+    with pytest.raises(SystemExit, match="outside"):
+        settle.main(settle_files(tmp_path, [start_up(final=0.8, reference=0.78)]) + TOLERANCES)
+    with pytest.raises(SystemExit, match="outside"):
+        settle.main(settle_files(tmp_path, [start_up(offset=0.5, dm_tau=1e-3)]) + TOLERANCES)
+
+
+def test_settle_fails_a_record_cut_short(tmp_path):
+    # cut while still rising, and cut after settling: both stop before the deck's stop time
+    for rows in (start_up(tau=10e-6)[:400], start_up()[:1200]):
+        with pytest.raises(SystemExit, match="stop time"):
+            settle.main(settle_files(tmp_path, [rows]) + TOLERANCES)
+    with pytest.raises(SystemExit, match="stop time"):
+        settle.main(settle_files(tmp_path, [start_up()], stops=[44e-6]) + TOLERANCES)
+
+
+def test_settle_fails_a_falling_or_missing_enable_edge(tmp_path):
+    with pytest.raises(SystemExit, match="enable"):
+        settle.main(settle_files(tmp_path, [start_up(falling=True)]) + TOLERANCES)
+    flat = [(time, common, difference, reference, 0.0) for time, common, difference, reference, _ in start_up()]
+    with pytest.raises(SystemExit, match="enable"):
+        settle.main(settle_files(tmp_path, [flat]) + TOLERANCES)
+
+
+def test_settle_fails_garbled_or_missing_input(tmp_path):
+    files = settle_files(tmp_path, [start_up(), start_up()])
+    with pytest.raises(SystemExit, match="2 runs for 1 records"):
+        settle.main(files[1:] + TOLERANCES)
     with pytest.raises(SystemExit):
-        settle.main([str(tmp_path / "one.txt"), str(tmp_path / "one.txt"), "--starts", "0", "--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"])
+        settle.main([str(CASES / "ragged_wave.txt")] + files[-2:] + TOLERANCES)
+    with pytest.raises(SystemExit):
+        settle.main(files[:2] + ["--runs", str(tmp_path / "absent.txt")] + TOLERANCES)
+    write(tmp_path / "old.txt", ["time", "common", "difference"], [row[:3] for row in start_up()])
+    with pytest.raises(SystemExit, match="no column"):
+        settle.main([str(tmp_path / "old.txt")] + settle_files(tmp_path, [start_up()])[1:] + TOLERANCES)
 
 
 def test_conversion_gain():
