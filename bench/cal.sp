@@ -5,9 +5,9 @@ cal: one calibration, then the input offset with the code held at three input co
 .include held_code.inc
 vsupply vdd 0 {vdd}
 
-* inputs shorted; after done the common mode steps to 0.4 and 0.6 V with the code held
-vsourcep sourcep 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
-vsourcen sourcen 0 pwl(0 {vicm} 245u {vicm} 246u 0.4 270u 0.4 271u 0.6)
+* inputs shorted at the calibration's common mode; the held-code points set 0.4 and 0.6 V
+vsourcep sourcep 0 pwl(0 {vicm} 1u {vicm})
+vsourcen sourcen 0 pwl(0 {vicm} 1u {vicm})
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 
 .save v(outp) v(outn) v(done) v(sourcep) v(vdd)
@@ -17,7 +17,7 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 * the strongarm decides wrongly at the default reltol of 1e-3
 .options reltol=1e-4 klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
-.tran 100n 295u 0 1u
+.tran 100n 245u 0 1u
 
 .control
 let done_time = 1
@@ -26,33 +26,36 @@ meas tran done_time when v(done)=0.9 rise=1
 let difference = v(outp) - v(outn)
 meas tran untrimmed avg difference from=25u to=37u
 meas tran middle avg difference from=235u to=244u
-meas tran low avg difference from=260u to=269u
-meas tran high avg difference from=285u to=294u
-echo "done untrimmed middle low high" > cal.txt
-echo "$&done_time $&untrimmed $&middle $&low $&high" >> cal.txt
 
-* drift window: operating points with the code held after 5 K and 0.1 V, within -40 to 95 C
-* and 1.62 to 1.98 V, at the three common modes; the undrifted points must give back the above,
+* operating points with the code held, undrifted and after 5 K and 0.1 V, within -40 to 95 C
+* and 1.62 to 1.98 V, at the three common modes; the undrifted point at the calibration's own
+* common mode must give back the transient's figure,
 * and each point reports the temperature and supply that it ran at. The line echoed before each
 * point lets meas.offset find a transient fallback of ngspice in the log.
 * each analysis restarts the co-simulated controller, so en is held low and the calibrated code
 * and bias_en are held at the buffer outputs through 1 ohm; vectors that outlive an analysis are
-* kept in the const plot. held_code.inc sets held_bits, the names of the trim bits
+* kept in the const plot. held_code.inc sets held_bits, the names of the trim bits, and the
+* weight of each in codes
 set runplot = $curplot
 meas tran vicm0 find v(sourcep) at=240u
 set vicm0 = "$&vicm0"
 setplot const
 let t0 = $temp
 let v0 = @vsupply[dc]
+let code = 0
 setplot $runplot
 foreach bit $held_bits
-  meas tran level find v(xdut.xperiphery.$bit) at=294u
+  meas tran level find v(xdut.xperiphery.$bit) at=244u
   set level = "$&level"
   setplot const
   let high_$bit = $level gt v0 / 2
+  let code = code + high_$bit * weight_$bit
   setplot $runplot
   alter rhold_$bit = 1
 end
+let found = const.code
+echo "done untrimmed middle code" > cal.txt
+echo "$&done_time $&untrimmed $&middle $&found" >> cal.txt
 alter rhold_bias_en = 1
 alter @venable[pwl] = [ 0 0 1u 0 ]
 echo "dt dv cm temperature supply difference" > held.txt

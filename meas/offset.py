@@ -1,42 +1,48 @@
+"""Offset after calibration and with the code held after drift, from the cal bench: python3 -m meas.offset cal.txt --held held.txt --latest-done T --log run.log"""
 import argparse
 import sys
 
 from .table import BadData, locate, read
 
-COLUMNS = ["done", "untrimmed", "middle", "low", "high"]
+COLUMNS = ["done", "untrimmed", "middle", "code"]
 HELD_COLUMNS = ["dt", "dv", "cm", "temperature", "supply", "difference"]
-# undrifted, the held code must give back the calibration's offsets at its three common modes
+# undrifted, the held code must give back the calibration's offset at its own common mode
 REPRODUCED_UV = 20.0
 # ngspice 45 prints this on stderr when .op fails and it falls back to a transient operating point
 FALLBACK = "Transient op started"
 MARKER = "operating point "
 
 
-def offsets(table, latest_done):
-    """(worst trimmed offset, untrimmed offset) in uV, input-referred, from differential outputs in V."""
+def undrifted(held):
+    """The first three held-code runs, undrifted at the calibration common mode, 0.4 V and 0.6 V."""
+    runs = list(zip(held["dt"], held["dv"], held["cm"], held["temperature"], held["supply"], held["difference"]))
+    first = runs[:3]
+    if len(first) < 3 or any(run[:2] != (0.0, 0.0) for run in first) or [run[2] for run in first[1:]] != [0.4, 0.6]:
+        raise BadData("the first three held-code runs are not undrifted at the calibration, 0.4 V and 0.6 V common modes")
+    return runs, first
+
+
+def offsets(table, held, latest_done):
+    """(worst trimmed offset over the three common modes, untrimmed offset) in uV, input-referred, from differential
+    outputs in V: the calibration common mode from the transient, 0.4 and 0.6 V from the undrifted held code."""
     values = {column: table[column][0] for column in COLUMNS}
     if values["done"] > latest_done:
-        raise BadData(f"done rose at {values['done']:.4g} s, after the offset windows had begun")
-    trimmed = [abs(values[column]) / 4 * 1e6 for column in ("middle", "low", "high")]
+        raise BadData(f"done rose at {values['done']:.4g} s, after the offset window had begun")
+    _, first = undrifted(held)
+    moved = abs(first[0][5] - values["middle"]) / 4 * 1e6
+    if moved > REPRODUCED_UV:
+        raise BadData(f"at {first[0][2]:g} V the held code moves the offset by {moved:.4g} uV without drift")
+    trimmed = [abs(value) / 4 * 1e6 for value in (values["middle"], first[1][5], first[2][5])]
     return max(trimmed), abs(values["untrimmed"]) / 4 * 1e6
 
 
-def held_offset(held, calibrated):
+def held_offset(held):
     """Worst input offset in uV with the code held after drift.
 
-    The first three runs are undrifted at the calibration common mode, 0.4 V and 0.6 V, and must
-    match calibrated, the differential outputs (middle, low, high) of the calibration run. Every run
-    must have run at the first run's temperature and supply moved by its dt and dv.
+    Every run must have run at the first run's temperature and supply moved by its dt and dv.
     """
-    runs = list(zip(held["dt"], held["dv"], held["cm"], held["temperature"], held["supply"], held["difference"]))
-    undrifted = runs[:3]
-    if len(undrifted) < 3 or any(run[:2] != (0.0, 0.0) for run in undrifted) or [run[2] for run in undrifted[1:]] != [0.4, 0.6]:
-        raise BadData("the first three held-code runs are not undrifted at the calibration, 0.4 V and 0.6 V common modes")
-    for run, difference in zip(undrifted, calibrated):
-        moved = abs(run[5] - difference) / 4 * 1e6
-        if moved > REPRODUCED_UV:
-            raise BadData(f"at {run[2]:g} V the held code moves the offset by {moved:.4g} uV without drift")
-    temperature, supply = runs[0][3:5]
+    runs, first = undrifted(held)
+    temperature, supply = first[0][3:5]
     for dt, dv, cm, ran_temperature, ran_supply, difference in runs:
         if abs(ran_temperature - temperature - dt) > 0.01 or abs(ran_supply - supply - dv) > 1e-3:
             raise BadData(f"the run for {dt:g} K and {dv:g} V ran at {ran_temperature:g} C and {ran_supply:g} V,"
@@ -80,12 +86,13 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         table = read(options.file, COLUMNS)
-        trimmed, untrimmed = offsets(table, options.latest_done)
         held_runs = read(options.held, HELD_COLUMNS)
         check_operating_points(options.log, len(held_runs["dt"]))
-        held = held_offset(held_runs, [table[column][0] for column in ("middle", "low", "high")])
+        trimmed, untrimmed = offsets(table, held_runs, options.latest_done)
+        held = held_offset(held_runs)
     except BadData as error:
         sys.exit(f"meas.offset: {error}")
+    print(f"code = {table['code'][0]:g}")
     print(f"offset_uv = {trimmed:.5g}")
     print(f"untrimmed_offset_uv = {untrimmed:.5g}")
     print(f"held_offset_uv = {held:.5g}")

@@ -252,42 +252,52 @@ def test_conversion_refuses_a_missing_file(tmp_path):
         conversion.main([str(tmp_path / "absent.txt")])
 
 
+def held(name):
+    return table.read(CASES / name, offset.HELD_COLUMNS)
+
+
 def test_offset_takes_the_worst_common_mode_in_either_order(capsys):
-    for name in ("offsets_low_worst.txt", "offsets_high_worst.txt"):
-        worst, untrimmed = offset.offsets(table.read(CASES / name, offset.COLUMNS), 234e-6)
-        assert worst == pytest.approx(275)
+    calibrated = table.read(CASES / "cal_done.txt", offset.COLUMNS)
+    for name in ("held_cold_worst.txt", "held_high_worst.txt"):
+        worst, untrimmed = offset.offsets(calibrated, held(name), 234e-6)
+        assert worst == pytest.approx(277.5)
         assert untrimmed == pytest.approx(3000)
+    worst, untrimmed = offset.offsets(table.read(CASES / "cal_middle_worst.txt", offset.COLUMNS),
+                                      held("held_middle_worst.txt"), 234e-6)
+    assert worst == pytest.approx(300)
+    assert untrimmed == pytest.approx(3000)
 
 
-def test_offset_refuses_a_late_done():
+def test_offset_refuses_a_late_done_and_an_unreproduced_code():
+    calibrated = table.read(CASES / "cal_done.txt", offset.COLUMNS)
     with pytest.raises(table.BadData):
-        offset.offsets(table.read(CASES / "offsets_low_worst.txt", offset.COLUMNS), 200e-6)
-
-
-CALIBRATED = [0.0004, -0.0011, 0.0007]
+        offset.offsets(calibrated, held("held_cold_worst.txt"), 200e-6)
+    with pytest.raises(table.BadData, match="without drift"):
+        offset.offsets(calibrated, held("held_not_reproduced.txt"), 234e-6)
 
 
 def test_held_offset_takes_the_worst_drift_in_either_order():
     for name in ("held_cold_worst.txt", "held_hot_worst.txt"):
-        assert offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED) == pytest.approx(225)
+        assert offset.held_offset(held(name)) == pytest.approx(225)
 
 
-def test_held_offset_refuses_an_unreproduced_code_and_a_drift_that_did_not_happen():
-    for name in ("held_not_reproduced.txt", "held_no_drift.txt", "held_temperature_unchanged.txt", "held_supply_unchanged.txt"):
+def test_held_offset_refuses_a_drift_that_did_not_happen():
+    for name in ("held_no_drift.txt", "held_temperature_unchanged.txt", "held_supply_unchanged.txt"):
         with pytest.raises(table.BadData):
-            offset.held_offset(table.read(CASES / name, offset.HELD_COLUMNS), CALIBRATED)
+            offset.held_offset(held(name))
 
 
 def test_offset_prints_every_figure_and_refuses_a_missing_held_file(capsys):
     log = ["--log", str(CASES / "held_points.log")]
-    offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"] + log)
-    assert capsys.readouterr().out.split() == ["offset_uv", "=", "275", "untrimmed_offset_uv", "=", "3000", "held_offset_uv", "=", "225"]
+    offset.main([str(CASES / "cal_done.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"] + log)
+    assert capsys.readouterr().out.split() == ["code", "=", "255.5", "offset_uv", "=", "277.5", "untrimmed_offset_uv", "=", "3000",
+                                               "held_offset_uv", "=", "225"]
     with pytest.raises(SystemExit):
-        offset.main([str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "absent.txt"), "--latest-done", "234e-6"] + log)
+        offset.main([str(CASES / "cal_done.txt"), "--held", str(CASES / "absent.txt"), "--latest-done", "234e-6"] + log)
 
 
 def test_offset_fails_on_a_transient_fallback_at_a_drifted_point(capsys):
-    arguments = [str(CASES / "offsets_low_worst.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"]
+    arguments = [str(CASES / "cal_done.txt"), "--held", str(CASES / "held_hot_worst.txt"), "--latest-done", "234e-6"]
     offset.main(arguments + ["--log", str(CASES / "held_points.log")])
     assert "held_offset_uv = 225" in capsys.readouterr().out
     with pytest.raises(SystemExit, match="5 K 0.1 V 0.4 V converged only through"):
