@@ -125,3 +125,16 @@ sweep: all
 
 clean:
 	rm -rf build
+
+# figures quoted in the README, each from its own deck or netlist; the terms and strings print markdown tables
+.PHONY: cm-terms feedback-strings wire-caps
+CORE_RUN ?= build/signoff/layout.core
+cm-terms: netlists
+	python3 bench/cm_terms.py $(CORNER) build/cm-terms/$(CORNER)
+
+feedback-strings: netlists
+	python3 bench/feedback_strings.py $(CORNER) build/feedback-strings/$(CORNER)
+
+# the extraction that signoff simulates, left by signoff run signoff/sda_core.toml (make layout) in CORE_RUN
+wire-caps:
+	python3 bench/wire_caps.py $(CORE_RUN)/netlists/sda_core.spice
