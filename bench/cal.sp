@@ -14,12 +14,15 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 * the held-code operating points start from these hints: without them one point at ss_1v62_m40
 * fell back to a transient operating point 4.9 mV away from the transient's own figure
 .nodeset v(xdut.vbp)={vdd-1.25} v(xdut.vbpc)={vdd-1.43} v(xdut.vbnc)=1.07 v(xdut.vbn)=0.63 v(xdut.foldp)=0.35 v(xdut.foldn)=0.35
-* the strongarm decides wrongly at the default reltol of 1e-3
-.options reltol=1e-4 klu
+* decisions within the solver's tolerance move the final code: reltol 1e-5 tightens the Newton and
+* charge tolerances tenfold, and xtrtol keeps trtol at 7, which ngspice otherwise lowers to 1 for the
+* whole circuit because of the co-simulated controller (settings compared in doc/solver.rst)
+.options reltol=1e-5 klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
 .tran 100n 245u 0 1u
 
 .control
+set xtrtol=7
 let done_time = 1
 run
 meas tran done_time when v(done)=0.9 rise=1
@@ -86,5 +89,6 @@ foreach dt 0 -5 5
     end
   end
 end
+rusage time
 .endc
 .end

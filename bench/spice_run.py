@@ -87,8 +87,12 @@ def calibrate(bench):
         "venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})",
         ".param vicm=0.5",
         ".save v(done) " + " ".join(f"v(xdut.xperiphery.{bit})" for bit in BITS),
-        # klu only here, since it breaks .noise
-        ".options reltol=1e-4 klu",
+        # the cal bench's solver settings; klu only here, since it breaks .noise
+        ".options reltol=1e-5 klu",
+        ".control",
+        "set xtrtol=7",
+        "run",
+        ".endc",
         ".tran 100n 232u 0 1u",
         ".meas tran done_time when v(done)=0.9 rise=1",
         *(f".meas tran {bit} find v(xdut.xperiphery.{bit}) at=231u" for bit in BITS),
