@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. The first cut was then reviewed from its measured figures (cases 14 to 19), and the plan revised after it was reviewed once more (cases 20 to 25, the second review of the revised common-mode loop and trim reference). Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
+The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. The first cut was then reviewed from its measured figures (cases 14 to 19), and the plan revised after it was reviewed once more (cases 20 to 25, the second review of the revised common-mode loop and trim reference). The landed design was reviewed from its measurements, documents and CI run (cases 26 to 32). Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 3. The StrongARM sees the whole amplifier bandwidth, so decision noise exceeds the trim step.
      - serious
      - sda_lowpass (about 223 kOhm and 2 pF of gate, 0.5 us) ahead of sda_swap, and 3 settling cycles a bit.
-     - Row comparator_noise. The comp bench prints the total decision noise per step beside the comparator's own. The model carries the amplifier's noise through the lowpass and the comparator's noise into each decision, and doc/sweep.rst records the offset spread after calibration with noise over the trim span at the four corners.
+     - Row comparator_noise for the StrongARM alone, and the project's row decision_noise for the total of amplifier, lowpass and comparator (case 29). The model carries the amplifier's noise through the lowpass and the comparator's noise into each decision, and doc/sweep.rst records the offset spread after calibration with noise over the trim span at the four corners.
    * - 4. The trim span falls below 24 mV at the cold corners.
      - serious
      - DAC full scale of about 5.1 uA with the noise gain of 6.8 counted in the span, which leaves 26 mV at ss_1v62_m40 and keeps the step small.
@@ -54,7 +54,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 11. A code found cold gives over 1 mV of offset once the chip is warm, because the DAC current is fixed while gm1 falls.
      - serious
      - The cal bench holds the calibrated code and finds operating points 5 K and 0.1 V away, within the specified ranges, at 0.4, 0.5 and 0.6 V. With 10 K the worst was 280 uV at ss_1v62_m40, so Operation tells the user to cycle en after 5 K or 0.1 V.
-     - Row offset_held of the project's configuration, 6 samples at every corner, with the undrifted points checked against the calibration's own offsets. It is missed at 293 uV in ff_1v98_m40 sample 2, whose calibration leaves 233 uV, and stands in signoff/pending.
+     - Row offset_held of the project's configuration, 6 samples at every corner, with the undrifted point at the calibration's common mode checked against the calibration's own offset. Its figure and status are those of the README's table of results.
    * - 12. Offset is checked only at the 0.5 V calibration common mode, and can exceed 250 uV at 0.6 V through Rin and Rg mismatch.
      - serious
      - The cal bench holds the code found at 0.5 V and measures the offset at 0.4, 0.5 and 0.6 V; the row takes the largest. The shift comes from the side-to-side mismatch of the res_high_po strings, about 160 uV of spread per 0.1 V with single strings. Rin is now three parallel strings and Rg two, 9 and 4 times the area, which brings the spread to about 70 uV per 0.1 V; Rf keeps one string for the DM phase margin.
@@ -78,7 +78,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 17. Mismatch in the summed current, referred through the detector's linear range, gives 18 to 21 mV sigma.
      - serious
      - About four times the area on every device of the loop and of the pfet and vbp references, and a degenerated mirror. The terms and their transfers are listed in the README.
-     - Row output_cm over 8 samples in CI. The make mc run of 32 samples at tt_1v80_27 and ss_1v62_m40 is not recorded yet.
+     - Row output_cm over 8 samples in CI, and the make mc records of 32 samples in doc/mismatch.rst (tt_1v80_27 and ss_1v62_m40 are recorded; ss_1v62_95 and ff_1v98_m40 are not, and stand in signoff/pending).
    * - 18. The cm bench's detector figure measured a slope at a forced peak and missed the triode failure of cases 14 and 15.
      - minor
      - The figure is replaced by the saturation margins of the detector's devices over the tone.
@@ -111,4 +111,31 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - minor
      - The calibration transients use KLU, about 28 % less CPU a run with the same codes. A coarser step did not help, since the clock edges set it. The CI run of 2026-12-25 still passed its 7200 s limit, so the cal and tb benches and the noise bench's calibration now build the core from its schematic leaves with the extraction's wire loads (about 4 CPU minutes a calibration instead of 15), and the DAC bench is one DC sweep. The clean-clone CI run of 2026-12-26 took 31 minutes on 8 cores before the model and the flow were built. With the model bench (one transistor calibration a corner), the controller's benches, its flow and the planted faults, the clean-clone CI run of 2026-12-26 at 06:48 UTC took 51 minutes on 8 cores: 274 CPU minutes of benches and 647 s of faults, most of them the model bench rerun at four corners for the DAC fault. The 30-minute aim is missed; the calibration transients of the cal, tb, noise and model benches are 200 of the 274 CPU minutes.
      - The README's table of CPU minutes for each bench at each corner.
-
+   * - 26. Both searches keep the largest code below their crossing, so the whole-code average of the two leaves 0 to 1 step when the comparator offset is a whole number of codes (16 of 18 CI values on one side at three corners; the model sweep's mean +35 to +41 uV).
+     - serious
+     - The controller loads the centre of the two searches at half-step resolution: the sum a + b + 1, its least significant bit on a half-unit cell of the trim DAC.
+     - The logic bench's checks of the centre and of a residual within half a step; make sweep's residual over the trim span with noise off and on (doc/sweep.rst); row offset at every corner.
+   * - 27. The cal bench decided inside its solver's tolerance: at reltol 1e-4 a final code moved by 2 codes when only the saved vectors changed, and 5 of 6 samples of ss_1v62_m40 moved by one code at reltol 1e-5.
+     - serious
+     - Every calibration bench runs at reltol 1e-5 with trtol kept at 7 (xtrtol), at about the old CPU time.
+     - The comparison of solver settings in doc/solver.rst; the settings of the cal and tb benches and of the noise and model benches' calibrations.
+   * - 28. The input common mode moves the offset through the side-to-side mismatch of Rin, Rg and Rf, by up to 109 uV per 0.1 V, and the tail is short of headroom at ss_1v62_m40 and 0.6 V.
+     - serious
+     - Wider res_high_po units with more area within the DM phase-margin budget, the two sides' strings interleaved in one common-centroid row, and a term for the offset's change with input common mode in the model.
+     - Row offset at 0.4 and 0.6 V; make cm-term; the model's offset_cm_slope and make sweep's common-mode term; make mc at four corners.
+   * - 29. Decision noise of amplifier, lowpass and comparator together is judged by no row.
+     - serious
+     - A project row on comp.decision_noise_per_step at every corner, at most 0.6 step, with the lowpass sized for it.
+     - Row decision_noise.
+   * - 30. The startup measure settles each signal to its own last sample, so a bias that never starts reads as settled.
+     - serious
+     - The common mode settles to v(vref) and the difference to its expected value, and a record that stops short fails.
+     - The planted fault bias_startup_open, caught by the startup row; tests of meas.settle.
+   * - 31. THD and the flow's figures read a short or garbled report as a figure.
+     - serious
+     - meas.thd fails on a record shorter than the periods asked for; flow/figures.sh reads every line of the routing DRC report and checks its count against the route log's.
+     - Tests of meas.thd and of flow/figures.sh with such reports.
+   * - 32. .ci/run fails with the distribution's python3, which refuses pip.
+     - serious
+     - .ci/run and make test install the distribution's packages.
+     - .ci/run on a clean clone with the distribution's PATH and an empty HOME.

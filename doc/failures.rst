@@ -37,7 +37,7 @@ Offset of one trim step after calibration
    With the common-mode shift reduced, a tt sample still ended 200 uV off at 0.5 V. The step of the trim DAC was 173 uV input-referred at tt, since its span of 44 mV was far above the 24 mV that the specification needs, and a search that ends one step off leaves that much. The trim reference now feeds 100 copies of the unit instead of 73, so the span is 26.4 mV at ss_1v62_m40 and the step 126 uV at tt; the same sample ends at 71 uV.
 
 Offset of a held code after a change of temperature
-   The controller holds its code, and the trim DAC's current is fixed while gm1 of the weak-inversion pair falls as the die warms, so the same code corrects more when warm and less when cold. In a held-code run of the whole circuit at tt_1v80_27 on 2026-12-25 (schematic, 6 mismatch samples, transient held runs, not kept in the project), a sample with 4.7 mV of untrimmed offset moved from 63 uV to about 570 uV when warmed by 68 K and to about 680 uV when cooled by 67 K. With the code held 10 K and 0.1 V away, the cal bench found 280 uV at 0.4 V in ss_1v62_m40 sample 2, about 150 uV more than at the calibration's own temperature, or 3 % of that sample's untrimmed offset. The share of the offset that comes from the pair's threshold mismatch grows as 1/gm1; the share from current mismatch in the folding branches does not. Operation now tells the user to cycle en after 5 K or 0.1 V, and the row offset_held checks that window at every corner. In the whole run of 2026-12-25 at 15:28 UTC it is still missed: ff_1v98_m40 sample 2 reaches 293 uV at 0.4 V, since its calibration already leaves 233 uV there and its held code moves by about 12 uV/K. The calibration's own residual, up to a step of quantisation plus the common-mode shift, leaves no room for drift in the worst sample. A trim DAC reference that tracks gm1, or a smaller residual, would close the row; neither is built, and the row stands in signoff/pending.
+   The controller holds its code, and the trim DAC's current is fixed while gm1 of the weak-inversion pair falls as the die warms, so the same code corrects more when warm and less when cold. In a held-code run of the whole circuit at tt_1v80_27 on 2026-12-25 (schematic, 6 mismatch samples, transient held runs, not kept in the project), a sample with 4.7 mV of untrimmed offset moved from 63 uV to about 570 uV when warmed by 68 K and to about 680 uV when cooled by 67 K. With the code held 10 K and 0.1 V away, the cal bench found 280 uV at 0.4 V in ss_1v62_m40 sample 2, about 150 uV more than at the calibration's own temperature, or 3 % of that sample's untrimmed offset. The share of the offset that comes from the pair's threshold mismatch grows as 1/gm1; the share from current mismatch in the folding branches does not. Operation now tells the user to cycle en after 5 K or 0.1 V, and the row offset_held checks that window at every corner. In the whole run of 2026-12-25 at 15:28 UTC it is still missed: ff_1v98_m40 sample 2 reaches 293 uV at 0.4 V, since its calibration already leaves 233 uV there and its held code moves by about 12 uV/K. The calibration's own residual, up to a step of quantisation plus the common-mode shift, leaves no room for drift in the worst sample. The trim DAC's reference was then made to track gm1 (design review, case 22), which cut the drift of a held code to 1.5 to 8 uV/K, and the residual was centred by the half-step cell (below).
 
 Held-code runs that had not settled
    The first held-code runs were short transients, since each analysis restarts the co-simulated controller and its 32-cycle wait ends at 34 us. At ss_1v62_m40 their undrifted offset differed from the calibration's by up to 21 uV, because the outputs had not settled to that precision by 22 us. The held runs are now operating points with en low and bias_en held high, and give back the calibration's offsets within 0.01 uV.
@@ -97,3 +97,27 @@ Comparator clock gate lost by the constraints
 
 Comparator clock gate left untimed
    OpenSTA infers no gating check where the enable enters the inverted input of the nor2b gate, and a setup data check through the borrowing latch was paired with the wrong edge (-505 ns). Setup is now covered by a 400 ns borrow limit and hold by a data check moved to the same edge, with 0.53 ns of slack at the fast corner.
+
+One-sided residual of the calibration
+   Both searches keep the largest code below their crossing, so with a comparator offset of c codes they end at floor(n + c) and floor(n - c), and the whole-code average (a + b + 1) >> 1 left n - R between -0.5 and +1.0 step, one-sided when c is near a whole number. In the CI run of 2026-12-26 at 06:48 UTC, 16 of the 18 values at 0.5 V of tt_1v80_27, ss_1v62_95 and ff_1v98_m40 lay on one side, and the model sweep's mean after calibration was +35 to +41 uV. No rounding of a whole code can centre it. The controller now loads the sum a + b + 1 at half-step resolution, its least significant bit on a half-unit cell of the trim DAC (two unit sources in series), so the residual lies within half a step either way. The logic bench checks the centre and the residual, and make sweep records it over the trim span with noise off.
+
+Calibration decided inside the solver's tolerance
+   At reltol 1e-4 with the default abstol and chgtol, the cal bench's final code moved by up to 2 codes when only the saved vectors changed, and 5 of the 6 samples of ss_1v62_m40 ended one code away from a run at reltol 1e-5 (runs of 2026-12-26 on the whole-code controller). ngspice also lowers trtol from 7 to 1 for the whole circuit once a co-simulated device is present, which makes the step small without making the Newton solution any tighter. The calibration benches (cal, tb, and the calibrations of the noise and model benches) now run at reltol 1e-5 with xtrtol=7, at about the CPU time of the old setting. On ss_1v62_m40 sample 5 of the half-step controller (calibration to done, schematic core, 2026-12-26), reltol 1e-4 at trtol 1 gave code 228.5 in about 14 CPU minutes, reltol 1e-4 at trtol 7 gave 227.5 in 7.0, reltol 1e-5 at trtol 7 gave 228.5 in 13.5 and reltol 1e-5 at trtol 1 gave 228.5 in 19.4. The comparison at every sample of two corners is doc/solver.rst.
+
+.ci/run refused by the distribution's python3
+   With the distribution's python3 first on PATH and an empty HOME, .ci/run stopped at its third command, because pip may not install into an externally managed python (PEP 668), and the Makefile's pip fallbacks failed the same way. .ci/run and make test now install python3-pytest, python3-numpy, python3-matplotlib, python3-pil and patch from the distribution.
+
+Start-up measure settled to its own last sample
+   meas.settle took each signal's last sample as its target. With the bias's start-up switch gated from the wrong net, the outputs rested at 0.348 V and the row read 17.9 us, a pass. The common mode now settles to v(vref) and the difference to the expected value from the deck, and a record that stops before its stop time fails. The planted fault bias_startup_open keeps the case.
+
+THD of a short record
+   meas.thd gave a figure for a record that covered 2 of the 4 periods asked for. The window must now cover every period.
+
+Routing DRC count of a garbled report
+   flow/figures.sh counted 'violation type' lines with grep -c and || true, so a garbled or foreign report read 0. Every line of the report is now read, and the count must equal the route log's own count.
+
+sda_core defined twice in the command benches
+   The noise and model benches pasted spice/sda_core.spice after signoff's netlist, so ngspice kept signoff's extracted core and warned of the redefinition. The project's copies of listed cells are now left out, as signoff does for plain decks, and a redefinition fails the run.
+
+Mismatch terms at a tight reltol
+   The first deck of the common-mode mismatch terms ran its operating points at reltol 1e-7. At ss_1v62_m40 they fell back to a transient operating point and gave wrong transfers (both sense devices at about +4.2 mV/mV); the deck refused the run. It now uses the default tolerances, which agree with reltol 1e-7 to four digits at tt_1v80_27.
