@@ -89,9 +89,9 @@ def calibrate(bench):
         ".save v(done) " + " ".join(f"v(xdut.xperiphery.{bit})" for bit in BITS),
         # the cal bench's solver settings; klu only here, since it breaks .noise
         ".options reltol=1e-5 klu",
+        # batch mode runs the .tran once after this block, so the block must not run it too
         ".control",
         "set xtrtol=7",
-        "run",
         ".endc",
         ".tran 100n 232u 0 1u",
         ".meas tran done_time when v(done)=0.9 rise=1",

@@ -99,22 +99,22 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks are sized so that the nominal output common mode over the tone is centred over the four corners.
 
-The terms of the mismatch, each the transfer from a 1 mV gate offset of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.86, nfet_01v8_lvt 5.46, nfet_01v8 3.36 mV um), are below for the largest devices. They are from operating points of the cm fixture at the nominal sample at ss_1v62_m40, schematic of the final sizes, on 2026-12-25 at 23:34 UTC (not kept in the project); resistor and trim DAC mismatch are not included. Their root sum is 3.57 mV.
+The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-26 at 16:12 UTC; resistor and trim DAC mismatch are not included. Their root sum is 3.58 mV at ss_1v62_m40 and 3.21 mV at tt_1v80_27 (the same target and day).
 
 | Device | Cell | Size (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|
-| MDIODE (cmctl diode) | sda_cmfb | 42/3 | 6.76 | 0.299 | 2.02 |
-| MPBRANCH (feeds the vbp diode) | sda_bias | 120/6 | 9.83 | 0.125 | 1.23 |
-| MMIRROR | sda_cmfb | 32/2 | 1.68 | 0.733 | 1.23 |
-| MSUM | sda_cmfb | 32/2 | -1.66 | 0.733 | -1.21 |
-| MPDIODE (vbp diode) | sda_bias | 160/8 | 5.91 | 0.164 | 0.97 |
-| MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 42/6 | -3.08 | 0.212 | -0.65 each |
-| MCMP, MCMN (controlled sinks) | sda_ota | 63/3 | -3.36 | 0.244 | -0.82 each |
-| MTAIL (OTA tail) | sda_ota | 288/8 | -3.42 | 0.122 | -0.42 |
-| MSENSEP, MSENSEN | sda_cmfb | 192/0.32 | -0.49 | 0.697 | -0.34 each |
-| MREFP, MREFN | sda_cmfb | 192/0.32 | 0.48 | 0.697 | 0.33 each |
-| MSINKP, MSINKN (fixed sinks) | sda_ota | 58.3/6 | -1.56 | 0.180 | -0.28 each |
-| MTOPP, MTOPN | sda_ota | 104/8 | -1.22 | 0.203 | -0.25 each |
+| MDIODE (cmctl diode) | sda_cmfb | 42/3 | 6.80 | 0.299 | 2.03 |
+| MPBRANCH (feeds the vbp diode) | sda_bias | 120/6 | 9.89 | 0.125 | 1.24 |
+| MMIRROR | sda_cmfb | 32/2 | 1.70 | 0.732 | 1.25 |
+| MSUM | sda_cmfb | 32/2 | -1.68 | 0.732 | -1.23 |
+| MPDIODE (vbp diode) | sda_bias | 160/8 | 5.99 | 0.164 | 0.98 |
+| MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 42/6 | -3.10 | 0.211 | -0.66 each |
+| MCMP, MCMN (controlled sinks) | sda_ota | 63/3 | -3.38 | 0.244 | -0.82 each |
+| MTAIL (OTA tail) | sda_ota | 288/8 | -3.46 | 0.122 | -0.42 |
+| MSENSEP, MSENSEN | sda_cmfb | 192/0.32 | -0.49 | 0.696 | -0.34 each |
+| MREFP, MREFN | sda_cmfb | 192/0.32 | 0.48 | 0.696 | 0.33 each |
+| MSINKP, MSINKN (fixed sinks) | sda_ota | 58.3/6 | -1.57 | 0.179 | -0.28 each |
+| MTOPP, MTOPN | sda_ota | 104/8 | -1.24 | 0.203 | -0.25 each |
 
 ## Drawn core
 
@@ -130,7 +130,7 @@ The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 2
 | Wiring capacitance | 5429 fF in all, counting coupling. An earlier extraction of nearly the same drawing (21:33 UTC) gave 88 and 71 fF on the OTA inputs vinp and vinn, 98 and 99 fF on drivep and driven, 100 and 115 fF on outp and outn, 376 fF on cmctl, 226 fF on the summing node and 173 fF on the level-shifted node |
 | core_gain, extracted | 3.9374 at tt_1v80_27 vicm 0.4 to 3.9674, met at every corner |
 
-The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc): cm, because the bench reads the detector's devices by name, and cal, tb and dac, because a calibration on the extracted core takes about 15 CPU minutes and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a calibration of that schematic-core circuit and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode. Loading it also with the gates of two controlled sinks at the folding-node voltage and the cmctl wire load moved the summing loop's margin by about 0.1 degree (62.37 to 62.48 deg at ff_1v98_m40 and 65.25 to 65.32 deg at tt_1v80_27, schematic detector, loops bench runs of 2026-12-26 not kept in the project), so the lighter load is kept.
+The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc): cm, because the bench reads the detector's devices by name, and cal, tb and dac, because a calibration on the extracted core takes about 15 CPU minutes and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a calibration of that schematic-core circuit and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
