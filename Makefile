@@ -10,7 +10,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 PACKAGES := python3-pytest python3-numpy python3-matplotlib python3-pil patch
 
-.PHONY: packages all netlists tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
+.PHONY: packages all netlists cm-term tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -55,6 +55,10 @@ packages:
 	@python3 -c 'import pytest, numpy, matplotlib, PIL' 2> /dev/null && command -v patch > /dev/null || \
 	  { apt-get update -qq && apt-get install -y -qq $(PACKAGES) > /dev/null; }
 	@python3 -c 'import pytest, numpy, matplotlib, PIL' || { echo "python3 on PATH lacks $(PACKAGES)" >&2; exit 1; }
+
+# the offset shift per 0.1 V of input common mode from the feedback strings' mismatch, with ideal virtual grounds
+cm-term: build/sch/sda_feedback.spice
+	python3 sch/sda_feedback_cm.py $< build/cm_term
 
 tb: all
 	signoff sim $(CONFIG) tb --corner $(CORNER)
