@@ -36,15 +36,31 @@ set transistors {
 # res_high_po of w 0.35 as in the schematics: name, first node, last node, strings in parallel,
 # segments a string, segment length
 set resistors {
-    RINN     inp     vinn    3  12  47.06
-    RFN      vinn    outp    1  16  48
-    RGN      vinn    vss     2  18  48
-    RINP     inn     vinp    3  12  47.06
-    RFP      vinp    outn    1  16  48
-    RGP      vinp    vss     2  18  48
     RDEGP    refp    sourcep 1  2   16.5
     RDEGN    refn    sourcen 1  2   16.5
     RDUMMY   vss     vss     1  1   48
+}
+
+# the feedback network's res_high_po of w 1.41 as in the schematic: name, first node, last node,
+# strings in parallel, units a string, unit length, body
+set feedback {
+    RINN     inp     vinn    5  10  413.87  vss
+    RINP     inn     vinp    5  10  413.87  vss
+    RGN      vinn    vss     3  9   422     vss
+    RGP      vinp    vss     3  9   422     vss
+    RFN      vinn    outp    1  8   422     outp
+    RFP      vinp    outn    1  8   422     outn
+}
+
+# the feedback row from the left: each string of one side interleaved with its twin of the other side
+# in the order ABBA, the middle rg pair mirrored, then rf in n-wells on the outputs, the n side's
+# string split around the p side's
+set feedback_row {
+    {dummies 2 413.87}
+    {pair RINN RINP 0} {pair RGN RGP 0} {pair RINN RINP 1} {pair RINN RINP 2}
+    {pair RGP RGN 1} {pair RINN RINP 3} {pair RGN RGP 2} {pair RINN RINP 4}
+    {dummies 2 413.87}
+    {well RFN 0 4} {well RFP 0 8} {well RFN 4 8}
 }
 
 # res_high_po of w 1.41, one segment each, drawn side by side in one n-well on vdd:
@@ -58,7 +74,7 @@ set wide_resistors {
 # rows from the bottom, NAME/k one of k equal parts
 # the input pair is common-centroid, the sense pairs and their tails interdigitated
 set rows {
-    {RDUMMY RINN RFN RGN RDUMMY RINP RFP RGP RDUMMY RDEGN RDEGP RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
+    {FEEDBACK RDUMMY RDEGN RDEGP RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
     {MTAIL/4 MINP/2 MINN/2 MINN/2 MINP/2 MTAIL/4}
     {MTAIL/4 MTAIL/4 MCASP MCASN MSUM MMIRROR}
     {MTOPP/2 MTOPN/2 MSHIFT MDIODECASCODE MNCP MNCN}
@@ -301,6 +317,140 @@ proc place_wide_resistors {names x base} {
     return [list [expr {$xc + $half_width + 0.6}] [expr {$yc + $half_height + 0.8 - $base}]]
 }
 
+# feedback units of w 1.41 at the kit's pitch, bottoms on one line; returns the unit's centre
+set unit_cells {}
+proc place_unit {length x base} {
+    global unit_cells
+    if {![dict exists $unit_cells $length]} {
+        dict set unit_cells $length [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+                                        w 1.41 l $length nx 1 guard 0]
+        load sda_core
+    }
+    set xc [expr {$x + 0.945}]
+    set yc [expr {$base + $length / 2.0 + 2.2}]
+    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+    getcell [dict get $unit_cells $length] child 0 0 parent [grid $xc] [grid $yc]
+    return [list $xc $yc]
+}
+
+# joins two heads at height y: metal1 between neighbours, metal2 over the heads between
+proc jumper {x0 x1 y} {
+    global wide_pitch
+    if {abs($x1 - $x0) < 1.5 * $wide_pitch} {
+        rect m1 [expr {min($x0, $x1) - 0.3}] [expr {$y - 0.15}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.15}]
+    } else {
+        via12 $x0 $y
+        via12 $x1 $y
+        rect m2 [expr {min($x0, $x1) - 0.13}] [expr {$y - 0.18}] [expr {max($x0, $x1) + 0.13}] [expr {$y + 0.18}]
+    }
+}
+
+# node of a feedback string: its ends by their nets, the inner nodes by step
+proc string_node {name string step} {
+    global feedback
+    lassign [entry $feedback 7 $name] n first last strings units
+    if {$step == 0} {return $first}
+    if {$step == $units} {return $last}
+    return "[string tolower $name]${string}_$step"
+}
+
+# a dummy unit: both heads on net, which rises from the upper head
+proc dummy_unit {net xc yc length} {
+    set head [expr {$length / 2.0 + 1.0}]
+    via12 $xc [expr {$yc - $head}]
+    via12 $xc [expr {$yc + $head}]
+    rect m2 [expr {$xc - 0.13}] [expr {$yc - $head}] [expr {$xc + 0.13}] [expr {$yc + $head}]
+    via23 $xc [expr {$yc + $head}]
+    drop $net $xc [expr {$yc + $head}]
+}
+
+# units of one string at centres xs, in series from the upper head of the first: joined alternately
+# at the lower and upper heads, so an even count ends at the top and an odd one at the bottom
+proc wire_string {name span xs yc length} {
+    lassign $span string start stop
+    set head [expr {$length / 2.0 + 1.0}]
+    set count [llength $xs]
+    for {set step 0} {$step < $count - 1} {incr step} {
+        set sign [expr {$step % 2 == 0 ? -1 : 1}]
+        jumper [lindex $xs $step] [lindex $xs [expr {$step + 1}]] [expr {$yc + $sign * $head}]
+    }
+    via13 [lindex $xs 0] [expr {$yc + $head}]
+    drop [string_node $name $string $start] [lindex $xs 0] [expr {$yc + $head}]
+    set sign [expr {$count % 2 == 0 ? 1 : -1}]
+    via13 [lindex $xs end] [expr {$yc + $sign * $head}]
+    drop [string_node $name $string $stop] [lindex $xs end] [expr {$yc + $sign * $head}]
+}
+
+# the feedback row right of x on base, returns the right edge and the height
+proc place_feedback {x base} {
+    global feedback feedback_row wide_pitch
+    set height 0
+    foreach group $feedback_row {
+        set kind [lindex $group 0]
+        if {$kind eq "dummies"} {
+            lassign $group kind count length
+            for {set unit 0} {$unit < $count} {incr unit} {
+                lassign [place_unit $length $x $base] xc yc
+                dummy_unit vss $xc $yc $length
+                set x [expr {$x + $wide_pitch}]
+            }
+            set height [expr {max($height, $length + 4.4)}]
+        } elseif {$kind eq "pair"} {
+            # ABBA: A at positions 0, 3, 4, 7, 8 and so on
+            lassign $group kind a b string
+            lassign [entry $feedback 7 $a] n first last strings units length
+            set centres [dict create $a {} $b {}]
+            for {set position 0} {$position < 2 * $units} {incr position} {
+                set name [expr {(($position + 1) / 2) % 2 == 0 ? $a : $b}]
+                lassign [place_unit $length $x $base] xc yc
+                dict lappend centres $name $xc
+                set x [expr {$x + $wide_pitch}]
+            }
+            foreach name [list $a $b] {
+                wire_string $name [list $string 0 $units] [dict get $centres $name] $yc $length
+            }
+            set height [expr {max($height, $length + 4.4)}]
+        } else {
+            lassign $group kind name start stop
+            lassign [place_rf_well $name $start $stop [expr {$x + 1.0}] $base] x well_height
+            set x [expr {$x + 1.0}]
+            set height [expr {max($height, $well_height)}]
+        }
+    }
+    return [list $x $height]
+}
+
+# units start to stop of a single-string resistor in one n-well on its body net, with a dummy at each
+# end inside the ring; returns the right edge and the height
+proc place_rf_well {name start stop x base} {
+    global feedback wide_pitch
+    lassign [entry $feedback 7 $name] n first last strings units length body
+    set count [expr {$stop - $start + 2}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $length nx $count \
+                  guard 1 n_guard 1 viagt 100]
+    load $cell
+    set fixed [property FIXED_BBOX]
+    load sda_core
+    set half_width [expr {[lindex $fixed 2] / 200.0}]
+    set half_height [expr {[lindex $fixed 3] / 200.0}]
+    set xc [expr {$x + $half_width + 0.6}]
+    set yc [expr {$base + $half_height + 0.8}]
+    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+
+    set xb [expr {$xc - $half_width + 0.6}]
+    via13 $xb [expr {$yc + $half_height}]
+    drop $body $xb [expr {$yc + $half_height}]
+    set xs {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend xs [expr {$xc + ($index - ($count - 1) / 2.0) * $wide_pitch}]
+    }
+    dummy_unit $body [lindex $xs 0] $yc $length
+    dummy_unit $body [lindex $xs end] $yc $length
+    wire_string $name [list 0 $start $stop] [lrange $xs 1 end-1] $yc $length
+    return [list [expr {$xc + $half_width + 0.6}] [expr {$yc + $half_height + 0.8 - $base}]]
+}
+
 proc kind_of {entry} {
     global transistors
     set name [lindex [split $entry /] 0]
@@ -329,6 +479,7 @@ foreach {n kind w l nf d g s b} $transistors {
 set every $ports
 foreach {n kind w l nf d g s b} $transistors {lappend every $d $g $s $b}
 foreach {n first last strings units length} $resistors {lappend every $first $last}
+foreach {n first last strings units length body} $feedback {lappend every $first $last $body}
 foreach {n first last length} $wide_resistors {lappend every $first $last}
 set spine_width [expr {([llength [lsort -unique $every]] + 1) * $track_pitch}]
 set x_start [expr {$spine_width + 1.0}]
@@ -349,6 +500,12 @@ foreach row $rows {
         }
         set group {}
         foreach entry [concat $row end] {
+            if {$entry eq "FEEDBACK"} {
+                lassign [place_feedback $x $y] x feedback_height
+                set height [expr {max($height, $feedback_height)}]
+                set x [expr {$x + 1.0}]
+                continue
+            }
             if {$entry in $wide_names} {
                 lappend group $entry
                 continue
