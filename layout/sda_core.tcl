@@ -53,14 +53,14 @@ set feedback {
 }
 
 # the feedback row from the left: each string of one side interleaved with its twin of the other side
-# in the order ABBA, the middle rg pair mirrored, then rf in n-wells on the outputs, the n side's
-# string split around the p side's
+# in the order ABBA, the middle rg pair mirrored, then rf in four like n-wells on the outputs, ABBA too,
+# so that both outputs carry the same well capacitance
 set feedback_row {
     {dummies 2 413.87}
     {pair RINN RINP 0} {pair RGN RGP 0} {pair RINN RINP 1} {pair RINN RINP 2}
     {pair RGP RGN 1} {pair RINN RINP 3} {pair RGN RGP 2} {pair RINN RINP 4}
     {dummies 2 413.87}
-    {well RFN 0 4} {well RFP 0 8} {well RFN 4 8}
+    {well RFN 0 4} {well RFP 0 4} {well RFP 4 8} {well RFN 4 8}
 }
 
 # res_high_po of w 1.41, one segment each, drawn side by side in one n-well on vdd:
