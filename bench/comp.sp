@@ -1,4 +1,4 @@
-comparator path: lowpass, swap and strongarm decisions, kickback and noise estimate
+comparator path: lowpass, swap and strongarm decisions, settling, kickback and noise estimate
 
 .param vcm=0.8 vdiff=100u rsource=20k
 .param vdd=1.8 vicm=0.5 code=256
@@ -17,9 +17,8 @@ rsourcen common inn 200
 .include comparator_path.inc
 
 .control
-save vdd tclk tdout tsrcp tsrcn tfilta tfiltb tcmpp tcmpn vddcomp#branch xtsa.latchp xtsa.latchn xtsa.drainp xtsa.drainn
+save vdd tclk tdout tsrcp tsrcn tfilta tfiltb ssrcp ssrcn sfilta sfiltb vddcomp#branch xtsa.latchp xtsa.latchn xtsa.drainp xtsa.drainn
 tran 0.1n 20u 0 1n
-set decided = $curplot
 let supply = v(vdd)[0]
 let half = supply/2
 let onset = supply - 0.05
@@ -31,8 +30,8 @@ meas tran swapped_plus find v(tdout) at=6u
 meas tran swapped_plus_held find v(tdout) at=6.45u
 meas tran swapped_minus find v(tdout) at=11u
 meas tran swapped_minus_held find v(tdout) at=11.45u
-meas tran straight_minus find v(tdout) at=14u
-meas tran straight_minus_held find v(tdout) at=14.45u
+meas tran straight_minus find v(tdout) at=15u
+meas tran straight_minus_held find v(tdout) at=15.45u
 meas tran swapped_again find v(tdout) at=16u
 meas tran swapped_again_held find v(tdout) at=19.9u
 let high_errors = (straight_plus lt half) + (straight_plus_held lt half) + (swapped_minus lt half) + (swapped_minus_held lt half) + (swapped_again lt half) + (swapped_again_held lt half)
@@ -42,22 +41,45 @@ echo decision_errors = $&decision_errors
 
 * delay from the clock at the latch to dout, after each swap edge
 meas tran delay_fall trig v(tclk) val=$&half td=3.4u rise=1 targ v(tdout) val=$&half td=3.4u fall=1
-meas tran delay_rise trig v(tclk) val=$&half td=14.4u rise=1 targ v(tdout) val=$&half td=14.4u rise=1
+meas tran delay_rise trig v(tclk) val=$&half td=15.4u rise=1 targ v(tdout) val=$&half td=15.4u rise=1
 let decision_delay_ns = 1e9*(delay_fall + delay_rise + abs(delay_fall - delay_rise))/2
 echo decision_delay_ns = $&decision_delay_ns
 
-* kickback at the lowpass output over one steady period
+* settling of a 128-code change at the median comparison, in trim steps, and the settling
+* cycles that bring it to 0.1 step; the controller waits settle_cycles after a code change
+* and its median comparison comes 3.5 cycles later
+let settle_cycles = 3
+let stepped = v(ssrcp) - v(ssrcn)
+let unsettled = 1 - (v(sfilta) - v(sfiltb))/stepped[length(stepped) - 1]
+let median = 1u + (settle_cycles + 3.5)*1u
+meas tran unsettled_median find unsettled at=$&median
+let settle_code_steps = unsettled_median
+let settle_search_steps = 128*unsettled_median
+echo settle_code_steps = $&settle_code_steps
+echo settle_search_steps = $&settle_search_steps
+let target = 0.1/128
+meas tran settled when unsettled=$&target fall=1 td=1u
+let settle_cycles_needed = ceil((settled - 1u)/1u - 3.5)
+echo settle_cycles_needed = $&settle_cycles_needed
+
+* kickback at the lowpass output over one period after four equal decisions
 let kick = v(tfilta) - v(tsrcp)
-meas tran kick_high max kick from=9.5u to=10.5u
-meas tran kick_low min kick from=9.5u to=10.5u
+meas tran kick_high max kick from=10.5u to=11.5u
+meas tran kick_low min kick from=10.5u to=11.5u
 let kickback_mv = 1e3*(abs(kick_high) + abs(kick_low) + abs(abs(kick_high) - abs(kick_low)))/2
 echo kickback_mv = $&kickback_mv
 
-* differential error at the comparator input just before a decision, swapped here
-let residue = v(tcmpp) - v(tcmpn) - (v(tsrcn) - v(tsrcp))
-meas tran residue_before find residue at=10.499u
-let kickback_offset_uv = 1e6*residue_before
+* differential kickback left just before the fifth equal decision: the lowpass output less
+* its settling from the source flip at 6.2 us, which the settling copy gives 5.2 us earlier
+let source = v(tsrcp) - v(tsrcn)
+let before = source[0]
+let after = source[length(source) - 1]
+let filtered = v(tfilta) - v(tfiltb)
+meas tran filtered_before find filtered at=11.499u
+meas tran unsettled_before find unsettled at=6.299u
+let kickback_offset_uv = 1e6*(filtered_before - after - (before - after)*unsettled_before)
 echo kickback_offset_uv = $&kickback_offset_uv
+set kickback_value = $&kickback_offset_uv
 
 * static current of the comparator with the clock stopped low, and with clk high
 meas tran idle_low avg i(vddcomp) from=19u to=20u
@@ -106,20 +128,24 @@ let lowpass_nbw_khz = 1e-3*corner*pi/2
 echo lowpass_tau_us = $&lowpass_tau_us
 echo lowpass_nbw_khz = $&lowpass_nbw_khz
 
+* amplifier noise at the lowpass output, on the same frequencies, and the trim step
+* The amplifier's density goes through the same window as the comparator's, so both are
+* judged over one decision and one band.
+* the tight tolerances of the decisions leave this operating point unconverged
+option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
+delete all
+noise v(filteredp,filteredn) vcommon dec 20 1k 100g
+setplot previous
+set amplified = $curplot
+
 setplot $sensed
 set wr_singlescale
 set wr_vecnames
 let lowpass = {$filtered}.onoise_spectrum^2
 let own = onoise_spectrum^2/{$transferred}.transfer - lowpass
-wrdata comp.txt own lowpass
+let amplifier = {$amplified}.onoise_spectrum^2
+wrdata comp.txt own lowpass amplifier
 
-* amplifier noise at the comparator, through the lowpass, and the trim step
-* the tight tolerances of the decisions leave this operating point unconverged
-option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-delete all
-noise v(filteredp,filteredn) vcommon dec 20 100 100meg
-let amplifier_uv = onoise_total * 1e6
-set amplifier_value = $&amplifier_uv
 alterparam code=0
 reset
 op
@@ -129,7 +155,7 @@ alterparam code=511
 reset
 op
 let lsb_uv = (v(outp) - v(outn) - $bottom) / 511 / 4 * 1e6
-echo "window lsb_uv amplifier_uv" > comp_values.txt
-echo "$window_value $&lsb_uv $amplifier_value" >> comp_values.txt
+echo "window lsb_uv kickback_uv" > comp_values.txt
+echo "$window_value $&lsb_uv $kickback_value" >> comp_values.txt
 .endc
 .end

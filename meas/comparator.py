@@ -1,3 +1,4 @@
+"""Decision noise of the comparator path in trim steps: python3 -m meas.comparator comp.txt comp_values.txt"""
 import argparse
 import math
 import sys
@@ -25,22 +26,25 @@ def windowed_rms(frequencies, density, window):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="meas.comparator")
-    parser.add_argument("spectrum")
-    parser.add_argument("values")
+    parser.add_argument("spectrum", help="frequency, own and lowpass densities of the comparator and amplifier density at the lowpass output")
+    parser.add_argument("values", help="integration window, input-referred trim step and kickback left before a decision")
     options = parser.parse_args(arguments)
     try:
-        spectrum = read(options.spectrum, ["frequency", "own", "lowpass"])
-        values = {key: column[0] for key, column in read(options.values, ["window", "lsb_uv", "amplifier_uv"]).items()}
+        spectrum = read(options.spectrum, ["frequency", "own", "lowpass", "amplifier"])
+        values = {key: column[0] for key, column in read(options.values, ["window", "lsb_uv", "kickback_uv"]).items()}
         if values["lsb_uv"] <= 0:
             raise BadData("the trim step must be positive")
-        comparator = windowed_rms(spectrum["frequency"], spectrum["own"], values["window"]) * 1e6
-        lowpass = windowed_rms(spectrum["frequency"], spectrum["lowpass"], values["window"]) * 1e6
+        comparator, lowpass, amplifier = (windowed_rms(spectrum["frequency"], spectrum[name], values["window"]) * 1e6
+                                          for name in ("own", "lowpass", "amplifier"))
     except BadData as error:
         sys.exit(f"meas.comparator: {error}")
+    step = 4 * values["lsb_uv"]
     print(f"comp_noise_uv = {comparator:.4g}")
     print(f"lowpass_ktc_uv = {lowpass:.4g}")
-    print(f"noise_per_step = {comparator / 4 / values['lsb_uv']:.4g}")
-    print(f"decision_noise_per_step = {math.hypot(values['amplifier_uv'], comparator) / 4 / values['lsb_uv']:.4g}")
+    print(f"amplifier_noise_uv = {amplifier:.4g}")
+    print(f"noise_per_step = {comparator / step:.4g}")
+    print(f"decision_noise_per_step = {math.hypot(amplifier, comparator) / step:.4g}")
+    print(f"kickback_offset_steps = {abs(values['kickback_uv']) / step:.4g}")
 
 
 if __name__ == "__main__":

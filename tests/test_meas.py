@@ -381,16 +381,54 @@ def test_windowed_rms_of_white_noise():
     assert comparator.windowed_rms(frequencies, density, 20e-9) == pytest.approx(expected / math.sqrt(2), rel=0.01)
 
 
-def test_comparator_main_refers_to_the_input(tmp_path, capsys):
+def comparator_case(tmp_path, amplifier, window=10e-9, lsb_uv=150.0, kickback_uv=-60.0):
     frequencies = [1e3 * 10 ** (index / 40) for index in range(8 * 40 + 1)]
-    write(tmp_path / "spectrum.txt", ["frequency", "own", "lowpass"], [(f, 4e-16, 1e-18) for f in frequencies])
-    write(tmp_path / "values.txt", ["window", "lsb_uv", "amplifier_uv"], [(10e-9, 150.0, 300.0)])
-    comparator.main([str(tmp_path / "spectrum.txt"), str(tmp_path / "values.txt")])
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    rows = [(f, 4e-16, 1e-18, amplifier(f)) for f in frequencies]
+    write(tmp_path / "spectrum.txt", ["frequency", "own", "lowpass", "amplifier"], rows)
+    write(tmp_path / "values.txt", ["window", "lsb_uv", "kickback_uv"], [(window, lsb_uv, kickback_uv)])
+    return [str(tmp_path / "spectrum.txt"), str(tmp_path / "values.txt")]
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_comparator_main_refers_to_the_input(tmp_path, capsys):
+    # amplifier noise through a 100 kHz lowpass, integrated from 1 kHz
+    comparator.main(comparator_case(tmp_path, lambda f: 1e-13 / (1 + (f / 1e5) ** 2)))
+    printed = printed_figures(capsys)
     own = math.sqrt(4e-16 / 20e-9) * 1e6
-    assert float(printed["comp_noise_uv"]) == pytest.approx(own, rel=0.01)
-    assert float(printed["noise_per_step"]) == pytest.approx(own / 4 / 150, rel=0.01)
-    assert float(printed["decision_noise_per_step"]) == pytest.approx(math.hypot(300, own) / 4 / 150, rel=0.01)
+    amplifier = math.sqrt(1e-13 * 1e5 * (math.pi / 2 - math.atan(1e3 / 1e5))) * 1e6
+    assert printed["comp_noise_uv"] == pytest.approx(own, rel=0.01)
+    assert printed["amplifier_noise_uv"] == pytest.approx(amplifier, rel=0.01)
+    assert printed["noise_per_step"] == pytest.approx(own / 4 / 150, rel=0.01)
+    assert printed["decision_noise_per_step"] == pytest.approx(math.hypot(amplifier, own) / 4 / 150, rel=0.01)
+    assert printed["kickback_offset_steps"] == pytest.approx(60 / 4 / 150, rel=1e-3)
+
+
+def test_comparator_weights_the_amplifier_by_the_window(tmp_path, capsys):
+    # white amplifier noise is seen only through the decision's window, like the comparator's own
+    comparator.main(comparator_case(tmp_path, lambda f: 1e-16, window=20e-9, lsb_uv=100.0, kickback_uv=30.0))
+    printed = printed_figures(capsys)
+    own = math.sqrt(4e-16 / 40e-9) * 1e6
+    amplifier = math.sqrt(1e-16 / 40e-9) * 1e6
+    assert printed["amplifier_noise_uv"] == pytest.approx(amplifier, rel=0.01)
+    assert printed["decision_noise_per_step"] == pytest.approx(math.hypot(amplifier, own) / 400, rel=0.01)
+    assert printed["kickback_offset_steps"] == pytest.approx(30 / 400, rel=1e-3)
+
+
+def test_comparator_refuses_a_missing_amplifier_and_a_garbled_step(tmp_path):
+    frequencies = [1e3, 1e4, 1e5]
+    write(tmp_path / "spectrum.txt", ["frequency", "own", "lowpass"], [(f, 4e-16, 1e-18) for f in frequencies])
+    write(tmp_path / "values.txt", ["window", "lsb_uv", "kickback_uv"], [(10e-9, 150.0, 0.0)])
+    with pytest.raises(SystemExit):
+        comparator.main([str(tmp_path / "spectrum.txt"), str(tmp_path / "values.txt")])
+    arguments = comparator_case(tmp_path, lambda f: 1e-16, lsb_uv=-150.0)
+    with pytest.raises(SystemExit):
+        comparator.main(arguments)
+    (tmp_path / "values.txt").write_text("window lsb_uv kickback_uv\n1e-8 150 nan\n")
+    with pytest.raises(SystemExit):
+        comparator.main(arguments)
 
 
 def test_comparator_refuses_negative_density_and_missing_values(tmp_path):
