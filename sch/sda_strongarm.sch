@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {narrow switch limits the evaluation current:
-a slow integration (13..21 ns) lowers the noise} 140 560 0 0 0.2 0.2 {}
-T {small pair: little gate charge kicked back into the 223 kOhm lowpass
-once a decision; its noise is within the comparator row} 140 360 0 0 0.2 0.2 {}
-T {about 0.7 pF of gate each: input noise variance
-goes as 1/C, kickback and offset do not grow} 640 360 0 0 0.2 0.2 {}
+a slow integration (26 to 48 ns) lowers the noise} 140 560 0 0 0.2 0.2 {}
+T {four 4/0.5 fingers a side: near weak inversion, so the pair's higher gm/I
+takes the noise to about 0.16 trim step; its kickback lands on the 4 pF lowpass} 140 360 0 0 0.2 0.2 {}
+T {two 10/10 fingers, about 1.4 pF each,
+so the four-finger pair integrates for about 28 ns at tt} 640 360 0 0 0.2 0.2 {}
 T {small latch: fast regeneration, light latch nodes} 140 160 0 0 0.2 0.2 {}
 T {latch nodes: 1 um, enough for a few tens of fF} 640 -40 0 0 0.2 0.2 {}
 T {drains: 4 um, so that the drains rise with the losing latch node in reset;
@@ -30,12 +30,12 @@ C {devices/lab_pin.sym} 280 500 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 530 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 500 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M2 L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l5 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l6 sig_type=std_logic lab=drainp}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M3 L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l9 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 420 270 0 0 {name=l10 sig_type=std_logic lab=drainn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l11 sig_type=std_logic lab=tail}
@@ -80,12 +80,12 @@ C {devices/lab_pin.sym} 780 100 0 0 {name=l41 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 820 130 0 0 {name=l43 sig_type=std_logic lab=drainn}
 C {devices/lab_pin.sym} 820 100 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M12 L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=M12 L=10 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l45 sig_type=std_logic lab=drainp}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 330 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M13 L=10 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M13 L=10 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l49 sig_type=std_logic lab=drainn}
 C {devices/lab_pin.sym} 820 270 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 330 0 0 {name=l51 sig_type=std_logic lab=vss}
