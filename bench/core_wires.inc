@@ -1,11 +1,12 @@
 * wire loads of the drawn core for benches that build it from its schematic leaves, from the extraction of
-* sda_core on 2026-12-25 (capacitance to every other net, coupling counted); outp and outn carry their drive nets too
+* sda_core by signoff/sda_core.toml on 2026-12-26 (make wire-caps; capacitance to every other net, coupling
+* counted); outp and outn carry their drive nets and the n-wells of the Rf strings too
 .subckt sda_core_wires vss vinp vinn outp outn foldp foldn cmctl
-cvinp vinp vss 88f
-cvinn vinn vss 71f
-coutp outp vss 198f
-coutn outn vss 214f
-cfoldp foldp vss 20f
-cfoldn foldn vss 20f
-ccmctl cmctl vss 376f
+cvinp vinp vss 121f
+cvinn vinn vss 115f
+coutp outp vss 1665f
+coutn outn vss 1629f
+cfoldp foldp vss 195f
+cfoldn foldn vss 197f
+ccmctl cmctl vss 302f
 .ends
