@@ -20,8 +20,8 @@ CORNERS = ["tt_1v80_27", "ss_1v62_95", "ss_1v62_m40", "ff_1v98_m40"]
 SOURCES = [ROOT / "model/sda_amp_model.sv", ROOT / "rtl/sda_cal.sv"]
 LIMIT_UV = 250
 # input offset per volt of input common mode from the side-to-side mismatch of Rin, Rg and Rf, one sigma:
-# 64 uV per 0.1 V, the estimate of the offset budget from the kit's resistor mismatch and the strings' areas
-CM_SLOPE_SIGMA = 0.64e-3
+# 12.9 uV per 0.1 V, printed by make cm-term from the strings' sensitivities and the simulated mismatch models
+CM_SLOPE_SIGMA = 0.129e-3
 
 
 def parameters(path):
@@ -153,8 +153,8 @@ def main():
     lines += ["", "Offset after calibration with noise", "-----------------------------------", "",
               "The same offsets are calibrated again with the amplifier's and the comparator's noise on, each case with "
               "its own seed (1 to the number of cases). Each case also draws an input offset per volt of input common "
-              f"mode from a Gaussian of {CM_SLOPE_SIGMA * 1e6:.0f} uV/V sigma (the offset budget's estimate of the "
-              "Rin, Rg and Rf mismatch), seeded by the case, and adds it to the model's own slope from the model bench. "
+              f"mode from a Gaussian of {CM_SLOPE_SIGMA * 1e6:.0f} uV/V sigma (the Rin, Rg and Rf mismatch that make "
+              "cm-term prints), seeded by the case, and adds it to the model's own slope from the model bench. "
               "As in the offset row, a case's figure is the worst of 0.4, 0.5 and 0.6 V input common mode with the code "
               f"found at 0.5 V, and it fails above {LIMIT_UV} uV. The cases are in doc/sweep_offsets.csv.", "",
               ".. list-table::", "   :header-rows: 1", "",

@@ -1,12 +1,12 @@
 # sokdiagamp
 
-sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loop gain of 4 on SKY130. It buffers the laser-bias sense voltage and the monitor-photodiode signal of an optical-link transceiver into the 2 pF sampling capacitors of the on-chip diagnostics ADC. A folded-cascode OTA with a weak-inversion pfet_01v8 input pair at 36 uA of tail current drives input and feedback resistors of 191 and 780 kOhm, with level-shift resistors Rg of 439 kOhm (schematic, from an operating point of sda_feedback alone at tt_1v80_27 with 0.1, 0.3 and 0.5 V across them, run on 2026-12-25 and not kept in the project). The tail is 36 uA rather than the specification's 20 uA, because with the 0.9 MOhm feedback load and the kit's gm/Id of about 17 /V a 20 uA tail leaves a loop gain near 24 and about 4 % of gain error. Its output common mode is held at Vref (0.8 V) by current-steering common-mode feedback: two degenerated nfet_01v8_lvt pairs compare each output with Vref, a level-shifted pfet mirror sums their steered currents into a diode-connected nfet, and that diode drives the controlled sinks of the OTA. After enable, a SystemVerilog controller nulls the input offset through a 9-bit trim DAC into the folding nodes, deciding with a StrongARM comparator behind a lowpass and swap switches, and then stops its clock. The supply is 1.62 to 1.98 V over -40 to 95 C.
+sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loop gain of 4 on SKY130. It buffers the laser-bias sense voltage and the monitor-photodiode signal of an optical-link transceiver into the 2 pF sampling capacitors of the on-chip diagnostics ADC. A folded-cascode OTA with a weak-inversion pfet_01v8 input pair at 36 uA of tail current drives input and feedback resistors of 191 and 780 kOhm, with level-shift resistors Rg of 292 kOhm (schematic, `make feedback-strings` at tt_1v80_27 on 2026-12-26: 191.19, 779.74 and 292.40 kOhm with 0.1, 0.3 and 0.5 V across each string, since the kit's res_high_po has no voltage coefficient in ngspice). The tail is 36 uA rather than the specification's 20 uA, because with the 0.9 MOhm feedback load and the kit's gm/Id of about 17 /V a 20 uA tail leaves a loop gain near 24 and about 4 % of gain error. Its output common mode is held at Vref (0.8 V) by current-steering common-mode feedback: two degenerated nfet_01v8_lvt pairs compare each output with Vref, a level-shifted pfet mirror sums their steered currents into a diode-connected nfet, and that diode drives the controlled sinks of the OTA. After enable, a SystemVerilog controller nulls the input offset through a 9-bit trim DAC into the folding nodes, deciding with a StrongARM comparator behind a lowpass and swap switches, and then stops its clock. The supply is 1.62 to 1.98 V over -40 to 95 C.
 
 ```
             200 ohm (bench mux)
  inp ------/\/\-- Rin 191k --+------------ Rf 780k ------------+-- outp --+-- 2 pF (ADC)
                              |                                 |          |
-                        vinn +--Rg 439k-- vss                  |     sda_lowpass (RC, 0.5 us)
+                        vinn +--Rg 292k-- vss                  |     sda_lowpass (RC, 0.5 us)
                              |  +--------------------------+   |          |
                              +--| -   sda_ota            + |---+     sda_swap (straight / exchanged)
                              +--| +   folded cascode     - |---+          |
@@ -14,7 +14,7 @@ sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loo
                              +--+--^------^---------^------+   |          ^ clk_cmp         |
  inn ------/\/\-- Rin 191k --+     |      |         | cmctl    +-- outn --+-- 2 pF          |
                              +-----|------|-- Rf 780k ---------+                            |
-                        Rg 439k    | foldp| foldn   sda_cmfb <- outp, outn, vref 0.8 V      |
+                        Rg 292k    | foldp| foldn   sda_cmfb <- outp, outn, vref 0.8 V      |
                                    |      |                                                 |
                               sda_trim_dac <== therm[30:0], bin[3:0] <== sda_cal (SV) <=====+
                                                                      ^ clk 1 MHz, en
@@ -118,7 +118,7 @@ The terms of the mismatch, each the transfer from 1 mV in series with the gate o
 
 ## Drawn core
 
-sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, each controlled sink is split in thirds between the halves of its fixed sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs and their tails are interdigitated part by part. The feedback strings of both sides and the degeneration resistors share one row, with a dummy segment at each end and between the strings, both its terminals on vss. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
+sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, each controlled sink is split in thirds between the halves of its fixed sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs and their tails are interdigitated part by part. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF of well capacitance, which halves the DM unity-gain frequency; `make wire-caps` prints it. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
 The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 21:38 UTC on the final sizes, which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS):
 
@@ -146,19 +146,19 @@ The core is 2.3 times the area of the first drawing, because the redesigned loop
 | clk | input | Free-running 1 MHz clock |
 | done | output | High once the calibration has loaded its code and stopped the comparator clock |
 
-The blocks and their ports follow the architecture, with these changes. The trim DAC's buses are written bit by bit (therm30 to therm0, bin3 to bin0), since SPICE has no buses. The controller's co-simulation wrapper sda_cal_cosim has one input vector and two output vectors, control[7:0] and therm[30:0], because ngspice's Verilator shim reads output bits with a 32-bit shift, so bits above 31 of a single 39-bit vector alias. The d_cosim instance, its bridges and the kit cells that buffer every logic output sit in spice/sda_logic.spice, which the top level instantiates. The swap switches use nfet_01v8_lvt, whose lower threshold keeps their noise down at ss_1v62_m40. sda_core has two ports more than the architecture gives it: drivep and driven are the OTA outputs, while outp and outn are the nodes that feed Rf and the detector. The top level and every bench but one join each pair, and the loops bench breaks both loops between them, so that it judges the extracted core.
+The blocks and their ports follow the architecture, with these changes. The trim DAC's buses are written bit by bit (therm30 to therm0, bin3 to bin0), since SPICE has no buses. The controller's co-simulation wrapper sda_cal_cosim has one input vector and two output vectors, control[8:0] and therm[30:0], because ngspice's Verilator shim reads output bits with a 32-bit shift, so bits above 31 of a single 40-bit vector alias. The half-step bit is half. The d_cosim instance, its bridges and the kit cells that buffer every logic output sit in spice/sda_logic.spice, which the top level instantiates. The swap switches use nfet_01v8_lvt, whose lower threshold keeps their noise down at ss_1v62_m40. sda_core has two ports more than the architecture gives it: drivep and driven are the OTA outputs, while outp and outn are the nodes that feed Rf and the detector. The top level and every bench but one join each pair, and the loops bench breaks both loops between them, so that it judges the extracted core.
 
 ## Operation
 
-Hold en low while the supply ramps and for at least 3 clock cycles after it, with both inputs at 0.5 V. On the rising en, the controller releases through a two-flop synchroniser, turns the bias on and holds code 256 for 32 cycles with the comparator clock stopped. It then runs a binary search with the comparator straight and another with it swapped, 9 bits each, with 3 settling cycles and a majority of 7 decisions a bit. It loads the average of the two codes, rounded half up, raises done 216 cycles after the release and stops the comparator clock and its own sequencer. The multiplexer may select its signal once done is high. A falling en resets the controller at once, and the next rising en calibrates again.
+Hold en low while the supply ramps and for at least 3 clock cycles after it, with both inputs at 0.5 V. On the rising en, the controller releases through a two-flop synchroniser, turns the bias on and holds code 256 for 32 cycles with the comparator clock stopped. It then runs a binary search with the comparator straight and another with it swapped, 9 bits each, with 3 settling cycles and a majority of 7 decisions a bit. Both searches keep the largest code below their crossing, so it loads the centre of the two codes, their sum plus one at half-step resolution, with the least significant bit on the DAC's half-step cell, which leaves at most half a step either way. It raises done 216 cycles after the release and stops the comparator clock and its own sequencer. The multiplexer may select its signal once done is high. A falling en resets the controller at once, and the next rising en calibrates again.
 
-A calibrated code holds the offset only near the temperature and supply at which it was found. The trim DAC's current follows gm1 of the input pair through its reference, so temperature moves a held code little, but the reference still moves the span by about 0.5 % per 0.1 V of supply, and the calibration leaves up to about one step plus the shift over input common mode. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). In the clean-clone CI run of 2026-12-26 (core from its schematic leaves, 6 samples at each corner) the held values lay between 39 and 297 uV. Sample 5 at ss_1v62_m40 missed offset_held at 296.78 uV, as it missed the offset row without drift at 297.85 uV (signoff/pending).
+A calibrated code holds the offset only near the temperature and supply at which it was found. The trim DAC's current follows gm1 of the input pair through its reference, so temperature moves a held code little, but the reference still moves the span by about 0.5 % per 0.1 V of supply, and the calibration leaves up to half a step plus the shift over input common mode. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. The cal bench checks that window with the code held, at 0.4, 0.5 and 0.6 V (row offset_held). Its figure is in the table of results.
 
 ## Controller checks
 
-The self-checking bench (bench/logic_tb.sv, run by bench/logic.sh in Icarus) runs sda_cal around four copies of the real-number model, whose parameters (bench/logic_model.par) are typed from the model bench at tt_1v80_27; the copies differ only in their comparator offset (as measured, zero, +2.4 mV and -1.7 mV). From each copy's own parameters it works out the code that nulls the offset, the result of each search and the rounded average, and checks 22 full calibrations over the trim span (both ends, 1 mV beyond each, zero and seven values between), 11 calibrations that en interrupts in every phase, each followed by a full one, and two en pulses shorter than a clock period that must not release the controller. It also checks, every half cycle, bias_en against a two-flop synchroniser of its own, 7 clk_cmp pulses a bit and none outside the searches, done exactly once 216 cycles after the release, a sequencer that stops after done, and no unknown output. It prints each failure with its case and ends with logic.failures. The planted fault average_rounded_down (the +1 of the average dropped) gives 15 failures. With noise off every decision of a bit agrees, so the majority of seven is covered by tests/cal_tb.sv, whose comparator gives three of seven decisions wrongly.
+The self-checking bench (bench/logic_tb.sv, run by bench/logic.sh in Icarus) runs sda_cal around four copies of the real-number model, whose parameters (bench/logic_model.par) are generated from the model bench at tt_1v80_27 by `make logic-par` (bench/logic_par.py); the copies differ only in their comparator offset (as measured, zero, +2.4 mV and -1.7 mV). From each copy's own parameters it works out the code that nulls the offset, the result of each search and their centre in half steps, and checks 22 full calibrations over the trim span (both ends, 1 mV beyond each, zero and seven values between), 11 calibrations that en interrupts in every phase, each followed by a full one, and two en pulses shorter than a clock period that must not release the controller. It also checks, every half cycle, bias_en against a two-flop synchroniser of its own, 7 clk_cmp pulses a bit and none outside the searches, done exactly once 216 cycles after the release, a sequencer that stops after done, and no unknown output. It prints each failure with its case and ends with logic.failures. Each full calibration inside the span must leave a residual within half a trim step, widened by the half-step cell's own error. The planted fault average_rounded_down (the +1 of the sum dropped, so the code lands half a step low) gives 50 failures (logic bench run of 2026-12-26 on a patched copy). With noise off every decision of a bit agrees, so the majority of seven is covered by tests/cal_tb.sv, whose comparator gives three of seven decisions wrongly.
 
-The reset bench (bench/reset_tb.sv, run by bench/reset.sh in Icarus) starts sda_cal from power-up with every flop, latch and input unknown. The clock is unknown for the first 2.3 us and en falls at 0.3 us, so en is low while the supply ramps and for 3 clock cycles after the clock starts. From then on every output bit is checked for x or z at each clock edge and at each output change, through a calibration against a fixed pseudo-random comparator pattern, a falling en and a second calibration. The figure unknown_outputs counts output bits, each bit once however often it is unknown. The bench fails without a figure when the simulation does not build or run, or when done does not rise. Its unit test plants an unreset swap in a copy of the controller and reads 36 unknown bits (swap, therm and bin).
+The reset bench (bench/reset_tb.sv, run by bench/reset.sh in Icarus) starts sda_cal from power-up with every flop, latch and input unknown. The clock is unknown for the first 2.3 us and en falls at 0.3 us, so en is low while the supply ramps and for 3 clock cycles after the clock starts. From then on every output bit is checked for x or z at each clock edge and at each output change, through a calibration against a fixed pseudo-random comparator pattern, a falling en and a second calibration. The figure unknown_outputs counts output bits, each bit once however often it is unknown. The bench fails without a figure when the simulation does not build or run, or when done does not rise. Its unit test plants an unreset swap in a copy of the controller and reads 37 unknown bits (swap, therm, bin and half).
 
 flow/run.sh takes sda_cal through the stock OpenROAD-flow-scripts flow for sky130hd (flow/config.mk), routes it and runs the flow's KLayout DRC on the final GDS. The flow repairs at the slow and fast corners of the kit's Liberty (ss_100C_1v60 and ff_n40C_1v95) with 0.2 ns of setup and hold margin. OpenSTA then times the routed database with its extracted parasitics at each corner alone, with the 5 % derate of flow/sda_cal.sdc. The constraints are listed below.
 
@@ -186,7 +186,7 @@ These are from `signoff sim signoff/sokdiagamp.toml reset --corner tt_1v80_27 -j
 
 `make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS), `make reset` (the controller's reset test), `make flow` (the controller through OpenROAD-flow-scripts), `make logic` (the controller's self-checking bench around the model), `make sweep` (long runs of the model at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv, and the offset histogram) and `make curves CORNER=...` (the loops, thd and cm benches and the curves in doc/curves/, then the offset histogram from the sweep's CSV `SWEEP_OFFSETS`, by default doc/sweep_offsets.csv; `make bench-curves` and `make offset-histogram` draw each part alone).
 
-The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic (which draws the core), OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), python3 with pytest and matplotlib (installed from PyPI by `make test` where missing) and the SKY130 kit under PDK_ROOT. `make picture` also needs KLayout's Python module. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
+The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic (which draws the core), OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), python3 with pytest, numpy, matplotlib and PIL, and patch (`make test` installs the distribution's packages python3-pytest, python3-numpy, python3-matplotlib, python3-pil and patch where they are missing, since the distribution's python3 is externally managed and refuses pip) and the SKY130 kit under PDK_ROOT. `make picture` also needs KLayout's Python module. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
 
 ## Layout of the sources
 
