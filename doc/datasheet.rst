@@ -65,7 +65,7 @@ Power-up
    Hold en low while the supply ramps and for at least 3 clock cycles after it, with both inputs at 0.5 V.
 
 Calibration
-   On the rising en, the controller releases through a two-flop synchroniser on clk, turns the bias on and waits 32 cycles at code 256 with the comparator clock stopped. It then runs two binary searches of 9 bits, the first with the comparator straight and the second with its inputs exchanged and its decisions inverted. Each bit takes 3 settling cycles and the majority of 7 decisions. The controller loads the average of the two codes, rounded half up, so that the comparator's own offset cancels, and raises done 216 cycles after the release. It then stops the comparator clock and its own sequencer, and only the synchroniser keeps running. The signal may be applied once done is high.
+   On the rising en, the controller releases through a two-flop synchroniser on clk, turns the bias on and waits 32 cycles at code 256 with the comparator clock stopped. It then runs two binary searches of 9 bits, the first with the comparator straight and the second with its inputs exchanged and its decisions inverted. Each bit takes 3 settling cycles and the majority of 7 decisions. Both searches keep the largest code below their crossing, so the controller loads the centre of the two codes, their sum plus one at half-step resolution with the least significant bit on the trim DAC's half-step cell. The comparator's own offset cancels, and the residual lies within half a step either way. It raises done 216 cycles after the release. It then stops the comparator clock and its own sequencer, and only the synchroniser keeps running. The signal may be applied once done is high.
 
 Recalibration
    A calibrated code holds the offset near the temperature and supply at which it was found. Cycle en, with both inputs at 0.5 V, once the die temperature has moved by 5 K or the supply by 0.1 V since the last calibration. A falling en at any time resets the controller at once, and the next rising en calibrates again.

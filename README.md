@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The table is from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d (`.ci/run`, with `signoff run signoff/sokdiagamp.toml` among its steps), and is generated from that run's report by `python3 doc/tables.py results`. The Source column gives what each row's bench simulates: the extracted core, or the core built from its schematic leaves with the extraction's wire loads (schematic), the real-number model, the controller's RTL, or the routed controller. The other blocks are schematics in every analog bench. signoff's own report words every row "on the schematic", because every bench holds schematic blocks.
+The table is from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d (`.ci/run`, with `signoff run signoff/sokdiagamp.toml` among its steps), and is generated from that run's report by `python3 doc/tables.py results`. The Source column gives what each row's bench simulates, from a list of row names that doc/tables.py keeps beside the benches (it is not read from each run's netlist): the extracted core, or the core built from its schematic leaves with the extraction's wire loads (schematic), the real-number model, the controller's RTL, or the routed controller. The other blocks are schematics in every analog bench. signoff's own report words every row "on the schematic", because every bench holds schematic blocks.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
