@@ -266,6 +266,23 @@ proc place_resistor {name x base} {
     return $x
 }
 
+# the kit's w 1.41 cell of count segments in a guard ring, placed right of x and above base;
+# returns its centre and half sizes
+proc place_wide_cell {length count x base} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $length nx $count \
+                  guard 1 n_guard 1 viagt 100]
+    load $cell
+    set fixed [property FIXED_BBOX]
+    load sda_core
+    set half_width [expr {[lindex $fixed 2] / 200.0}]
+    set half_height [expr {[lindex $fixed 3] / 200.0}]
+    set xc [expr {$x + $half_width + 0.6}]
+    set yc [expr {$base + $half_height + 0.8}]
+    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
+    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+    return [list $xc $yc $half_width $half_height]
+}
+
 # w 1.41 segments side by side in one cell, its guard ring on vdd, returns the right edge and height
 # the kit's segment pitch at nx > 1
 set wide_pitch 1.89
@@ -278,17 +295,7 @@ proc place_wide_resistors {names x base} {
         set length $l
     }
     set count [llength $names]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $length nx $count \
-                  guard 1 n_guard 1 viagt 100]
-    load $cell
-    set fixed [property FIXED_BBOX]
-    load sda_core
-    set half_width [expr {[lindex $fixed 2] / 200.0}]
-    set half_height [expr {[lindex $fixed 3] / 200.0}]
-    set xc [expr {$x + $half_width + 0.6}]
-    set yc [expr {$base + $half_height + 0.8}]
-    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
-    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+    lassign [place_wide_cell $length $count $x $base] xc yc half_width half_height
     set head [expr {$length / 2.0 + 1.0}]
 
     # ring on vdd, left of the first segment
@@ -426,17 +433,7 @@ proc place_rf_well {name start stop x base} {
     global feedback wide_pitch
     lassign [entry $feedback 7 $name] n first last strings units length body
     set count [expr {$stop - $start + 2}]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l $length nx $count \
-                  guard 1 n_guard 1 viagt 100]
-    load $cell
-    set fixed [property FIXED_BBOX]
-    load sda_core
-    set half_width [expr {[lindex $fixed 2] / 200.0}]
-    set half_height [expr {[lindex $fixed 3] / 200.0}]
-    set xc [expr {$x + $half_width + 0.6}]
-    set yc [expr {$base + $half_height + 0.8}]
-    box values [grid $xc] [grid $yc] [grid $xc] [grid $yc]
-    getcell $cell child 0 0 parent [grid $xc] [grid $yc]
+    lassign [place_wide_cell $length $count $x $base] xc yc half_width half_height
 
     set xb [expr {$xc - $half_width + 0.6}]
     via13 $xb [expr {$yc + $half_height}]
