@@ -310,43 +310,43 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - 9.39
      - -34.46
 
-Offset after calibration with noise, from the model (``make sweep`` of 2026-12-26 from 06:35 UTC, doc/sweep.rst): at each corner 200 input offsets spread evenly over the whole trim span, one seed each, were calibrated with the amplifier's and the comparator's noise on. The search keeps the last code at or below the null, so the residual lies between 0 and one step before noise, and its mean is positive.
+Offset after calibration with noise, from the model (``make sweep`` of 2026-12-26 from 16:53 UTC, doc/sweep.rst): at each corner 200 input offsets spread evenly over the whole trim span, one seed each, were calibrated with the amplifier's and the comparator's noise on. Each case also draws an input offset per volt of input common mode from the Rin, Rg and Rf mismatch (12.9 uV sigma per 0.1 V, ``make cm-term``), and its figure is the worst of 0.4, 0.5 and 0.6 V with the code found at 0.5 V, as in the offset row. With noise off, the residual at 0.5 V over the same offsets lies between -0.503 and +0.509 trim step at the four corners, with a mean within 0.01 step of zero.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Cases
-     - Mean (uV)
-     - Sigma (uV)
-     - Largest (uV)
+     - Mean at 0.5 V (uV)
+     - Sigma at 0.5 V (uV)
+     - Largest, three common modes (uV)
      - Above 250 uV
    * - tt_1v80_27
      - 200
-     - 38.4
-     - 56.0
-     - 161.6
+     - -0.7
+     - 44.6
+     - -125.5
      - 0
    * - ss_1v62_95
      - 200
-     - 41.3
-     - 57.1
-     - 170.4
+     - -3.2
+     - 49.1
+     - -132.7
      - 0
    * - ss_1v62_m40
      - 200
-     - 40.8
-     - 52.4
-     - 158.4
+     - -2.4
+     - 43.9
+     - -121.6
      - 0
    * - ff_1v98_m40
      - 200
-     - 34.6
-     - 48.9
-     - 143.4
+     - 2.6
+     - 42.1
+     - 116.5
      - 0
 
-The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the shift over input common mode and the comparator's kickback, so these spreads are smaller than those of the transistor samples in the offset row.
+The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the comparator's kickback and the DAC's mismatch, so these spreads are smaller than those of the transistor samples in the offset row.
 
 The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 85281 um2 by its bounding box, from the layout in the same CI run. The other blocks are not drawn.
 
