@@ -19,7 +19,7 @@ venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd})
 * whole circuit because of the co-simulated controller (settings compared in doc/solver.rst)
 .options reltol=1e-5 klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
-.tran 100n 245u 0 1u
+.tran 100n 233u 0 1u
 
 .control
 set xtrtol=7
@@ -28,7 +28,7 @@ run
 meas tran done_time when v(done)=0.9 rise=1
 let difference = v(outp) - v(outn)
 meas tran untrimmed avg difference from=25u to=37u
-meas tran middle avg difference from=235u to=244u
+meas tran middle avg difference from=224u to=232u
 
 * operating points with the code held, undrifted and after 5 K and 0.1 V, within -40 to 95 C
 * and 1.62 to 1.98 V, at the three common modes; the undrifted point at the calibration's own
@@ -40,7 +40,7 @@ meas tran middle avg difference from=235u to=244u
 * kept in the const plot. held_code.inc sets held_bits, the names of the trim bits, and the
 * weight of each in codes
 set runplot = $curplot
-meas tran vicm0 find v(sourcep) at=240u
+meas tran vicm0 find v(sourcep) at=228u
 set vicm0 = "$&vicm0"
 setplot const
 let t0 = $temp
@@ -48,7 +48,7 @@ let v0 = @vsupply[dc]
 let code = 0
 setplot $runplot
 foreach bit $held_bits
-  meas tran level find v(xdut.xperiphery.$bit) at=244u
+  meas tran level find v(xdut.xperiphery.$bit) at=232u
   set level = "$&level"
   setplot const
   let high_$bit = $level gt v0 / 2

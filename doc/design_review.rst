@@ -117,8 +117,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The logic bench's checks of the centre and of a residual within half a step; make sweep's residual over the trim span with noise off and on (doc/sweep.rst); row offset at every corner.
    * - 27. The cal bench decided inside its solver's tolerance: at reltol 1e-4 a final code moved by 2 codes when only the saved vectors changed, and 5 of 6 samples of ss_1v62_m40 moved by one code at reltol 1e-5.
      - serious
-     - Every calibration bench runs at reltol 1e-5 with trtol kept at 7 (xtrtol), at about the old CPU time.
-     - The comparison of solver settings in doc/solver.rst; the settings of the cal and tb benches and of the noise and model benches' calibrations.
+     - The cal and tb benches and the model bench's transistor calibration run at reltol 1e-5 with trtol kept at 7 (xtrtol), at about the old CPU time. The noise bench finds its code by a binary search of held-code operating points, which makes no comparator decision.
+     - The comparison of solver settings at ss_1v62_m40 sample 5 in doc/failures.rst (the comparison at every sample of two corners, doc/solver.py, is not recorded yet and stands in signoff/pending); the settings of the cal and tb benches and of the model bench's calibration.
    * - 28. The input common mode moves the offset through the side-to-side mismatch of Rin, Rg and Rf, by up to 109 uV per 0.1 V, and the tail is short of headroom at ss_1v62_m40 and 0.6 V.
      - serious
      - Wider res_high_po units with more area within the DM phase-margin budget, the two sides' strings interleaved in one common-centroid row, and a term for the offset's change with input common mode in the model.

@@ -102,7 +102,7 @@ One-sided residual of the calibration
    Both searches keep the largest code below their crossing, so with a comparator offset of c codes they end at floor(n + c) and floor(n - c), and the whole-code average (a + b + 1) >> 1 left n - R between -0.5 and +1.0 step, one-sided when c is near a whole number. In the CI run of 2026-12-26 at 06:48 UTC, 16 of the 18 values at 0.5 V of tt_1v80_27, ss_1v62_95 and ff_1v98_m40 lay on one side, and the model sweep's mean after calibration was +35 to +41 uV. No rounding of a whole code can centre it. The controller now loads the sum a + b + 1 at half-step resolution, its least significant bit on a half-unit cell of the trim DAC (two unit sources in series), so the residual lies within half a step either way. The logic bench checks the centre and the residual, and make sweep records it over the trim span with noise off.
 
 Calibration decided inside the solver's tolerance
-   At reltol 1e-4 with the default abstol and chgtol, the cal bench's final code moved by up to 2 codes when only the saved vectors changed, and 5 of the 6 samples of ss_1v62_m40 ended one code away from a run at reltol 1e-5 (runs of 2026-12-26 on the whole-code controller). ngspice also lowers trtol from 7 to 1 for the whole circuit once a co-simulated device is present, which makes the step small without making the Newton solution any tighter. The calibration benches (cal, tb, and the calibrations of the noise and model benches) now run at reltol 1e-5 with xtrtol=7, at about the CPU time of the old setting. On ss_1v62_m40 sample 5 of the half-step controller (calibration to done, schematic core, 2026-12-26), reltol 1e-4 at trtol 1 gave code 228.5 in about 14 CPU minutes, reltol 1e-4 at trtol 7 gave 227.5 in 7.0, reltol 1e-5 at trtol 7 gave 228.5 in 13.5 and reltol 1e-5 at trtol 1 gave 228.5 in 19.4. The comparison at every sample of two corners is doc/solver.rst.
+   At reltol 1e-4 with the default abstol and chgtol, the cal bench's final code moved by up to 2 codes when only the saved vectors changed, and 5 of the 6 samples of ss_1v62_m40 ended one code away from a run at reltol 1e-5 (runs of 2026-12-26 on the whole-code controller). ngspice also lowers trtol from 7 to 1 for the whole circuit once a co-simulated device is present, which makes the step small without making the Newton solution any tighter. The cal and tb benches and the model bench's transistor calibration now run at reltol 1e-5 with xtrtol=7, at about the CPU time of the old setting. On ss_1v62_m40 sample 5 of the half-step controller (calibration to done, schematic core, 2026-12-26), reltol 1e-4 at trtol 1 gave code 228.5 in about 14 CPU minutes, reltol 1e-4 at trtol 7 gave 227.5 in 7.0, reltol 1e-5 at trtol 7 gave 228.5 in 13.5 and reltol 1e-5 at trtol 1 gave 228.5 in 19.4. The comparison at every sample of two corners (doc/solver.py) is not recorded yet.
 
 .ci/run refused by the distribution's python3
    With the distribution's python3 first on PATH and an empty HOME, .ci/run stopped at its third command, because pip may not install into an externally managed python (PEP 668), and the Makefile's pip fallbacks failed the same way. .ci/run and make test now install python3-pytest, python3-numpy, python3-matplotlib, python3-pil and patch from the distribution.
@@ -121,3 +121,6 @@ sda_core defined twice in the command benches
 
 Mismatch terms at a tight reltol
    The first deck of the common-mode mismatch terms ran its operating points at reltol 1e-7. At ss_1v62_m40 they fell back to a transient operating point and gave wrong transfers (both sense devices at about +4.2 mV/mV); the deck refused the run. It now uses the default tolerances, which agree with reltol 1e-7 to four digits at tt_1v80_27.
+
+CI near its time limit on a slower machine
+   The clean-clone CI run of 2026-12-26 from 17:18 UTC ran on a machine whose calibrations took 23 CPU minutes a run at tt_1v80_27 and about 15 at the other corners, against about 5.5 on the machine of the morning's run. Its sign-off of signoff/sokdiagamp.toml would have taken about two hours, past the 120-minute limit of CI. The cal bench's transient now ends at 233 us with its window from 224 to 232 us (done rises at 222.5 us), the comp bench builds the core from its schematic leaves with the wire loads of the drawn core (its transient took three times as long with the extracted core), and the noise bench finds its code by a binary search of held-code operating points (9 points) in place of a 15-minute calibration transient.

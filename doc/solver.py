@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/sokdiagamp.toml"
 CORNERS = ["tt_1v80_27", "ss_1v62_m40"]
 SAMPLES = 6
-POST = ["python3", "-m", "meas.offset", "cal.txt", "--held", "held.txt", "--latest-done", "234e-6", "--log", "run.log"]
+POST = ["python3", "-m", "meas.offset", "cal.txt", "--held", "held.txt", "--latest-done", "223.9e-6", "--log", "run.log"]
 OPTIONS = re.compile(r"(?m)^\.options .*$")
 TRAN = re.compile(r"(?m)^\.tran 100n (\S+) 0 1u$")
 # each variant changes one thing of the bench's deck

@@ -130,7 +130,7 @@ The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 2
 | Wiring capacitance | 5429 fF in all, counting coupling. An earlier extraction of nearly the same drawing (21:33 UTC) gave 88 and 71 fF on the OTA inputs vinp and vinn, 98 and 99 fF on drivep and driven, 100 and 115 fF on outp and outn, 376 fF on cmctl, 226 fF on the summing node and 173 fF on the level-shifted node |
 | core_gain, extracted | 3.9374 at tt_1v80_27 vicm 0.4 to 3.9674, met at every corner |
 
-The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc): cm, because the bench reads the detector's devices by name, and cal, tb and dac, because a calibration on the extracted core takes about 15 CPU minutes and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a calibration of that schematic-core circuit and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
+The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst), and comp, whose decisions' transient took three times the CPU time with the extracted core. The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
