@@ -89,6 +89,20 @@ CPU minutes of each bench at each corner in the same run, summed over its mismat
 | trim | 0.16 | 0.07 | 0.18 | 0.14 | 0.55 |
 | all |  |  |  |  | 274.2 |
 
+## Offset budget
+
+The offset after calibration has a design target of 200 uV at every corner, every mismatch sample and input common modes of 0.4 to 0.6 V, against the specification's 250 uV. Each term of it is below, with the run that gives its figure.
+
+| Term | Mechanism | Figure | Run |
+|---|---|---|---|
+| Quantisation | Both searches keep the largest code below their crossing, and the controller loads the centre of the two at half-step resolution, so the residual lies within half a trim step either way. | Half of a 123.3 to 149.2 uV step: 62 to 75 uV. The model's residual over the trim span with noise off lies between -0.503 and +0.509 step, with a mean within 0.01 step of zero. | trim bench in the CI run below (extracted core); `make sweep` of 2026-12-26 from 16:53 UTC (model) |
+| Input common mode | Side-to-side mismatch of Rin, Rg and Rf turns the 0.1 V between the calibration's common mode and 0.4 or 0.6 V into offset. | 12.9 uV sigma per 0.1 V, 38.7 uV at 3 sigma (22.1 and 66.2 uV with the kit's reference mismatch coefficients) | `make cm-term` of 2026-12-26 (schematic) |
+| Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | DECISION_NOISE | comp bench in the CI run below; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`) |
+| Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | HELD | cal bench in the CI run below (schematic core) |
+| DAC steps | The local steps between the two searches' codes and the half-step cell's weight. | Smallest step 0.65 to 0.87 LSB and half-step cell 0.49 to 0.51 LSB at tt_1v80_27 | dac bench in the CI run below (schematic core) |
+| Solver | A decision inside the solver's tolerance moves the final code. | At ss_1v62_m40 sample 5 the code was 228.5 at the bench's settings and at reltol 1e-5 with trtol 1; the comparison at every sample of two corners is not recorded yet | runs of 2026-12-26 in doc/failures.rst |
+| All | | The cal bench's offset over 0.4, 0.5 and 0.6 V: OFFSET_RANGE | cal bench in the CI run below (schematic core) |
+
 ## Common-mode loop
 
 The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 600, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V and keeps the detector linear over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates (0.83 V at ss_1v62_m40 with no tone) and the sense devices stay saturated at the 1.05 V output peak. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 1.5 times its current. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance of about 130 uS, so the parts that set currents are matched and Vds-matched:
