@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows, from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows of the design before the half-step centre, the new feedback strings and the four-finger StrongARM, from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d; the README gives the worst figures of the present design from the CI run of 17:18 UTC on commit 660d2a4. The table was generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
