@@ -3,18 +3,10 @@ comparator path: lowpass, swap and strongarm decisions, settling, kickback and n
 .param vcm=0.8 vdiff=100u rsource=20k
 .param vdd=1.8 vicm=0.5 code=256
 
-* the amplifier, inputs shorted, for its noise at the comparator and the trim step; the core is
-* built from its schematic leaves with the drawn core's wire loads, since the extracted core, one
-* device a finger, tripled the CPU time of the decisions' transient
+* the amplifier, inputs shorted, for its noise at the comparator and the trim step
 .include amplifier.inc
-.include ../build/sch/sda_ota.spice
-.include ../build/sch/sda_cmfb.spice
-.include ../build/sch/sda_feedback.spice
-.include core_wires.inc
-xota vdd 0 vinp vinn outp outn foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
-xcmfb vdd 0 outp outn vref cmctl vbn vbnc shift shift sda_cmfb
-xfeedback inp inn vinp vinn outp outn 0 sda_feedback
-xwires 0 vinp vinn outp outn foldp foldn cmctl sda_core_wires
+.include ../spice/sda_core.spice
+xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
 vcommon common 0 dc {vicm} ac 1
 rsourcep common inp 200
 rsourcen common inn 200

@@ -123,4 +123,4 @@ Mismatch terms at a tight reltol
    The first deck of the common-mode mismatch terms ran its operating points at reltol 1e-7. At ss_1v62_m40 they fell back to a transient operating point and gave wrong transfers (both sense devices at about +4.2 mV/mV); the deck refused the run. It now uses the default tolerances, which agree with reltol 1e-7 to four digits at tt_1v80_27.
 
 CI near its time limit on a slower machine
-   The clean-clone CI run of 2026-12-26 from 17:18 UTC ran on a machine whose calibrations took 23 CPU minutes a run at tt_1v80_27 and about 15 at the other corners, against about 5.5 on the machine of the morning's run. Its sign-off of signoff/sokdiagamp.toml would have taken about two hours, past the 120-minute limit of CI. The cal bench's transient now ends at 233 us with its window from 224 to 232 us (done rises at 222.5 us), the comp bench builds the core from its schematic leaves with the wire loads of the drawn core (its transient took three times as long with the extracted core), and the noise bench finds its code by a binary search of held-code operating points (9 points) in place of a 15-minute calibration transient.
+   The clean-clone CI run of 2026-12-26 from 17:18 UTC ran on a machine whose calibrations took 23 CPU minutes a run at tt_1v80_27 and about 15 at the other corners, against about 5.5 on the machine of the morning's run. Its sign-off of signoff/sokdiagamp.toml was on course for about two hours, past the 120-minute limit of CI, and the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run; the tb, cal and model benches now have limits of their own. The cal bench's transient now ends at 233 us with its window from 224 to 232 us (done rises at 222.5 us), and the noise bench finds its code by a binary search of held-code operating points (9 points) in place of a 15-minute calibration transient. A comp bench on the core from its schematic leaves took a third of the time, but at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV on the extracted core), so comp stays on the extracted core.

@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-26, started at 17:18 UTC on commit 660d2a4 (`.ci/run` with the distribution's PATH and an empty HOME), read from the run folders of `signoff run signoff/sokdiagamp.toml`. In that run signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS. Its sokdiagamp run could not give its own verdict in the session: the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run and gave no figure, so the tb, cal and model benches now have a limit of their own (signoff/sokdiagamp.toml). The cal bench's transient was then shortened to 233 us, the comp bench moved to the core from its schematic leaves and the noise bench to a search of held-code operating points, to keep CI within its limit on this machine; single runs of those benches after the change gave code 255.5 and 30.1 uV of offset at ff_1v98_m40 (nominal sample), 0.140 step of comparator noise at tt_1v80_27 and 152.96 and 171.7 nV/rtHz of noise at tt_1v80_27 and ss_1v62_95, each as the CI run's figure or within a few percent of it. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-26, started at 17:18 UTC on commit 660d2a4 (`.ci/run` with the distribution's PATH and an empty HOME), read from the run folders of `signoff run signoff/sokdiagamp.toml`. In that run signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS. Its sokdiagamp run could not give its own verdict in the session: the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run and gave no figure, so the tb, cal and model benches now have a limit of their own (signoff/sokdiagamp.toml). The cal bench's transient was then shortened to 233 us and the noise bench moved to a search of held-code operating points, to keep CI within its limit on this machine; single runs of those benches after the change gave code 255.5 and 30.1 uV of offset at ff_1v98_m40 (nominal sample) and 152.96 and 171.7 nV/rtHz of noise at tt_1v80_27 and ss_1v62_95, the CI run's own noise figures. A comp bench on the core from its schematic leaves was tried for the same reason and dropped: at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV). Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -108,7 +108,7 @@ The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 2
 | Wiring capacitance | 5429 fF in all, counting coupling. An earlier extraction of nearly the same drawing (21:33 UTC) gave 88 and 71 fF on the OTA inputs vinp and vinn, 98 and 99 fF on drivep and driven, 100 and 115 fF on outp and outn, 376 fF on cmctl, 226 fF on the summing node and 173 fF on the level-shifted node |
 | core_gain, extracted | 3.9374 at tt_1v80_27 vicm 0.4 to 3.9674, met at every corner |
 
-The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst), and comp, whose decisions' transient took three times the CPU time with the extracted core. The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
+The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
