@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-26, started at 17:18 UTC on commit 660d2a4 (`.ci/run` with the distribution's PATH and an empty HOME), read from the run folders of `signoff run signoff/sokdiagamp.toml`. In that run signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS. Its sokdiagamp run could not give its own verdict in the session: the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run and gave no figure, so the tb, cal and model benches now have a limit of their own (signoff/sokdiagamp.toml). The cal bench's transient was then shortened to 233 us and the noise bench moved to a search of held-code operating points, to keep CI within its limit on this machine; single runs of those benches after the change gave code 255.5 and 30.1 uV of offset at ff_1v98_m40 (nominal sample) and 152.96 and 171.7 nV/rtHz of noise at tt_1v80_27 and ss_1v62_95, the CI run's own noise figures. A comp bench on the core from its schematic leaves was tried for the same reason and dropped: at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV). Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-26, started at 17:18 UTC on commit 660d2a4 (`.ci/run` with the distribution's PATH and an empty HOME), read from the run folders of `signoff run signoff/sokdiagamp.toml`. In that run signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS. Its sokdiagamp run ended in SIGNOFF FAIL after 132 minutes in all, on three counts: the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run and gave no figure, so the tb, cal and model benches now have a limit of their own (signoff/sokdiagamp.toml); startup missed at the slow corners; and the planted fault bias_startup_open could not be caught while startup misses. The last two stand in signoff/pending. The other rows were met, and the other three planted faults were caught. The cal bench's transient was then shortened to 233 us and the noise bench moved to a search of held-code operating points, to keep CI within its limit on this machine; single runs of those benches after the change gave code 255.5 and 30.1 uV of offset at ff_1v98_m40 (nominal sample) and 152.96 and 171.7 nV/rtHz of noise at tt_1v80_27 and ss_1v62_95, the CI run's own noise figures. A comp bench on the core from its schematic leaves was tried for the same reason and dropped: at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV). Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Source |
 |---|---|---|---|---|
@@ -51,7 +51,7 @@ The figures below are the worst of each row in the clean-clone CI run of 2026-12
 | model_agreement | at most 1 | 0 codes at every corner in the model benches of `make sweep` (16:53 UTC); not read from the CI run | every corner | model and schematic |
 | logic_bench, logic_reset | at most 0 | 0 and 0 | tt_1v80_27 | RTL |
 
-The flow rows, core_area and the planted faults of that run were not read before the session ended. Stretch rows: thd_stretch (-70) is met at -79.96 dBc, and noise_stretch (130) is missed at 171.7 nV/rtHz.
+In the same run the routed controller met flow_setup and flow_hold with no violation, and core_area measured 247524.5 um2. Stretch rows: thd_stretch (-70) is met at -79.96 dBc, and noise_stretch (130) is missed at 171.7 nV/rtHz.
 
 ## Offset budget
 
