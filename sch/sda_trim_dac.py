@@ -84,7 +84,7 @@ def cell(sheet, bit, units, x, y):
 def sink(sheet, x, y):
     sheet.text("folding-node sink, I_DAC/2 from each side", x - 60, y - 120, 0.3)
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
-              f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511 units; same geometry so it tracks vbdac")
+              f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511.5 units; same geometry so it tracks vbdac")
     sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, 1, "sink_gate", "sink_gate", "vss", "vss",
               "one finger, 1/3 uA/um at L = 3 as every nfet source")
     sheet.fet("n", "Msink_positive", x, y + 260, SINK_W * SINK_FINGERS, SINK_L, 1, "sink_gate", "foldp", "vss", "vss",
