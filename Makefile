@@ -54,7 +54,7 @@ $(CAL_LIBRARY): rtl/sda_cal_cosim.sv rtl/sda_cal.sv
 packages:
 	@python3 -c 'import pytest, numpy, matplotlib, PIL' 2> /dev/null && command -v patch > /dev/null || \
 	  { apt-get update -qq && apt-get install -y -qq $(PACKAGES) > /dev/null; }
-	@python3 -c 'import pytest, numpy, matplotlib, PIL' || { echo "python3 on PATH lacks $(PACKAGES)" >&2; exit 1; }
+	@python3 -c 'import pytest, numpy, matplotlib, PIL' || { echo "python3 on PATH lacks $(PACKAGES): put the distribution's python3 first on PATH" >&2; exit 1; }
 
 # the offset shift per 0.1 V of input common mode from the feedback strings' mismatch, with ideal virtual grounds
 cm-term: build/sch/sda_feedback.spice
