@@ -124,3 +124,6 @@ Mismatch terms at a tight reltol
 
 CI near its time limit on a slower machine
    The clean-clone CI run of 2026-12-26 from 17:18 UTC ran on a machine whose calibrations took 23 CPU minutes a run at tt_1v80_27 and about 15 at the other corners, against about 5.5 on the machine of the morning's run. Its sign-off of signoff/sokdiagamp.toml was on course for about two hours, past the 120-minute limit of CI, and the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run; the tb, cal and model benches now have limits of their own. The cal bench's transient now ends at 233 us with its window from 224 to 232 us (done rises at 222.5 us), and the noise bench finds its code by a binary search of held-code operating points (9 points) in place of a 15-minute calibration transient. A comp bench on the core from its schematic leaves took a third of the time, but at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV on the extracted core), so comp stays on the extracted core.
+
+Slow bias start at the slow corners
+   After the start-up measure was tied to v(vref), startup read 22.02 us at ss_1v62_m40 and 20.47 us at ss_1v62_95 (clean-clone CI run of 2026-12-26 from 17:18 UTC). Nodes of the bias saved in a startup run at ss_1v62_m40 showed the cause: the start-up path's 2 uA took 10 us to pull vbp, with its 160/8 diode and the OTA's pfet gates, down to where vbnc and the replica branch start. vbdac then began its fall only at 12.5 us, and the trim DAC's current arrived at 21 us and pushed the common mode 10 mV off, past the 15 mV tolerance on top of its 13.3 mV static error. The start-up sink is now 10 uA (MSTART 60/6 in 20 fingers). startup then reads 5.87, 15.13, 15.05 and 6.20 us at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (startup bench runs of 2026-12-26 from 19:47 UTC, extracted core with the schematic bias).

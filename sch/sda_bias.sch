@@ -126,12 +126,12 @@ C {devices/lab_pin.sym} 1620 -220 0 1 {name=l92 lab=pbranch}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l93 lab=vss}
 T {cascode at the density of the OTA's nfet cascodes: MPBRANCH sees the folding-node voltage, not vbp, so the pfet currents do not follow the supply} 1640 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=12 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=60 nf=20}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l94 lab=startdrain}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l95 lab=vbn}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l96 lab=vss}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l97 lab=vss}
-T {start-up: 2 uA pulls vbp down while vbnc, which vbp itself biases, is still low} 1640 -120 0 0 0.2 0.2 {}
+T {start-up: 10 uA pulls vbp down while vbnc, which vbp itself biases, is still low; 2 uA took 10 us at ss_1v62_m40} 1640 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1600 50 0 0 {name=MSTARTSWITCH L=0.5 W=1 nf=1}
 C {devices/lab_pin.sym} 1620 20 0 1 {name=l98 lab=vbp}
