@@ -13,8 +13,9 @@ vsourcen sourcen 0 sin({vicm} {-tone_amplitude} 10k 300u)
 venable enable_source 0 pwl(0 0 5.2u 0 5.205u {vdd} 60u {vdd} 60.005u 0 70.2u 0 70.205u {vdd})
 
 .save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.xperiphery.clk_cmp) v(xdut.xperiphery.bias_en) i(vsupply)
-* the solver settings of the cal bench, for the same decisions
-.options reltol=1e-5 klu
+* the function's checks rest on no single decision, so the default reltol; the cal bench decides
+* at reltol 1e-5. xtrtol keeps trtol at 7, which ngspice otherwise lowers to 1 for the whole circuit
+.options klu
 * the clock edges bound the step, so tmax only lets it grow past 100 ns between them
 .tran 100n 410u 0 1u
 

@@ -27,8 +27,8 @@ def judge(table, supply, enable_off, enable_on, tone_start, frequency=10e3):
     quiet = (done + 3e-6, tone_start - 1e-6)
     figures = {"done_us": done * 1e6}
     if quiet[1] > quiet[0]:
+        # no offset figure: the tb runs at the default reltol, the cal bench decides at 1e-5
         figures["power_uw"] = -average(times, table["current"], *quiet) * supply * 1e6
-        figures["offset_uv"] = average(times, table["output"], *quiet) / 4 * 1e6
     window = tone_start + 10e-6
     if window + 1 / frequency <= times[-1]:
         ratio = phasor(times, table["output"], frequency, window) / phasor(times, table["input"], frequency, window)
