@@ -21,7 +21,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Row output_cm (8 samples at every corner). The cm bench prints the tone residue and the saturation margins of the sense devices, their tails and the summing mirror over the tone.
    * - 3. The StrongARM sees the whole amplifier bandwidth, so decision noise exceeds the trim step.
      - serious
-     - sda_lowpass (about 223 kOhm and 2 pF of gate, 0.5 us) ahead of sda_swap, and 3 settling cycles a bit.
+     - sda_lowpass (about 405 kOhm in eight segments and 2 pF of gate, 0.8 us) ahead of sda_swap, and 3 settling cycles a bit. At 0.5 us the decision noise was 0.57 step at tt_1v80_27.
      - Row comparator_noise for the StrongARM alone, and the project's row decision_noise for the total of amplifier, lowpass and comparator (case 29). The model carries the amplifier's noise through the lowpass and the comparator's noise into each decision, and doc/sweep.rst records the offset spread after calibration with noise over the trim span at the four corners.
    * - 4. The trim span falls below 24 mV at the cold corners.
      - serious

@@ -6,7 +6,7 @@ sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loo
             200 ohm (bench mux)
  inp ------/\/\-- Rin 191k --+------------ Rf 780k ------------+-- outp --+-- 2 pF (ADC)
                              |                                 |          |
-                        vinn +--Rg 292k-- vss                  |     sda_lowpass (RC, 0.5 us)
+                        vinn +--Rg 292k-- vss                  |     sda_lowpass (RC, 0.8 us)
                              |  +--------------------------+   |          |
                              +--| -   sda_ota            + |---+     sda_swap (straight / exchanged)
                              +--| +   folded cascode     - |---+          |
@@ -61,7 +61,7 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 |---|---|---|---|
 | Quantisation | Both searches keep the largest code below their crossing, and the controller loads the centre of the two at half-step resolution, so the residual lies within half a trim step either way. | Half of a 123.3 to 149.2 uV step: 62 to 75 uV. The model's residual over the trim span with noise off lies between -0.503 and +0.509 step, with a mean within 0.01 step of zero. | trim bench in the CI run below (extracted core); `make sweep` of 2026-12-26 from 16:53 UTC (model) |
 | Input common mode | Side-to-side mismatch of Rin, Rg and Rf turns the 0.1 V between the calibration's common mode and 0.4 or 0.6 V into offset. | 12.9 uV sigma per 0.1 V, 38.7 uV at 3 sigma (22.1 and 66.2 uV with the kit's reference mismatch coefficients) | `make cm-term` of 2026-12-26 (schematic) |
-| Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | 0.589 step rms a decision at ss_1v62_95 (extracted core), 0.14 to 0.15 step of it the StrongARM's own | comp bench in the CI run below; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`) |
+| Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | 0.421 to 0.488 step rms a decision over the four corners behind the 0.8 us lowpass (extracted core), 0.12 to 0.15 step of it the StrongARM's own | comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`, run with the earlier 0.5 us lowpass) |
 | Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | offset_held 104.2 uV at worst, against 65.2 uV without drift for the same sample | cal bench in the CI run below (schematic core) |
 | DAC steps | The local steps between the two searches' codes and the half-step cell's weight. | Smallest step 0.59 LSB over 32 samples; half-step cell 0.49 to 0.51 LSB at tt_1v80_27 | dac bench in the CI run below (schematic core) |
 | Solver | A decision inside the solver's tolerance moves the final code. | At ss_1v62_m40 sample 5 the code was 228.5 at the bench's settings and at reltol 1e-5 with trtol 1; the comparison at every sample of two corners is not recorded yet | runs of 2026-12-26 in doc/failures.rst |
