@@ -9,7 +9,8 @@ venable enable_source 0 pwl(0 0 {ramp > 0.5 ? 12u : 0.3u} 0 {ramp > 0.5 ? 12.005
 .ic v(outp)={from_top * vdd} v(outn)={from_top * vdd}
 
 * each run ends before the controller leaves its 32-cycle wait. meas.settle takes each record to
-* its stop time, the common mode to v(vref) and the difference to the expected one in startup.txt
+* its stop time, the common mode to v(vref) and the difference to the expected one in startup.txt.
+* each record covers at least 30 us after en, so an output that never settles reads at least that
 .control
 * no decision falls in these runs, so trtol keeps its default of 7, which ngspice otherwise lowers
 * to 1 for the whole circuit because of the co-simulated controller

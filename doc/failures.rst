@@ -130,3 +130,6 @@ Slow bias start at the slow corners
 
 Decision noise of the 0.5 us lowpass
    The comp bench with the four-finger StrongARM gave 0.568 step of amplifier and comparator noise in one decision at tt_1v80_27 behind the 0.5 us lowpass (comparator alone 0.140), against the project's limit of 0.6 step; the amplifier's noise through the lowpass's band was most of it. A first cut at 1.4 to 1.9 us gave 0.36 to 0.42 step but left 1.8 to 4.5 steps of a 128-code change at the median comparison after the 3 settling cycles. The lowpass is now eight 50 um segments of res_high_po, about 405 kOhm, with the same 2 pF of gate: tau 0.8 us. The comp bench gives 0.475, 0.488, 0.421 and 0.477 step at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40, and leaves 0.11, 0.25, 0.18 and 0.04 step of a 128-code change at the median comparison (comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC, extracted core). Rows decision_noise and lowpass_settling hold both.
+
+Planted start-up fault read as no value
+   In the clean-clone CI run of 2026-12-26 from 20:28 UTC the planted fault bias_startup_open was not caught: with the patch every startup run's measure exited with an error (the outputs ended at 0.302 V, outside vref +- 15 mV), and signoff counts a run with no value as not measured, not as a row that went from pass to fail. A signal that is still outside its tolerance at the end of its record now takes the whole record after the enable as its settling time, a lower bound, with a line that says it has not settled; every record must cover at least 30 us after the enable (--shortest), beyond the row's 20 us.

@@ -1,5 +1,5 @@
-"""Runs the cal bench at every sample of two corners at its own solver settings, again with tighter tolerances and
-with half the maximum step, and writes doc/solver.rst: python3 doc/solver.py [--jobs N]"""
+"""Runs the cal bench at every sample of two corners at its own solver settings, again with tighter tolerances,
+with half the maximum step and with a looser truncation-error tolerance, and writes doc/solver.rst: python3 doc/solver.py [--jobs N] [--bench RUN/spec/cal]"""
 import argparse
 import datetime
 import os
@@ -17,10 +17,12 @@ SAMPLES = 6
 POST = ["python3", "-m", "meas.offset", "cal.txt", "--held", "held.txt", "--latest-done", "223.9e-6", "--log", "run.log"]
 OPTIONS = re.compile(r"(?m)^\.options .*$")
 TRAN = re.compile(r"(?m)^\.tran 100n (\S+) 0 1u$")
+XTRTOL = re.compile(r"(?m)^set xtrtol=7$")
 # each variant changes one thing of the bench's deck
 VARIANTS = {
     "tighter": lambda deck: OPTIONS.sub(".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17 klu", deck, count=1),
     "half step": lambda deck: TRAN.sub(r".tran 100n \1 0 0.5u", deck, count=1),
+    "looser lte": lambda deck: XTRTOL.sub("set xtrtol=20", deck, count=1),
 }
 FIGURES = re.compile(r"(?m)^(code|offset_uv) = (\S+)$")
 CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)$")
@@ -37,7 +39,7 @@ def figures(folder):
 
 def variant(source, name, change):
     """Runs one sample's deck with one change, in a folder of its own, and its measure after it."""
-    folder = source.parent.parent.parent.parent / f"{name.replace(' ', '_')}" / source.name
+    folder = ROOT / "build/solver" / name.replace(" ", "_") / source.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     deck = (source / "run.sp").read_text()
@@ -47,11 +49,11 @@ def variant(source, name, change):
     (folder / "run.sp").write_text(changed)
     shutil.copy(source / "cells.spice", folder)
     shutil.copy(source.parent.parent.parent / "spice/.spiceinit", folder)
-    environment = dict(os.environ, HOME=str(folder), SIGNOFF_DIR=str(folder))
+    environment = dict(os.environ, HOME=str(folder), SIGNOFF_DIR=str(folder), PYTHONPATH=str(ROOT), OMP_NUM_THREADS="1")
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
     with open(folder / "post.log", "w") as log:
-        subprocess.run(POST, cwd=ROOT, env=environment, stdout=log, stderr=subprocess.STDOUT)
+        subprocess.run(POST, cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
     return figures(folder)
 
 
@@ -59,25 +61,36 @@ def main():
     parser = argparse.ArgumentParser(prog="doc/solver.py")
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--report", type=Path, default=ROOT / "doc/solver.rst")
+    # the cal folders of a signoff run of the same commit stand for the bench's own runs
+    parser.add_argument("--bench", type=Path)
     options = parser.parse_args()
     started = datetime.datetime.now(datetime.timezone.utc)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    # the decks are those of the bench's runs, so the commit is theirs
+    tree = options.bench.resolve() if options.bench else ROOT
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tree, capture_output=True, text=True).stdout.strip()
     deck = (ROOT / "bench/cal.sp").read_text()
     settings = OPTIONS.search(deck)[0] + ", " + TRAN.search(deck)[0] + ", " + " ".join(re.findall(r"(?m)^set xtrtol=\S+$", deck))
 
     rows = {}
     with ThreadPoolExecutor(options.jobs) as pool:
-        runs = []
+        sources = []
         for corner in CORNERS:
-            out = ROOT / "build/solver" / corner / "bench"
-            done = subprocess.run(["signoff", "sim", CONFIG, "cal", "--corner", corner, "--samples", str(SAMPLES),
-                                   "-j", str(options.jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-            (out.parent / "bench.log").write_text(done.stdout + done.stderr)
+            if options.bench:
+                cal = options.bench.resolve()
+            else:
+                out = ROOT / "build/solver" / corner / "bench"
+                done = subprocess.run(["signoff", "sim", CONFIG, "cal", "--corner", corner, "--samples", str(SAMPLES),
+                                       "-j", str(options.jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+                (out.parent / "bench.log").write_text(done.stdout + done.stderr)
+                cal = out / "spec/cal"
             for sample in range(1, SAMPLES + 1):
-                source = out / "spec/cal" / f"{corner}_sample_{sample}"
+                source = cal / f"{corner}_sample_{sample}"
                 rows[(corner, sample)] = {"bench": figures(source)}
-                runs += [((corner, sample), name, pool.submit(variant, source, name, change)) for name, change in VARIANTS.items()]
+                sources.append(((corner, sample), source))
+        # the slowest variant first, so that the last runs are short
+        runs = [(key, name, pool.submit(variant, source, name, change))
+                for name, change in VARIANTS.items() for key, source in sources]
         for key, name, future in runs:
             rows[key][name] = future.result()
 
@@ -88,8 +101,11 @@ def main():
              + (" with uncommitted changes" if dirty else "") + ", outside CI. "
              "Each sample of the cal bench at two corners (core from its schematic leaves) was calibrated at the bench's own "
              f"settings ({settings}), again with every tolerance tightened (reltol 1e-6, abstol 1e-14, vntol 1e-8, "
-             "chgtol 1e-17) and again with the maximum step halved to 0.5 us. The figures are the final code and the offset "
-             "row's figure (the worst of 0.4, 0.5 and 0.6 V input common mode), and the CPU minutes of ngspice's analyses.",
+             "chgtol 1e-17), again with the maximum step halved to 0.5 us, and again with trtol at 20 in place of 7 "
+             "(set xtrtol), which loosens only the truncation-error control of the time step. The figures are the final code and the offset "
+             "row's figure (the worst of 0.4, 0.5 and 0.6 V input common mode), and the CPU minutes of ngspice's analyses."
+             + (f" The bench's own runs are those of {options.bench}, a signoff run with every core busy, so their CPU"
+                " minutes are not comparable with the others'." if options.bench else ""),
              "", f"The final code moved at {moved} of {len(rows)} samples.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Sample"]

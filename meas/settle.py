@@ -9,10 +9,18 @@ RUNS = ["stop", "expected"]
 LOGIC_SWING = 0.5
 
 
+class NotSettled(BadData):
+    """The signal ends outside its tolerance; bound is the time from the start to the record's end."""
+
+    def __init__(self, message, bound):
+        super().__init__(message)
+        self.bound = bound
+
+
 def settling_time(times, values, target, tolerance, start):
     """Time after start at which the signal enters target +- tolerance for good, interpolated between samples.
 
-    target is one value or one a sample. BadData if the signal ends outside.
+    target is one value or one a sample. NotSettled if the signal ends outside.
     """
     targets = target if isinstance(target, list) else [target] * len(values)
     if not len(times) == len(values) == len(targets) or len(times) < 2:
@@ -21,7 +29,8 @@ def settling_time(times, values, target, tolerance, start):
         raise BadData("the waveform ends before its start event")
     errors = [abs(value - aim) for value, aim in zip(values, targets)]
     if errors[-1] > tolerance:
-        raise BadData(f"the signal ends at {values[-1]:.6g}, outside {targets[-1]:.6g} +- {tolerance:.3g}")
+        raise NotSettled(f"the signal ends at {values[-1]:.6g}, outside {targets[-1]:.6g} +- {tolerance:.3g}",
+                         times[-1] - start)
     outside = [index for index, time in enumerate(times) if time >= start and errors[index] > tolerance]
     if not outside:
         return 0.0
@@ -44,11 +53,14 @@ def rising_edge(times, values):
     return times[index - 1] + share * (times[index] - times[index - 1])
 
 
-def run_settling(record, stop, expected, cm_tolerance, dm_tolerance):
-    """(common-mode, differential) settling times after the enable's rising edge of one start-up run.
+def run_settling(record, stop, expected, cm_tolerance, dm_tolerance, shortest):
+    """(common-mode, differential) settling times after the enable's rising edge of one start-up run,
+    and a note for each signal that has not settled.
 
     The common mode settles to the reference sample by sample, the difference to expected, and the
-    record must reach the run's stop time.
+    record must reach the run's stop time and cover shortest after the enable. A signal still outside
+    its tolerance at the end takes the whole record after the enable, a lower bound that is at least
+    shortest.
     """
     times = record["time"]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -56,9 +68,18 @@ def run_settling(record, stop, expected, cm_tolerance, dm_tolerance):
     if abs(times[-1] - stop) > stop * 1e-6:
         raise BadData(f"the record stops at {times[-1]:.6g} s, not at the run's stop time {stop:.6g} s")
     start = rising_edge(times, record["enable"])
-    common = settling_time(times, record["common"], record["reference"], cm_tolerance, start)
-    difference = settling_time(times, record["difference"], expected, dm_tolerance, start)
-    return common, difference
+    if times[-1] - start < shortest:
+        raise BadData(f"the record covers {(times[-1] - start) * 1e6:.4g} us after the enable, "
+                      f"less than {shortest * 1e6:.4g} us")
+    settled, notes = [], []
+    for name, values, target, tolerance in (("common mode", record["common"], record["reference"], cm_tolerance),
+                                             ("difference", record["difference"], expected, dm_tolerance)):
+        try:
+            settled.append(settling_time(times, values, target, tolerance, start))
+        except NotSettled as error:
+            settled.append(error.bound)
+            notes.append(f"{name} not settled by the record's end: {error}")
+    return settled[0], settled[1], notes
 
 
 def main(arguments=None):
@@ -67,6 +88,8 @@ def main(arguments=None):
     parser.add_argument("--runs", required=True, help="the deck's table of each run's stop time and expected difference")
     parser.add_argument("--cm-tolerance", type=float, required=True)
     parser.add_argument("--dm-tolerance", type=float, required=True)
+    parser.add_argument("--shortest", type=float, required=True,
+                        help="time after the enable that every record must cover, longer than the row's limit")
     options = parser.parse_args(arguments)
     worst = 0
     try:
@@ -75,9 +98,12 @@ def main(arguments=None):
             raise BadData(f"{options.runs} holds {len(runs['stop'])} runs for {len(options.files)} records")
         for name, stop, expected in zip(options.files, runs["stop"], runs["expected"]):
             try:
-                common, difference = run_settling(read(name, RECORD), stop, expected, options.cm_tolerance, options.dm_tolerance)
+                common, difference, notes = run_settling(read(name, RECORD), stop, expected, options.cm_tolerance,
+                                                         options.dm_tolerance, options.shortest)
             except BadData as error:
                 raise BadData(f"{name}: {error}") from None
+            for note in notes:
+                print(f"{name}: {note}")
             print(f"settle_cm_us = {common * 1e6:.4g}")
             print(f"settle_dm_us = {difference * 1e6:.4g}")
             worst = max(worst, common, difference)

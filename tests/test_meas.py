@@ -165,7 +165,7 @@ def settle_files(tmp_path, records, stops=None, name="startup.txt"):
     return [str(tmp_path / f"run{index}.txt") for index in range(len(records))] + ["--runs", str(tmp_path / name)]
 
 
-TOLERANCES = ["--cm-tolerance", "0.015", "--dm-tolerance", "1e-3"]
+TOLERANCES = ["--cm-tolerance", "0.015", "--dm-tolerance", "1e-3", "--shortest", "30e-6"]
 
 
 def test_settling_of_exponentials_from_either_side():
@@ -177,8 +177,9 @@ def test_settling_of_exponentials_from_either_side():
 
 
 def test_settling_refuses_a_signal_that_never_settles():
-    with pytest.raises(table.BadData):
-        settle.settling_time([0, 1e-6, 2e-6], [0.0, 0.5, 0.7], 0.8, 0.015, 0.0)
+    with pytest.raises(settle.NotSettled) as raised:
+        settle.settling_time([0, 1e-6, 2e-6], [0.0, 0.5, 0.7], 0.8, 0.015, 0.5e-6)
+    assert raised.value.bound == pytest.approx(1.5e-6)
 
 
 def test_start_up_from_either_rail_settles_to_the_reference_after_the_enable(tmp_path, capsys):
@@ -200,14 +201,20 @@ def test_settle_main_takes_the_worst_in_either_order(tmp_path, capsys):
         assert float(value) == pytest.approx(3 * math.log(1.0 / 0.015) + 0.01, abs=2e-3)
 
 
-def test_settle_fails_a_bias_that_never_starts(tmp_path):
-    # the outputs fall to 0.35 V and rest there: settled to their own last sample, not to vref
-    with pytest.raises(SystemExit, match="outside"):
-        settle.main(settle_files(tmp_path, [start_up(final=0.35)]) + TOLERANCES)
-    with pytest.raises(SystemExit, match="outside"):
-        settle.main(settle_files(tmp_path, [start_up(final=0.8, reference=0.78)]) + TOLERANCES)
-    with pytest.raises(SystemExit, match="outside"):
-        settle.main(settle_files(tmp_path, [start_up(offset=0.5, dm_tau=1e-3)]) + TOLERANCES)
+def test_settle_gives_a_bias_that_never_starts_the_whole_record(tmp_path, capsys):
+    # the outputs fall to 0.35 V and rest there: settled to their own last sample, not to vref; the
+    # record covers 32 us after the enable at 1 us, less the half sample of the enable's edge
+    for record, late in ((start_up(final=0.35), "common mode"), (start_up(final=0.8, reference=0.78), "common mode"),
+                         (start_up(offset=0.5, dm_tau=1e-3), "difference")):
+        settle.main(settle_files(tmp_path, [record]) + TOLERANCES)
+        lines = capsys.readouterr().out.splitlines()
+        assert [line for line in lines if "not settled" in line][0].startswith(f"{tmp_path}/run0.txt: {late} not settled")
+        assert float(lines[-1].split(" = ")[1]) == pytest.approx(32.01, abs=2e-3)
+
+
+def test_settle_fails_a_record_too_short_after_the_enable(tmp_path):
+    with pytest.raises(SystemExit, match="less than 30 us"):
+        settle.main(settle_files(tmp_path, [start_up(enable_at=4e-6)]) + TOLERANCES)
 
 
 def test_settle_fails_a_record_cut_short(tmp_path):
