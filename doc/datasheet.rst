@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows of the design before the half-step centre, the new feedback strings and the four-finger StrongARM, from the clean-clone CI run of 2026-12-26, started at 06:48 UTC on commit b4beb3d; the README gives the worst figures of the present design from the CI run of 17:18 UTC on commit 660d2a4. The table was generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-26, started at 20:28 UTC on commit 771c0ac, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -98,86 +98,86 @@ The table gives every row of the specification and the project's own rows of the
      - schematic
    * - power
      - at most 300
-     - 275.732 uW
+     - 275.693 uW
      - tt_1v80_27
      - met
      - schematic
    * - offset
      - at most 250
-     - 297.85 uV
-     - ss_1v62_m40 sample 5
-     - missed
+     - 89.16 uV
+     - ss_1v62_95 sample 4
+     - met
      - schematic
    * - trim_span
      - at least 24
-     - 28.012 mV
+     - 31.443 mV
      - ff_1v98_m40
      - met
      - extracted core
    * - trim_monotonic
      - at least 0
-     - 0.48683 LSB
+     - 0.59019 LSB
      - ff_1v98_m40 sample 4
      - met
      - schematic
    * - comparator_noise
      - at most 1
-     - 0.3293 steps
+     - 0.1504 steps
      - ff_1v98_m40
      - met
      - extracted core
    * - gain
      - at least 3.84, at most 4.16
-     - 3.937384
-     - tt_1v80_27 vicm=0.4
+     - 3.917116
+     - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - thd
      - at most -60
-     - -81.0528 dBc
+     - -80.5178 dBc
      - ss_1v62_95 vicm=0.4
      - met
      - extracted core
    * - noise
      - at most 180
-     - 156.85 nV/rtHz
+     - 171.68 nV/rtHz
      - ss_1v62_95
      - met
      - extracted core
    * - output_cm
      - at most 15
-     - 10.767 mV
+     - 12.37025 mV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - cm_ugf_ratio
      - at least 0.7
-     - 1.518
+     - 1.956
      - ss_1v62_m40
      - met
      - extracted core
    * - dm_phase_margin
      - at least 55
-     - 62.38 deg
-     - ss_1v62_m40 vicm=0.4
+     - 82.13 deg
+     - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - cm_phase_margin
      - at least 55
-     - 64.26 deg
+     - 76.64 deg
      - ff_1v98_m40
      - met
      - extracted core
    * - startup
      - at most 20
-     - 12.81 us
-     - ss_1v62_m40
+     - 15.13 us
+     - ss_1v62_95
      - met
      - extracted core
    * - model_agreement
      - at most 1
-     - 1 codes
-     - ss_1v62_m40
+     - 0 codes
+     - tt_1v80_27
      - met
      - model and schematic
    * - logic_bench
@@ -194,13 +194,13 @@ The table gives every row of the specification and the project's own rows of the
      - RTL
    * - flow_setup
      - at least 0
-     - 192.109 ns
+     - 192.24 ns
      - tt_1v80_27
      - met
      - routed logic
    * - flow_hold
      - at least 0
-     - 0.207 ns
+     - 0.192 ns
      - tt_1v80_27
      - met
      - routed logic
@@ -212,9 +212,9 @@ The table gives every row of the specification and the project's own rows of the
      - routed logic
    * - offset_held
      - at most 250
-     - 296.78 uV
-     - ss_1v62_m40 sample 5
-     - missed
+     - 119.73 uV
+     - ss_1v62_m40 sample 2
+     - met
      - schematic
    * - summing_loop_margin
      - at least 55
@@ -224,54 +224,66 @@ The table gives every row of the specification and the project's own rows of the
      - schematic
    * - trim_step
      - at most 190
-     - 133 uV
+     - 149.15 uV
      - ss_1v62_95
      - met
-     - model
+     - extracted core
+   * - decision_noise
+     - at most 0.6
+     - 0.4882 steps
+     - ss_1v62_95
+     - met
+     - extracted core
+   * - lowpass_settling
+     - at most 0.5
+     - 0.245536 steps
+     - ss_1v62_95
+     - met
+     - extracted core
    * - untrimmed_offset
      - no limit
-     - 958.97 uV
+     - 1046.3 uV
      - tt_1v80_27 sample 1
      - stretch, measured
      - schematic
    * - thd_stretch
      - at most -70
-     - -81.0528 dBc
+     - -80.5178 dBc
      - ss_1v62_95 vicm=0.4
      - stretch, met
      - extracted core
    * - noise_stretch
      - at most 130
-     - 156.85 nV/rtHz
+     - 171.68 nV/rtHz
      - ss_1v62_95
      - stretch, missed
      - extracted core
    * - conversion_mean
      - no limit
-     - -49.01375 dB
+     - -46.89659 dB
      - tt_1v80_27, mean of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_sigma
      - no limit
-     - 10.80067 dB
+     - 9.573466 dB
      - tt_1v80_27, sigma of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_worst
      - no limit
-     - -39.688 dB
+     - -43.2707 dB
      - tt_1v80_27 sample 1
      - stretch, measured
      - extracted core
    * - core_area
      - no limit
-     - 85280.83 um2
+     - 247524.5 um2
      - the bounding box of sda_core
      - stretch, measured
      - layout
 
-The offset row, and offset_held with it, miss at one mismatch sample of ss_1v62_m40 (297.85 and 296.78 uV), where the search ends about 1.5 steps off and the input resistors' mismatch adds about 109 uV at 0.6 V input common mode. Both stand as open items with their records. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample, and the largest of its 16 values is -35.0 dB.
+Every row is met at every corner. The offset after calibration is 6.5 to 89.2 uV over the 24 samples of the four corners, and 6.4 to 119.7 uV with the code held after 5 K and 0.1 V of drift. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -66.0 to -36.1 dB.
 
 Statistics
 ----------
@@ -288,13 +300,13 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - Mean (dB)
      - Sigma (dB)
      - Worst (dB)
-   * - CI run, 2026-12-26 06:48 UTC (conversion bench)
+   * - CI run, 2026-12-26 20:28 UTC (conversion bench)
      - extracted core
      - tt_1v80_27
      - 16
-     - -49.01
-     - 10.80
-     - -35.0
+     - -46.90
+     - 9.57
+     - -36.1
    * - mismatch record, 2026-12-26 (doc/mismatch.rst)
      - schematic
      - tt_1v80_27
@@ -427,4 +439,4 @@ Both targets are 0 while bias_en is low. t_i and bin_j are the controller's ther
 
 The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The StrongARM's offset and noise come from a copy in the comparator bench's fixture, so at a mismatch sample they are that copy's draw, not those of the comparator in the calibrated circuit. The model_agreement row runs at the nominal sample of each corner. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
 
-In the CI run of 2026-12-26 at 06:48 UTC the model's code and the transistor calibration's agreed exactly at tt_1v80_27, ss_1v62_95 and ff_1v98_m40 (code 255) and differed by one code at ss_1v62_m40 (model 255, transistors 256). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27), so either code is a correct result. The mean trim step that the model takes from its cells is 111.5 to 133 uV over the corners.
+In the CI run of 2026-12-26 at 20:28 UTC the model's code and the transistor calibration's agreed exactly at all four corners (code 255.5, with the half-step cell). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27, in the run of 06:48 UTC), which is the half-step code. The mean trim step that the model takes from its cells is 125.8 to 150.3 uV over the corners in the run of 20:28 UTC.

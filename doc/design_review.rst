@@ -125,8 +125,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Row offset at 0.4 and 0.6 V; make cm-term; the model's offset_cm_slope and make sweep's common-mode term; make mc at four corners.
    * - 29. Decision noise of amplifier, lowpass and comparator together is judged by no row.
      - serious
-     - A project row on comp.decision_noise_per_step at every corner, at most 0.6 step, with the lowpass sized for it.
-     - Row decision_noise.
+     - A project row on comp.decision_noise_per_step at every corner, at most 0.6 step, with the lowpass sized for it: 0.8 us, with 3 settling cycles kept.
+     - Rows decision_noise and lowpass_settling (what a 128-code change leaves at the median comparison).
    * - 30. The startup measure settles each signal to its own last sample, so a bias that never starts reads as settled.
      - serious
      - The common mode settles to v(vref) and the difference to its expected value, and a record that stops short fails.
@@ -137,5 +137,13 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - Tests of meas.thd and of flow/figures.sh with such reports.
    * - 32. .ci/run fails with the distribution's python3, which refuses pip.
      - serious
-     - .ci/run and make test install the distribution's packages.
-     - .ci/run on a clean clone with the distribution's PATH and an empty HOME.
+     - .ci/run and make test install the distribution's packages; where another python3 without them stands ahead on PATH, .ci/run puts the distribution's first.
+     - .ci/run on a clean clone with an empty HOME and pyenv's python3 ahead on PATH.
+   * - 33. At ss_1v62_m40 the bias's 2 uA start-up path takes 10 us to pull vbp down, and the trim DAC's current arrives 21 us after en.
+     - serious
+     - A 10 uA start-up sink.
+     - Row startup at every corner.
+   * - 34. A measure that stops with an error on a circuit that fails gives no value, which signoff does not count as a planted fault caught.
+     - moderate
+     - meas.settle gives a signal that has not settled the whole record after en as a lower bound, and every record covers at least 30 us after en.
+     - The planted fault bias_startup_open; tests of meas.settle.

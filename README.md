@@ -25,33 +25,70 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-26, started at 17:18 UTC on commit 660d2a4 (`.ci/run` with the distribution's PATH and an empty HOME), read from the run folders of `signoff run signoff/sokdiagamp.toml`. In that run signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS. Its sokdiagamp run ended in SIGNOFF FAIL after 132 minutes in all, on three counts: the tb runs at tt_1v80_27 and ff_1v98_m40 passed signoff's default limit of 30 minutes a run and gave no figure, so the tb, cal and model benches now have a limit of their own (signoff/sokdiagamp.toml); startup missed at the slow corners; and the planted fault bias_startup_open could not be caught while startup misses. The last two stand in signoff/pending. The other rows were met, and the other three planted faults were caught. The cal bench's transient was then shortened to 233 us and the noise bench moved to a search of held-code operating points, to keep CI within its limit on this machine; single runs of those benches after the change gave code 255.5 and 30.1 uV of offset at ff_1v98_m40 (nominal sample) and 152.96 and 171.7 nV/rtHz of noise at tt_1v80_27 and ss_1v62_95, the CI run's own noise figures. A comp bench on the core from its schematic leaves was tried for the same reason and dropped: at ss_1v62_m40 its operating points at codes 0 and 511 needed gmin stepping and gave half the trim step (69.8 against 139.4 uV). Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-26 started at 20:28 UTC on commit 771c0ac (`.ci/run` under env -i with an empty HOME and this machine's PATH, on which pyenv's python3 stands ahead of the distribution's), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS, and all 26 rows of signoff/sokdiagamp.toml were met. Its one failure was the planted fault bias_startup_open: with the patch the startup measure exited with an error, which signoff reads as no value rather than as a row that went from pass to fail. meas.settle now gives a signal that has not settled the whole record after the enable as a lower bound (commit 4bc34ad, doc/failures.rst); the circuits and every other bench are the same in that commit. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
-| Row | Limit | Figure | Worst at | Source |
-|---|---|---|---|---|
-| function | at most 0 | 0 | ss_1v62_95 and ss_1v62_m40 (tt_1v80_27 and ff_1v98_m40 gave no figure, see above) | schematic |
-| power | at most 300 | 249.5 uW at ss_1v62_95 (tt_1v80_27 gave no figure) | ss_1v62_95 | schematic |
-| offset | at most 250 | 94.8 uV (24 values from 6.5) | ss_1v62_m40 sample 2 | schematic |
-| untrimmed_offset | no limit | 4394.5 uV (24 values from 290.7) | ss_1v62_m40 sample 2 | schematic |
-| offset_held | at most 250 | 104.2 uV (24 values from 6.4) | tt_1v80_27 sample 2 | schematic |
-| trim_span | at least 24 | 31.44 mV | ff_1v98_m40 | extracted core |
-| trim_step | at most 190 | 149.2 uV | ss_1v62_95 | extracted core |
-| trim_monotonic | at least 0 | 0.590 LSB | ff_1v98_m40 sample 4 | schematic |
-| comparator_noise | at most 1 | 0.150 steps | ff_1v98_m40 | extracted core |
-| gain | 3.84 to 4.16 | 3.917 to 3.957 | ff_1v98_m40 vicm=0.4 | extracted core |
-| thd | at most -60 | -79.96 dBc | ss_1v62_95 vicm=0.4 | extracted core |
-| noise | at most 180 | 171.7 nV/rtHz | ss_1v62_95 | extracted core |
-| output_cm | at most 15 | 12.48 mV | ff_1v98_m40 sample 3 | schematic |
-| cm_ugf_ratio | at least 0.7 | 1.989 | ss_1v62_m40 vicm=0.4 | extracted core |
-| dm_phase_margin | at least 55 | 85.82 deg | ff_1v98_m40 vicm=0.4 | extracted core |
-| cm_phase_margin | at least 55 | 78.72 deg | ff_1v98_m40 vicm=0.4 | extracted core |
-| summing_loop_margin | at least 55 | 62.37 deg | ff_1v98_m40 | schematic detector |
-| startup | at most 20 | 22.02 us, missed (signoff/pending) | ss_1v62_m40 | extracted core |
-| conversion | no limit | -40.35 dB worst of 16 samples | tt_1v80_27 sample 2 | extracted core |
-| model_agreement | at most 1 | 0 codes at every corner in the model benches of `make sweep` (16:53 UTC); not read from the CI run | every corner | model and schematic |
-| logic_bench, logic_reset | at most 0 | 0 and 0 | tt_1v80_27 | RTL |
+| Row | Limit | Figure | Worst at | Status | Source |
+|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 | tt_1v80_27 | met | schematic |
+| function | at most 0 | 0 | tt_1v80_27 | met | schematic |
+| power | at most 300 | 275.693 uW | tt_1v80_27 | met | schematic |
+| offset | at most 250 | 89.16 uV | ss_1v62_95 sample 4 | met | schematic |
+| trim_span | at least 24 | 31.443 mV | ff_1v98_m40 | met | extracted core |
+| trim_monotonic | at least 0 | 0.59019 LSB | ff_1v98_m40 sample 4 | met | schematic |
+| comparator_noise | at most 1 | 0.1504 steps | ff_1v98_m40 | met | extracted core |
+| gain | at least 3.84, at most 4.16 | 3.917116 | ff_1v98_m40 vicm=0.4 | met | extracted core |
+| thd | at most -60 | -80.5178 dBc | ss_1v62_95 vicm=0.4 | met | extracted core |
+| noise | at most 180 | 171.68 nV/rtHz | ss_1v62_95 | met | extracted core |
+| output_cm | at most 15 | 12.37025 mV | ss_1v62_m40 sample 5 | met | schematic |
+| cm_ugf_ratio | at least 0.7 | 1.956 | ss_1v62_m40 | met | extracted core |
+| dm_phase_margin | at least 55 | 82.13 deg | ff_1v98_m40 vicm=0.4 | met | extracted core |
+| cm_phase_margin | at least 55 | 76.64 deg | ff_1v98_m40 | met | extracted core |
+| startup | at most 20 | 15.13 us | ss_1v62_95 | met | extracted core |
+| model_agreement | at most 1 | 0 codes | tt_1v80_27 | met | model and schematic |
+| logic_bench | at most 0 | 0 | tt_1v80_27 | met | RTL and model |
+| logic_reset | at most 0 | 0 | tt_1v80_27 | met | RTL |
+| flow_setup | at least 0 | 192.24 ns | tt_1v80_27 | met | routed logic |
+| flow_hold | at least 0 | 0.192 ns | tt_1v80_27 | met | routed logic |
+| flow_violations | at most 0 | 0 | tt_1v80_27 | met | routed logic |
+| offset_held | at most 250 | 119.73 uV | ss_1v62_m40 sample 2 | met | schematic |
+| summing_loop_margin | at least 55 | 62.37 deg | ff_1v98_m40 | met | schematic |
+| trim_step | at most 190 | 149.15 uV | ss_1v62_95 | met | extracted core |
+| decision_noise | at most 0.6 | 0.4882 steps | ss_1v62_95 | met | extracted core |
+| lowpass_settling | at most 0.5 | 0.245536 steps | ss_1v62_95 | met | extracted core |
+| untrimmed_offset | no limit | 1046.3 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
+| thd_stretch | at most -70 | -80.5178 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
+| noise_stretch | at most 130 | 171.68 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
+| conversion_mean | no limit | -46.89659 dB | tt_1v80_27, mean of 16 samples | stretch, measured | extracted core |
+| conversion_sigma | no limit | 9.573466 dB | tt_1v80_27, sigma of 16 samples | stretch, measured | extracted core |
+| conversion_worst | no limit | -43.2707 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
+| core_area | no limit | 247524.5 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-In the same run the routed controller met flow_setup and flow_hold with no violation, and core_area measured 247524.5 um2. Stretch rows: thd_stretch (-70) is met at -79.96 dBc, and noise_stretch (130) is missed at 171.7 nV/rtHz.
+The offset row's 24 values lie between 6.5 and 89.2 uV, and offset_held's between 6.4 and 119.7 uV.
+
+## CI time
+
+The CI run above took 106 minutes on this machine (8 cores of a 2.0 GHz Xeon): 3 minutes to install, build and run the unit tests and controller checks, 1 for signoff/crossings.toml, 3 for signoff/sda_core.toml, 91.5 for the benches of signoff/sokdiagamp.toml and 7.5 for its planted faults. That is over the issue's aim of 75 minutes on 8 cores and the specification's 30 (signoff/pending, ci_time). The calibrations are over half of it. CPU minutes of each bench, from `python3 doc/tables.py cpu RUN` (each run is one single-threaded ngspice or script, so its wall time with no more runs than cores is its CPU time):
+
+| Bench | ff_1v98_m40 | ss_1v62_95 | ss_1v62_m40 | tt_1v80_27 | Total |
+|---|---|---|---|---|---|
+| cal | 90.97 (6 runs) | 77.14 (6 runs) | 80.95 (6 runs) | 97.82 (6 runs) | 346.87 |
+| cm | 4.67 (8 runs) | 4.67 (8 runs) | 5.23 (8 runs) | 4.50 (8 runs) | 19.08 |
+| comp | 23.24 | 19.46 | 22.29 | 21.15 | 86.13 |
+| conversion |  |  |  | 3.67 (16 runs) | 3.67 |
+| dac | 3.83 (8 runs) | 6.92 (8 runs) | 5.22 (8 runs) | 6.85 (8 runs) | 22.83 |
+| flow |  |  |  | 5.84 | 5.84 |
+| gain | 1.31 (2 runs) | 0.91 (2 runs) | 2.04 (2 runs) | 1.88 (2 runs) | 6.14 |
+| logic |  |  |  | 0.56 | 0.56 |
+| loops | 4.99 (3 runs) | 4.82 (3 runs) | 5.36 (3 runs) | 4.58 (3 runs) | 19.75 |
+| model | 19.79 | 17.53 | 19.53 | 19.15 | 76.00 |
+| noise | 1.38 | 1.09 | 1.91 | 1.09 | 5.47 |
+| reset |  |  |  | 0.00 | 0.00 |
+| startup | 3.91 | 3.82 | 3.99 | 4.02 | 15.75 |
+| tb | 5.78 | 4.96 | 4.78 | 4.93 | 20.46 |
+| thd | 7.24 (2 runs) | 5.13 (2 runs) | 6.97 (2 runs) | 5.40 (2 runs) | 24.73 |
+| trim | 0.55 | 0.14 | 0.56 | 0.36 | 1.60 |
+| all |  |  |  |  | 654.9 |
+
 
 ## Offset budget
 
@@ -59,13 +96,13 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 
 | Term | Mechanism | Figure | Run |
 |---|---|---|---|
-| Quantisation | Both searches keep the largest code below their crossing, and the controller loads the centre of the two at half-step resolution, so the residual lies within half a trim step either way. | Half of a 123.3 to 149.2 uV step: 62 to 75 uV. The model's residual over the trim span with noise off lies between -0.503 and +0.509 step, with a mean within 0.01 step of zero. | trim bench in the CI run below (extracted core); `make sweep` of 2026-12-26 from 16:53 UTC (model) |
+| Quantisation | Both searches keep the largest code below their crossing, and the controller loads the centre of the two at half-step resolution, so the residual lies within half a trim step either way. | Half of a 123.3 to 149.2 uV step: 62 to 75 uV. The model's residual over the trim span with noise off lies between -0.503 and +0.509 step, with a mean within 0.01 step of zero. | trim bench in the CI run above (extracted core); `make sweep` of 2026-12-26 from 16:53 UTC (model) |
 | Input common mode | Side-to-side mismatch of Rin, Rg and Rf turns the 0.1 V between the calibration's common mode and 0.4 or 0.6 V into offset. | 12.9 uV sigma per 0.1 V, 38.7 uV at 3 sigma (22.1 and 66.2 uV with the kit's reference mismatch coefficients) | `make cm-term` of 2026-12-26 (schematic) |
 | Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | 0.421 to 0.488 step rms a decision over the four corners behind the 0.8 us lowpass (extracted core), 0.12 to 0.15 step of it the StrongARM's own | comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`, run with the earlier 0.5 us lowpass) |
-| Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | offset_held 104.2 uV at worst, against 65.2 uV without drift for the same sample | cal bench in the CI run below (schematic core) |
-| DAC steps | The local steps between the two searches' codes and the half-step cell's weight. | Smallest step 0.59 LSB over 32 samples; half-step cell 0.49 to 0.51 LSB at tt_1v80_27 | dac bench in the CI run below (schematic core) |
+| Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | offset_held 119.7 uV at worst, against 67.3 uV without drift for the same sample (ss_1v62_m40 sample 2) | cal bench in the CI run above (schematic core) |
+| DAC steps | The local steps between the two searches' codes and the half-step cell's weight. | Smallest step 0.59 LSB over 32 samples; half-step cell 0.49 to 0.51 LSB at tt_1v80_27 | dac bench in the CI run above (schematic core) |
 | Solver | A decision inside the solver's tolerance moves the final code. | At ss_1v62_m40 sample 5 the code was 228.5 at the bench's settings and at reltol 1e-5 with trtol 1; the comparison at every sample of two corners is not recorded yet | runs of 2026-12-26 in doc/failures.rst |
-| All | | The cal bench's offset over 0.4, 0.5 and 0.6 V: 6.5 to 94.8 uV over 24 samples at the four corners | cal bench in the CI run below (schematic core) |
+| All | | The cal bench's offset over 0.4, 0.5 and 0.6 V: 6.5 to 89.2 uV over 24 samples at the four corners | cal bench in the CI run above (schematic core) |
 
 ## Common-mode loop
 
