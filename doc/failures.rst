@@ -129,7 +129,7 @@ Slow bias start at the slow corners
    After the start-up measure was tied to v(vref), startup read 22.02 us at ss_1v62_m40 and 20.47 us at ss_1v62_95 (clean-clone CI run of 2026-12-26 from 17:18 UTC). Nodes of the bias saved in a startup run at ss_1v62_m40 showed the cause: the start-up path's 2 uA took 10 us to pull vbp, with its 160/8 diode and the OTA's pfet gates, down to where vbnc and the replica branch start. vbdac then began its fall only at 12.5 us, and the trim DAC's current arrived at 21 us and pushed the common mode 10 mV off, past the 15 mV tolerance on top of its 13.3 mV static error. The start-up sink is now 10 uA (MSTART 60/6 in 20 fingers). startup then reads 5.87, 15.13, 15.05 and 6.20 us at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (startup bench runs of 2026-12-26 from 19:47 UTC, extracted core with the schematic bias).
 
 Decision noise of the 0.5 us lowpass
-   The comp bench with the four-finger StrongARM gave 0.568 step of amplifier and comparator noise in one decision at tt_1v80_27 behind the 0.5 us lowpass (comparator alone 0.140), against the project's limit of 0.6 step; the amplifier's noise through the lowpass's band was most of it. A first cut at 1.4 to 1.9 us gave 0.36 to 0.42 step but left 1.8 to 4.5 steps of a 128-code change at the median comparison after the 3 settling cycles. The lowpass is now eight 50 um segments of res_high_po, about 405 kOhm, with the same 2 pF of gate: tau 0.8 us. The comp bench gives 0.475, 0.488, 0.421 and 0.477 step at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40, and leaves 0.11, 0.25, 0.18 and 0.04 step of a 128-code change at the median comparison (comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC, extracted core). Rows decision_noise and lowpass_settling hold both.
+   The comp bench with the four-finger StrongARM gave 0.568 step of amplifier and comparator noise in one decision at tt_1v80_27 behind the 0.5 us lowpass (comparator alone 0.140), against the project's limit of 0.6 step; the amplifier's noise through the lowpass's band was most of it. A first cut at 1.4 to 1.9 us gave 0.36 to 0.42 step but left 1.8 to 4.5 steps of a 128-code change at the median comparison after the 3 settling cycles. The lowpass is now eight 50 um segments of res_high_po, about 405 kOhm, with the same 2 pF of gate: tau 0.87 us at tt_1v80_27 and 0.76 to 0.99 us over the corners (model bench, CI run of 2026-12-26 from 20:28 UTC). The comp bench gives 0.475, 0.488, 0.421 and 0.477 step at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40, and leaves 0.11, 0.25, 0.18 and 0.04 step of a 128-code change at the median comparison (comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC, extracted core). Rows decision_noise and lowpass_settling hold both.
 
 Planted start-up fault read as no value
    In the clean-clone CI run of 2026-12-26 from 20:28 UTC the planted fault bias_startup_open was not caught: with the patch every startup run's measure exited with an error (the outputs ended at 0.302 V, outside vref +- 15 mV), and signoff counts a run with no value as not measured, not as a row that went from pass to fail. A signal that is still outside its tolerance at the end of its record now takes the whole record after the enable as its settling time, a lower bound, with a line that says it has not settled; every record must cover at least 30 us after the enable (--shortest), beyond the row's 20 us.

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {eight 50 um segments, about 405 kOhm at tt: with 2.0 pF and the comparator input, tau 0.8 us;
+T {eight 50 um segments: with 2.0 pF and the comparator input, tau 0.87 us at tt, 0.76 to 0.99 us over the corners;
 0.5 us let 0.57 step of amplifier noise into each decision} -300 -80 0 0 0.2 0.2 {}
 T {280 um2 of inverted gate, 2.0 pF at 0.8 V;
 kT/C 64 uV differential, 16 uV input-referred} 450 -20 0 0 0.2 0.2 {}
