@@ -65,13 +65,14 @@ def noise(code):
         "rsourcen sourcen inn 200",
         ".noise v(outp,outn) vsourcep lin 1 10k 10k",
         ".control",
+        f"echo \"operating point code {code:g}\"",
         "run",
         "setplot noise1",
         "let noise_nv = onoise_spectrum / 4 * 1e9",
         "print noise_nv",
         ".endc",
     ]
-    return simulate("noise", "noise", body)["noise_nv"]
+    return simulate("noise", "noise", body, operating_points=True)["noise_nv"]
 
 
 def main():

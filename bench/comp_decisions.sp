@@ -1,20 +1,11 @@
-comparator path: lowpass, swap and strongarm decisions, settling, kickback and noise estimate
+comp decisions: lowpass, swap and strongarm alone, settling, kickback and the strongarm's noise estimate
 
 .param vcm=0.8 vdiff=100u rsource=20k
-.param vdd=1.8 vicm=0.5 code=256
-
-* the amplifier, inputs shorted, for its noise at the comparator and the trim step
-.include amplifier.inc
-.include ../spice/sda_core.spice
-xcore vdd 0 inp inn outp outn outp outn vref foldp foldn vbp vbpc vbnc vbn sda_core
-vcommon common 0 dc {vicm} ac 1
-rsourcep common inp 200
-rsourcen common inn 200
+.include comparator_path.inc
+vsupply vdd 0 {vdd}
 
 * at the default reltol of 1e-3 the solver error flips 100 uV decisions
 .options reltol=1e-5 vntol=1e-9 abstol=1e-14 chgtol=1e-17
-
-.include comparator_path.inc
 
 .control
 save vdd tclk tdout tsrcp tsrcn tfilta tfiltb ssrcp ssrcn sfilta sfiltb vddcomp#branch xtsa.latchp xtsa.latchn xtsa.drainp xtsa.drainn
@@ -79,7 +70,6 @@ meas tran filtered_before find filtered at=11.499u
 meas tran unsettled_before find unsettled at=6.299u
 let kickback_offset_uv = 1e6*(filtered_before - after - (before - after)*unsettled_before)
 echo kickback_offset_uv = $&kickback_offset_uv
-set kickback_value = $&kickback_offset_uv
 
 * static current of the comparator with the clock stopped low, and with clk high
 meas tran idle_low avg i(vddcomp) from=19u to=20u
@@ -97,7 +87,7 @@ meas tran takeover when latchcm=$&onset fall=1 td=10.4u
 meas tran drain_takeover find draincm at=$&takeover
 let window = takeover - edge
 let integration_ns = 1e9*window
-set window_value = $&window
+echo window = $&window
 echo integration_ns = $&integration_ns
 let held = (supply + drain_takeover)/2
 
@@ -128,34 +118,11 @@ let lowpass_nbw_khz = 1e-3*corner*pi/2
 echo lowpass_tau_us = $&lowpass_tau_us
 echo lowpass_nbw_khz = $&lowpass_nbw_khz
 
-* amplifier noise at the lowpass output, on the same frequencies, and the trim step
-* The amplifier's density goes through the same window as the comparator's, so both are
-* judged over one decision and one band.
-* the tight tolerances of the decisions leave this operating point unconverged
-option reltol=1e-4 abstol=1e-12 vntol=1e-6 chgtol=1e-14
-delete all
-noise v(filteredp,filteredn) vcommon dec 20 1k 100g
-setplot previous
-set amplified = $curplot
-
 setplot $sensed
 set wr_singlescale
 set wr_vecnames
 let lowpass = {$filtered}.onoise_spectrum^2
 let own = onoise_spectrum^2/{$transferred}.transfer - lowpass
-let amplifier = {$amplified}.onoise_spectrum^2
-wrdata comp.txt own lowpass amplifier
-
-alterparam code=0
-reset
-op
-let bottom = v(outp) - v(outn)
-set bottom = $&bottom
-alterparam code=511
-reset
-op
-let lsb_uv = (v(outp) - v(outn) - $bottom) / 511 / 4 * 1e6
-echo "window lsb_uv kickback_uv" > comp_values.txt
-echo "$window_value $&lsb_uv $kickback_value" >> comp_values.txt
+wrdata comparator.txt own lowpass
 .endc
 .end
