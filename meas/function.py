@@ -8,8 +8,12 @@ from .waveform import average, crossings, phasor, value_at
 COLUMNS = ["time", "output", "input", "done", "clock", "bias", "current"]
 
 
-def judge(table, supply, enable_off, enable_on, tone_start, frequency=10e3):
-    """Figures of the whole-circuit run and the list of its function errors."""
+def judge(table, supply, enable_off, enable_on, tone_start, offset_limit, frequency=10e3):
+    """Figures of the whole-circuit run and the list of its function errors.
+
+    The input offset that the full calibration leaves is the output difference in the quiet window
+    between done and the tone, divided by the gain of 4; beyond offset_limit the calibration failed.
+    """
     times, half = table["time"], supply / 2
     errors = []
     interrupted = enable_off + (enable_on - enable_off) / 2
@@ -27,8 +31,13 @@ def judge(table, supply, enable_off, enable_on, tone_start, frequency=10e3):
     quiet = (done + 3e-6, tone_start - 1e-6)
     figures = {"done_us": done * 1e6}
     if quiet[1] > quiet[0]:
-        # no offset figure: the tb runs at the default reltol, the cal bench decides at 1e-5
         figures["power_uw"] = -average(times, table["current"], *quiet) * supply * 1e6
+        offset = average(times, table["output"], *quiet) / 4
+        figures["offset_uv"] = offset * 1e6
+        if not abs(offset) <= offset_limit:
+            errors.append(f"the calibration left {offset * 1e6:.4g} uV of offset")
+    elif done < tone_start:
+        errors.append("done rose too late for a quiet window before the tone")
     window = tone_start + 10e-6
     if window + 1 / frequency <= times[-1]:
         ratio = phasor(times, table["output"], frequency, window) / phasor(times, table["input"], frequency, window)
@@ -50,12 +59,14 @@ def main(arguments=None):
     parser.add_argument("--enable-off", type=float, required=True)
     parser.add_argument("--enable-on", type=float, required=True)
     parser.add_argument("--tone-start", type=float, required=True)
+    parser.add_argument("--offset-limit", type=float, required=True, help="largest input offset after the full calibration, in V")
     parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
     options = parser.parse_args(arguments)
     try:
         if not options.supply > 0:
             raise BadData("the supply voltage is unknown: give --supply or set SIGNOFF_VDD")
-        errors, figures = judge(read(options.file, COLUMNS), options.supply, options.enable_off, options.enable_on, options.tone_start)
+        errors, figures = judge(read(options.file, COLUMNS), options.supply, options.enable_off, options.enable_on, options.tone_start,
+                               options.offset_limit)
     except BadData as error:
         sys.exit(f"meas.function: {error}")
     for error in errors:

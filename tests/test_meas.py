@@ -342,7 +342,7 @@ def test_trim_fails_on_a_transient_fallback(tmp_path, capsys):
             trim.main([str(tmp_path / "trim.txt"), "--log", str(CASES / log)])
 
 
-def whole_run(done_at=250e-6, clock_stops=True, gain=-4.0):
+def whole_run(done_at=250e-6, clock_stops=True, gain=-4.0, offset=0.0):
     times = [index * 0.1e-6 for index in range(4101)]
     rows = []
     for time in times:
@@ -351,12 +351,12 @@ def whole_run(done_at=250e-6, clock_stops=True, gain=-4.0):
         clocking = time < done_at or not clock_stops
         clock = 1.8 if clocking and (time * 1e6) % 1 >= 0.5 else 0.0
         bias = 0.0 if 60e-6 <= time < 72e-6 else 1.8
-        rows.append((time, 2 * gain * tone, 2 * tone, done, clock, bias, -100e-6))
+        rows.append((time, 2 * gain * tone + 4 * offset, 2 * tone, done, clock, bias, -100e-6))
     return {column: [row[index] for row in rows] for index, column in enumerate(function.COLUMNS)}
 
 
 def test_function_of_a_good_run():
-    errors, figures = function.judge(whole_run(), 1.8, 60e-6, 70.2e-6, 300e-6)
+    errors, figures = function.judge(whole_run(), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)
     assert errors == []
     assert figures["tone_gain"] == pytest.approx(4.0, rel=1e-3)
     assert figures["power_uw"] == pytest.approx(180, rel=1e-6)
@@ -364,11 +364,33 @@ def test_function_of_a_good_run():
 
 
 def test_function_counts_each_fault():
-    assert len(function.judge(whole_run(done_at=320e-6), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
-    assert len(function.judge(whole_run(clock_stops=False), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
-    assert len(function.judge(whole_run(gain=-2.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0]) == 1
-    assert function.judge(whole_run(gain=4.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0] == ["the output on the tone is not inverted"]
-    assert function.judge(whole_run(done_at=1.0), 1.8, 60e-6, 70.2e-6, 300e-6)[0] == ["done never rose after en"]
+    assert len(function.judge(whole_run(done_at=320e-6), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0]) == 1
+    assert len(function.judge(whole_run(clock_stops=False), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0]) == 1
+    assert len(function.judge(whole_run(gain=-2.0), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0]) == 1
+    assert function.judge(whole_run(gain=4.0), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0] == ["the output on the tone is not inverted"]
+    assert function.judge(whole_run(done_at=1.0), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0] == ["done never rose after en"]
+
+
+def test_function_reads_the_offset_after_calibration():
+    for offset in (-300e-6, 120e-6):
+        errors, figures = function.judge(whole_run(offset=offset), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)
+        assert errors == []
+        assert figures["offset_uv"] == pytest.approx(offset * 1e6, rel=1e-6)
+    for offset in (-500e-6, 900e-6):
+        errors, figures = function.judge(whole_run(offset=offset), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)
+        assert len(errors) == 1 and errors[0].startswith("the calibration left")
+    assert function.judge(whole_run(offset=float("nan")), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0] != []
+
+
+def test_function_needs_a_quiet_window_and_its_limit(tmp_path):
+    assert "done rose too late for a quiet window before the tone" in function.judge(
+        whole_run(done_at=299.5e-6), 1.8, 60e-6, 70.2e-6, 300e-6, 450e-6)[0]
+    run = whole_run()
+    write(tmp_path / "tb.txt", function.COLUMNS, list(zip(*(run[name] for name in function.COLUMNS))))
+    arguments = [str(tmp_path / "tb.txt"), "--enable-off", "60e-6", "--enable-on", "70.2e-6", "--tone-start", "300e-6", "--supply", "1.8"]
+    function.main(arguments + ["--offset-limit", "450e-6"])
+    with pytest.raises(SystemExit):
+        function.main(arguments)
 
 
 def test_waveform_average_and_crossings():
