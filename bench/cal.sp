@@ -70,7 +70,6 @@ foreach dt 0 -5 5
     if wanted and (held_t ge -40) and (held_t le 95) and (held_v gt 1.615) and (held_v lt 1.985)
       option temp = $&held_t
       alter vsupply dc = $&held_v
-      alter vbench dc = $&held_v
       alter vhold_bias_en dc = $&held_v
       foreach bit $held_bits
         let level = high_$bit * held_v
