@@ -360,7 +360,7 @@ Offset after calibration with noise, from the model (``make sweep`` of 2026-12-2
 
 The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the comparator's kickback and the DAC's mismatch, so these spreads are smaller than those of the transistor samples in the offset row.
 
-The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 85281 um2 by its bounding box, from the layout in the same CI run. The other blocks are not drawn.
+The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 247524.5 um2 by its bounding box, in the CI run above and in the sign-off of the core alone (``signoff run signoff/sda_core.toml`` of 2026-12-27 from 05:40 to 05:44 UTC on commit 6f3be8b, extracted layout). That run also matched 216 devices and 15 ports by LVS, found no DRC violation in Magic or KLayout (antenna and density rules not run), and gave a closed-loop gain of the extracted core of 3.9171 to 3.9570 over the four corners at 0.4 and 0.6 V of input common mode. The other blocks are not drawn.
 
 Curves
 ------
@@ -389,7 +389,7 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: ../layout/sda_core.png
 
-   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``) on the layout of 2026-12-25.
+   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``) at commit 85d6d92 of 2026-12-26, before the last change to layout/sda_core.tcl (commit b94d49f).
 
 Real-number model
 -----------------

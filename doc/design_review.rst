@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. The first cut was then reviewed from its measured figures (cases 14 to 19), and the plan revised after it was reviewed once more (cases 20 to 25, the second review of the revised common-mode loop and trim reference). The landed design was reviewed from its measurements, documents and CI run (cases 26 to 32). Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
+The plan was reviewed before design by reviewers who had no part in it, working from the specification, the plan and the locked limits. A second review of the plan added cases 11 to 13. The first cut was then reviewed from its measured figures (cases 14 to 19), and the plan revised after it was reviewed once more (cases 20 to 25, the second review of the revised common-mode loop and trim reference). The landed design was reviewed from its measurements, documents and CI run (cases 26 to 32). The CI plan and the landed offset work were reviewed last (cases 35 to 40, the design review of the CI plan): its findings on a proposed trim search are merged in case 35, which shares one fix and one cover, and its two findings on the whole-circuit bench in case 39. Each case below is covered by a bench or a run of this project, or is listed in signoff/pending until it is.
 
 .. list-table::
    :header-rows: 1
@@ -147,3 +147,27 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - moderate
      - meas.settle gives a signal that has not settled the whole record after en as a lower bound, and every record covers at least 30 us after en.
      - The planted fault bias_startup_open; tests of meas.settle.
+   * - 35. A trim search of held-code operating points, proposed in place of the 24 whole calibrations of the offset rows, cannot replace them. Checked against one whole calibration at the nominal sample it checks nothing, since both offsets there are near zero and both searches end near code 256, while the solver-sensitive case (ss_1v62_m40 sample 5) lies at a mismatch sample. One code of agreement allows 123 to 149 uV. A threshold taken in the comparator's frame and not in the amplifier's centres a sample with trips of +6.5 and -7.5 mV at -125 uV, where the circuit lands at 1.75 mV. A decision-path deck run with a sample's seed holds another draw, since ngspice draws mismatch in netlist order. The search's operating points and threshold transients cost about as much as the calibrations they replace (about 80 and 270 CPU minutes).
+     - serious
+     - Not adopted: every offset figure comes from a whole calibration. A threshold, where one is measured, is the amplifier's output difference at which the decision changes, and the model bench's figures that come from copies of a block say so. The comp bench's transient carries the decision path alone, in place of the extracted core.
+     - Not adopted; the offset rows come from whole calibrations of each sample's own circuit; the solver record of every sample of tt_1v80_27 and ss_1v62_m40 with the bench's settings, tighter tolerances and half the maximum step (doc/solver.rst, made by doc/solver.py); 29's budget is the README's table of CPU minutes and the CI time of a clean clone; the comp bench's transient carries the decision path alone; the bench clock has a real edge, source impedance and the load of the routed controller's clock pin in place of a kit buffer that drives nothing.
+   * - 36. No planted circuit fault moves a figure of the model: dac_unit_length fails trim_step on the trim bench, and the other circuit faults fail rows of the gain and startup benches, so a model that ignored its parameters would pass every fault.
+     - serious
+     - A project row on the model bench, judged at one corner so that a fault reruns one calibration, and a circuit fault that fails it.
+     - The project row model_trim_step (model.lsb_uv at most 190 uV at tt_1v80_27, the model bench's trim step) and a second named fault entry with the dac_unit_length patch that fails it.
+   * - 37. ngspice's fallback to a transient operating point was checked neither in the noise bench's .noise deck nor in the comp bench's operating points at codes 0 and 511, whose lsb_uv divides every per-step figure. Those points once converged only by gmin stepping and gave half the step (69.8 against 139.4 uV).
+     - serious
+     - Each operating point is marked in the log, and the run fails on the fallback, as in the cal and trim benches.
+     - The comp and noise benches mark each operating point in their logs and fail on ngspice's transient fallback.
+   * - 38. The README and the datasheet gave the core's area as 85281 um2 and a table of the core alone (212 devices, core_gain 3.9374) from a sign-off of 2026-12-25, before the feedback row was redrawn, while the CI run's table gave 247524.5 um2.
+     - serious
+     - The drawn core's figures in the README (Drawn core) and the datasheet (Statistics) regenerated from one run of the committed core, the table of wiring capacitance by ``make wire-caps`` of the same run.
+     - The README's and the datasheet's core tables regenerated from one run of the committed core: ``signoff run signoff/sda_core.toml`` of 2026-12-27 from 05:40 to 05:44 UTC on commit 6f3be8b (extracted layout), which ended in SIGNOFF PASS: 247524.5 um2, 216 devices and 15 ports matched, core_gain 3.9171 to 3.9570.
+   * - 39. The whole-circuit bench could not see a failed calibration: with the comparator stuck, the two searches end at opposite rails and the controller loads their centre, code 256, the clock still stops and the tone's gain is still 4, so the function rows read 0 errors. At the nominal sample, whose null lies near code 256, the output shows nothing either. Its calibration was also decided by its solver: at the default reltol the tb's full calibration left +1201 uV at ff_1v98_m40 and +238 uV at ss_1v62_m40 in the CI run of 2026-12-26 at 20:28 UTC, and -4339 uV at a crossing that no configuration runs (a run of the review), where the converged calibrations of the cal and model benches end at code 255.5 with about 30 uV and the same deck at reltol 1e-5 ends at -29 uV. make tb showed a calibration 9 codes off.
+     - serious
+     - The tb's calibrations run at the cal bench's converged settings. Its inputs are held 2 mV apart until the tone, standing in for an untrimmed offset, and the function check fails when the offset that the full calibration leaves is more than 450 uV, three of the largest trim step: a stuck comparator leaves the 2 mV, and an inverted one runs both searches to a rail.
+     - tb.offset_uv, the input-referred offset that the tb's full calibration leaves, printed at every corner and bounded in the function check, with the tb's calibrations at the cal bench's converged settings; the planted fault comparator_stuck, caught by function_typical.
+   * - 40. The comment on Rg in the feedback generator counted the old 50 kOhm units ("6 units rather than 9"), where Rg is 3 parallel strings of nine 98 kOhm units. Read in the file's own units, 6 units would make Rg 588 kOhm and take the tail's headroom at 0.6 V.
+     - minor
+     - The comment gives Rg in the file's own units: 3 parallel strings of 9 units, about 292 kOhm, rather than about 450 kOhm.
+     - The comment rewritten; reading.

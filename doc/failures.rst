@@ -133,3 +133,9 @@ Decision noise of the 0.5 us lowpass
 
 Planted start-up fault read as no value
    In the clean-clone CI run of 2026-12-26 from 20:28 UTC the planted fault bias_startup_open was not caught: with the patch every startup run's measure exited with an error (the outputs ended at 0.302 V, outside vref +- 15 mV), and signoff counts a run with no value as not measured, not as a row that went from pass to fail. A signal that is still outside its tolerance at the end of its record now takes the whole record after the enable as its settling time, a lower bound, with a line that says it has not settled; every record must cover at least 30 us after the enable (--shortest), beyond the row's 20 us.
+
+Whole-circuit calibration decided by its solver
+   The tb ran at the default reltol, on the reasoning that its function checks rest on no single decision, and it printed no offset. Its full calibration left -33, -34, +238 and +1201 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb runs of the clean-clone CI run of 6f3be8b), about 9 codes off at ff_1v98_m40, where the converged calibrations of the cal and model benches end at code 255.5 with about 30 uV. The StrongARM's decisions lie inside the solver's tolerance at reltol 1e-3, as in the cal bench before. The tb now runs at the cal bench's settings (reltol 1e-5, trtol 7) and prints tb.offset_uv, the output difference in the quiet window after done divided by 4: -44.7 uV at tt_1v80_27 and -16.9 uV at ff_1v98_m40 (tb runs of 2026-12-27 from 05:45 and 06:00 UTC, schematic core).
+
+Stuck comparator unseen by the whole-circuit bench
+   With the comparator stuck, every decision of both searches is the same, so the straight search ends at one rail, the swapped search at the other, and the controller loads their centre, code 256. At the nominal sample the null lies at code 255.5, so the output after done showed nothing, and a bound on the offset alone would not have caught it. The tb now holds its inputs 2 mV apart until the tone, standing in for an untrimmed offset, and meas.function counts an offset of more than 450 uV after the full calibration as a function error. With the planted fault comparator_stuck (the StrongARM's clock pin on vss) the tb reads -1927.7 uV and one function error (tb run of 2026-12-27 from 05:45 UTC on a patched copy, schematic core).

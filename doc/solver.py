@@ -1,5 +1,5 @@
-"""Runs the cal bench at every sample of two corners at its own solver settings, again with tighter tolerances,
-with half the maximum step and with a looser truncation-error tolerance, and writes doc/solver.rst: python3 doc/solver.py [--jobs N] [--bench RUN/spec/cal]"""
+"""Runs the cal bench at every sample of two corners at its own solver settings, again with tighter tolerances
+and with half the maximum step, and writes doc/solver.rst: python3 doc/solver.py [--jobs N] [--bench RUN/spec/cal]"""
 import argparse
 import datetime
 import os
@@ -17,12 +17,10 @@ SAMPLES = 6
 POST = ["python3", "-m", "meas.offset", "cal.txt", "--held", "held.txt", "--latest-done", "223.9e-6", "--log", "run.log"]
 OPTIONS = re.compile(r"(?m)^\.options .*$")
 TRAN = re.compile(r"(?m)^\.tran 100n (\S+) 0 1u$")
-XTRTOL = re.compile(r"(?m)^set xtrtol=7$")
 # each variant changes one thing of the bench's deck
 VARIANTS = {
     "tighter": lambda deck: OPTIONS.sub(".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17 klu", deck, count=1),
     "half step": lambda deck: TRAN.sub(r".tran 100n \1 0 0.5u", deck, count=1),
-    "looser lte": lambda deck: XTRTOL.sub("set xtrtol=20", deck, count=1),
 }
 FIGURES = re.compile(r"(?m)^(code|offset_uv) = (\S+)$")
 CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)$")
@@ -72,18 +70,22 @@ def main():
     deck = (ROOT / "bench/cal.sp").read_text()
     settings = OPTIONS.search(deck)[0] + ", " + TRAN.search(deck)[0] + ", " + " ".join(re.findall(r"(?m)^set xtrtol=\S+$", deck))
 
+    def bench(corner):
+        """The cal folder of the bench's own runs at one corner."""
+        if options.bench:
+            return options.bench.resolve()
+        out = ROOT / "build/solver" / corner / "bench"
+        done = subprocess.run(["signoff", "sim", CONFIG, "cal", "--corner", corner, "--samples", str(SAMPLES),
+                               "-j", str(SAMPLES), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+        (out.parent / "bench.log").write_text(done.stdout + done.stderr)
+        return out / "spec/cal"
+
     rows = {}
     with ThreadPoolExecutor(options.jobs) as pool:
         sources = []
-        for corner in CORNERS:
-            if options.bench:
-                cal = options.bench.resolve()
-            else:
-                out = ROOT / "build/solver" / corner / "bench"
-                done = subprocess.run(["signoff", "sim", CONFIG, "cal", "--corner", corner, "--samples", str(SAMPLES),
-                                       "-j", str(options.jobs), "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
-                (out.parent / "bench.log").write_text(done.stdout + done.stderr)
-                cal = out / "spec/cal"
+        # both corners' bench runs at once; ngspice counts CPU time, so the record is not inflated
+        cals = list(pool.map(bench, CORNERS))
+        for corner, cal in zip(CORNERS, cals):
             for sample in range(1, SAMPLES + 1):
                 source = cal / f"{corner}_sample_{sample}"
                 rows[(corner, sample)] = {"bench": figures(source)}
@@ -101,8 +103,7 @@ def main():
              + (" with uncommitted changes" if dirty else "") + ", outside CI. "
              "Each sample of the cal bench at two corners (core from its schematic leaves) was calibrated at the bench's own "
              f"settings ({settings}), again with every tolerance tightened (reltol 1e-6, abstol 1e-14, vntol 1e-8, "
-             "chgtol 1e-17), again with the maximum step halved to 0.5 us, and again with trtol at 20 in place of 7 "
-             "(set xtrtol), which loosens only the truncation-error control of the time step. The figures are the final code and the offset "
+             "chgtol 1e-17) and again with the maximum step halved to 0.5 us. The figures are the final code and the offset "
              "row's figure (the worst of 0.4, 0.5 and 0.6 V input common mode), and the CPU minutes of ngspice's analyses."
              + (f" The bench's own runs are those of {options.bench}, a signoff run with every core busy, so their CPU"
                 " minutes are not comparable with the others'." if options.bench else ""),

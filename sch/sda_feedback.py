@@ -14,8 +14,8 @@ STRINGS = [
     ("RGP", "vinp", "vss", 3, 9, UNIT, "vss"),
 ]
 # rf lies in an n-well on its own output, so that its body capacitance carries the feedback forward
-# instead of loading the ota inputs; rg of 6 units rather than 9 keeps the tail out of its knee at
-# ss_1v62_m40 and 0.6 V
+# instead of loading the ota inputs; rg of 3 parallel strings of 9 units, about 292 kOhm,
+# rather than about 450 kOhm keeps the tail out of its knee at ss_1v62_m40 and 0.6 V
 DUMMIES = [
     # name, count, unit, net
     ("RDUMMY", 4, INPUT_UNIT, "vss"),

@@ -133,19 +133,33 @@ The terms of the mismatch, each the transfer from 1 mV in series with the gate o
 
 ## Drawn core
 
-sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, each controlled sink is split in thirds between the halves of its fixed sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs and their tails are interdigitated part by part. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF of well capacitance, which halves the DM unity-gain frequency; `make wire-caps` prints it. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
+sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, each controlled sink is split in thirds between the halves of its fixed sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs and their tails are interdigitated part by part. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF, most of it to vss through the wells of its Rf string (the table of wiring capacitance below), which halves the DM unity-gain frequency. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
-The core alone, from `signoff run signoff/sda_core.toml -j 2` of 2026-12-25 at 21:38 UTC on the final sizes, which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS):
+The core alone, from `signoff run signoff/sda_core.toml --out build/signoff/docs-core -j 2` of 2026-12-27 from 05:40 to 05:44 UTC on commit 6f3be8b, which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS). Every figure below is of the extracted layout, read from the run's report and, for the wires, from its extracted netlist:
 
 | Check | Result |
 |---|---|
-| DRC, Magic and KLayout | no violation |
-| LVS | 212 devices and 15 ports match |
-| Area | 85281 um2 |
-| Wiring capacitance | 5429 fF in all, counting coupling. An earlier extraction of nearly the same drawing (21:33 UTC) gave 88 and 71 fF on the OTA inputs vinp and vinn, 98 and 99 fF on drivep and driven, 100 and 115 fF on outp and outn, 376 fF on cmctl, 226 fF on the summing node and 173 fF on the level-shifted node |
-| core_gain, extracted | 3.9374 at tt_1v80_27 vicm 0.4 to 3.9674, met at every corner |
+| DRC, Magic and KLayout | no violation; the run checks no antenna rules and no density rules |
+| LVS | 216 devices and 15 ports match |
+| Area | 247524.5 um2 by the bounding box |
+| Wiring capacitance | 8905 fF in all, counting coupling, in 665 capacitors; no wire resistance is extracted |
+| core_gain, extracted | 3.9171 to 3.9570 over the four corners at vicm 0.4 and 0.6 V, worst at ff_1v98_m40 vicm 0.4, 3.9204 at tt_1v80_27 vicm 0.4; met at every corner, with no mismatch simulated |
 
-The core is 2.3 times the area of the first drawing, because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
+The wiring capacitance of the nets that set the loops, generated by `make wire-caps CORE_RUN=build/signoff/docs-core` from the same run:
+
+| Net | Role | To vss (fF) | Coupling (fF) | Total (fF) |
+|---|---|---|---|---|
+| vinp | OTA input | 20.3 | 100.9 | 121.2 |
+| vinn | OTA input | 21.1 | 93.4 | 114.5 |
+| drivep | OTA output | 10.6 | 87.1 | 97.6 |
+| driven | OTA output | 11.3 | 87.2 | 98.4 |
+| outp | output | 1439.5 | 127.9 | 1567.5 |
+| outn | output | 1422.1 | 109.0 | 1531.1 |
+| cmctl | cmctl | 123.9 | 178.2 | 302.2 |
+| xcmfb_sum | summing node | 55.7 | 206.5 | 262.2 |
+| shift | level-shifted node | 54.2 | 119.3 | 173.5 |
+
+The core is 6.8 times the 36308 um2 of the first drawing (its sign-off of 2026-12-25 at 19:53 UTC), because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger, and because the feedback strings are w 1.41 units of 414 and 422 um. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
