@@ -5,6 +5,9 @@ as a reStructuredText list-table for the datasheet). The benches simulate
 the extracted core with the other blocks from their schematics, except those of SCHEMATIC_ROWS, which
 build the core from its schematic leaves; a row without a figure has no bench yet.
 
+faults: for each planted fault, the benches and corners that it reran with their minutes, counted as for cpu, and
+the fault's whole time from its patch to its last file, with the build.
+
 cpu: minutes of each bench at each corner. A run's time is from its first command file, written as
 it starts, to the last file it wrote; every run is one single-threaded process, so with no more runs
 than cores this is its CPU time. A bench's minutes at a corner are summed over its mismatch samples
@@ -110,9 +113,34 @@ def cpu_markdown(table):
     return "\n".join(lines)
 
 
+def faults(run):
+    """[(fault, {bench: {corner: (minutes, runs)}}, whole minutes)] from RUN/faults/NAME, each with its own nested run."""
+    table = []
+    for folder in sorted(path for path in (run / "faults").glob("*") if path.is_dir()):
+        starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
+        if not starts:
+            raise ValueError(f"{folder}: no command file")
+        files = [path for path in folder.rglob("*") if path.is_file()]
+        whole = (max(path.stat().st_mtime for path in files) - min(starts)) / 60
+        spec = folder / "run" / "spec"
+        table.append((folder.name, minutes(spec) if spec.is_dir() else {}, whole))
+    if not table:
+        raise ValueError(f"{run}: no fault folders")
+    return table
+
+
+def faults_markdown(table):
+    lines = ["| Fault | Reruns | CPU minutes of its benches | Whole minutes, with its build |", "|---|---|---|---|"]
+    for name, benches, whole in table:
+        reruns = "; ".join(f"{bench} at {', '.join(sorted(corners))}" for bench, corners in sorted(benches.items())) or "no bench"
+        cpu = sum(total for corners in benches.values() for total, _ in corners.values())
+        lines.append(f"| {name} | {reruns} | {cpu:.2f} | {whole:.2f} |")
+    return "\n".join(lines)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="doc/tables.py")
-    parser.add_argument("table", choices=["results", "results-rst", "cpu"])
+    parser.add_argument("table", choices=["results", "results-rst", "cpu", "faults"])
     parser.add_argument("run", nargs="?", default="build/signoff/sokdiagamp")
     options = parser.parse_args(arguments)
     run = pathlib.Path(options.run)
@@ -121,6 +149,8 @@ def main(arguments=None):
             with open(run / "report.json") as stream:
                 table = rows(json.load(stream))
             print(results_markdown(table) if options.table == "results" else results_rst(table))
+        elif options.table == "faults":
+            print(faults_markdown(faults(run)))
         else:
             print(cpu_markdown(minutes(run / "spec")))
     except (OSError, KeyError, ValueError) as error:

@@ -30,6 +30,36 @@ def test_minutes_fail_without_a_command_file(tmp_path):
         tables.minutes(tmp_path / "spec")
 
 
+def test_faults_count_their_benches_and_whole_time(tmp_path):
+    fault = tmp_path / "faults" / "comparator_stuck"
+    fault.mkdir(parents=True)
+    for name, time in (("patch.log.cmd", 900), ("patch.log", 905)):
+        (fault / name).write_text("x\n")
+        os.utime(fault / name, (time, time))
+    run_folder(fault / "run", "tb", "tt_1v80_27", 1000, 1360)
+    (tmp_path / "faults" / "pair_well_on_supply").mkdir()
+    (tmp_path / "faults" / "pair_well_on_supply" / "run.log.cmd").write_text("x\n")
+    os.utime(tmp_path / "faults" / "pair_well_on_supply" / "run.log.cmd", (100, 100))
+    (tmp_path / "faults" / "pair_well_on_supply" / "run.log").write_text("x\n")
+    os.utime(tmp_path / "faults" / "pair_well_on_supply" / "run.log", (160, 160))
+    table = dict((name, (benches, whole)) for name, benches, whole in tables.faults(tmp_path))
+    assert table["comparator_stuck"][0]["tb"]["tt_1v80_27"] == pytest.approx((6.0, 1))
+    assert table["comparator_stuck"][1] == pytest.approx(7.6667, rel=1e-3)
+    assert table["pair_well_on_supply"] == ({}, pytest.approx(1.0))
+    text = tables.faults_markdown(tables.faults(tmp_path))
+    assert "| comparator_stuck | tb at tt_1v80_27 | 6.00 | 7.67 |" in text
+    assert "| pair_well_on_supply | no bench | 0.00 | 1.00 |" in text
+
+
+def test_faults_fail_without_folders_or_command_files(tmp_path):
+    with pytest.raises(ValueError):
+        tables.faults(tmp_path)
+    (tmp_path / "faults" / "comparator_stuck").mkdir(parents=True)
+    (tmp_path / "faults" / "comparator_stuck" / "patch.log").write_text("x\n")
+    with pytest.raises(ValueError):
+        tables.faults(tmp_path)
+
+
 def report(items, notes=()):
     return {"checks": {"spec": {"items": items, "notes": list(notes)}}}
 

@@ -6,7 +6,7 @@ sokdiagamp is a self-calibrating, fully differential amplifier with a closed-loo
             200 ohm (bench mux)
  inp ------/\/\-- Rin 191k --+------------ Rf 780k ------------+-- outp --+-- 2 pF (ADC)
                              |                                 |          |
-                        vinn +--Rg 292k-- vss                  |     sda_lowpass (RC, 0.8 us)
+                        vinn +--Rg 292k-- vss                  |     sda_lowpass (RC, 0.87 us)
                              |  +--------------------------+   |          |
                              +--| -   sda_ota            + |---+     sda_swap (straight / exchanged)
                              +--| +   folded cascode     - |---+          |
@@ -213,7 +213,7 @@ These are from `signoff sim signoff/sokdiagamp.toml reset --corner tt_1v80_27 -j
 
 ## Setting up and testing
 
-`make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS), `make reset` (the controller's reset test), `make flow` (the controller through OpenROAD-flow-scripts), `make logic` (the controller's self-checking bench around the model), `make sweep` (long runs of the model at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv, and the offset histogram) and `make curves CORNER=...` (the loops, thd and cm benches and the curves in doc/curves/, then the offset histogram from the sweep's CSV `SWEEP_OFFSETS`, by default doc/sweep_offsets.csv; `make bench-curves` and `make offset-histogram` draw each part alone).
+`make tb` builds the netlists and the controller's library and runs the whole circuit at one corner (`make tb CORNER=ss_1v62_95`): enable, an interrupted calibration, a full calibration, clock stop and a 1.0 Vpp 10 kHz tone. Its calibrations run at the cal bench's solver settings, with the inputs held 2 mV apart until the tone, and it prints the input offset that the full calibration leaves (offset_uv, more than 450 uV is a function error), the supply power, the tone's gain and the count of function errors. `make test` runs the project's own tests and `signoff run` on every configuration in signoff/. Further targets: `make mc CORNER=...` (offset before and after trim, output common-mode error and conversion gain over fixed-seed mismatch samples), `make loops CORNER=...` (loop gain, unity-gain frequency and phase margin of both loops), `make layout` (the drawn core, its own sign-off, and the gain, thd, noise and loops benches on its extracted netlist at `CORNER`), `make picture` (layout/sda_core.png from the GDS), `make reset` (the controller's reset test), `make flow` (the controller through OpenROAD-flow-scripts), `make logic` (the controller's self-checking bench around the model), `make sweep` (long runs of the model at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv, and the offset histogram) and `make curves CORNER=...` (the loops, thd and cm benches and the curves in doc/curves/, then the offset histogram from the sweep's CSV `SWEEP_OFFSETS`, by default doc/sweep_offsets.csv; `make bench-curves` and `make offset-histogram` draw each part alone).
 
 The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, xschem, Magic (which draws the core), OpenROAD, Yosys, KLayout and OpenROAD-flow-scripts under FLOW_HOME (default /opt/orfs/flow), python3 with pytest, numpy, matplotlib and PIL, and patch (`make test` installs the distribution's packages python3-pytest, python3-numpy, python3-matplotlib, python3-pil and patch where they are missing, since the distribution's python3 is externally managed and refuses pip) and the SKY130 kit under PDK_ROOT. `make picture` also needs KLayout's Python module. signoff is a required tool: it judges the project, and only a run whose last line is SIGNOFF PASS is signed off. Open items stand in signoff/pending.
 
