@@ -389,7 +389,7 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: ../layout/sda_core.png
 
-   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``) at commit 85d6d92 of 2026-12-26, before the last change to layout/sda_core.tcl (commit b94d49f).
+   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``); drawn again on 2026-12-27 from the layout of commit e6964c5, it is the same file.
 
 Real-number model
 -----------------
