@@ -139,3 +139,6 @@ Whole-circuit calibration decided by its solver
 
 Stuck comparator unseen by the whole-circuit bench
    With the comparator stuck, every decision of both searches is the same, so the straight search ends at one rail, the swapped search at the other, and the controller loads their centre, code 256. At the nominal sample the null lies at code 255.5, so the output after done showed nothing, and a bound on the offset alone would not have caught it. The tb now holds its inputs 2 mV apart until the tone, standing in for an untrimmed offset, and meas.function counts an offset of more than 450 uV after the full calibration as a function error. With the planted fault comparator_stuck (the StrongARM's clock pin on vss) the tb reads -1927.7 uV and one function error (tb run of 2026-12-27 from 05:45 UTC on a patched copy, schematic core).
+
+Calibration time spent where no decision is made
+   In the clean-clone CI run of 771c0ac the benches took 655 CPU minutes, 106 minutes on 8 cores. Two causes lay outside the decisions. The comp bench's 20 us transient carried the extracted core, which only its noise and trim-step parts use: the bench took 906 s of CPU at tt_1v80_27, and 68 s with the transient on the decision path alone and the amplifier's figures from a deck of its own (comp bench runs of 2026-12-27 from 05:40 UTC, extracted core), with every figure the same to its printed digits. The bench clock came from a kit buf_2 whose only load was the co-simulation's input bridge, so its unloaded edges set the step after every clock edge. The clock and enable now come from 100 ohm with 1 ns transitions into the routed controller's pin capacitance. A calibration of the nominal sample at tt_1v80_27 then takes 42654 accepted and 13024 rejected time points, of which 39773 and 12547 lie in the searches, 218 accepted points a clock cycle while the StrongARM is clocked and 72 a microsecond while it is not (transient alone, runs of 2026-12-27 from 05:54 UTC, schematic core). The pin capacitance costs 5000 of the points, because the RC of the source and the pin is a state that the truncation-error control follows through every ramp corner: without it the same run takes 37366 accepted points, and with a 19.2 kOhm source that makes the edge, or a clock of smooth tanh edges with no breakpoints, 47348 and 51930. Raising the transient iteration limit itl4 from 10 to 40 or 100 changes no count, so no rejected point comes from a Newton iteration that ran out: they are rejections of the truncation-error control, mostly at the StrongARM's clock edges and regeneration, where the decisions are made, and no tolerance is loosened there.
