@@ -22,7 +22,7 @@ VARIANTS = {
     "tighter": lambda deck: OPTIONS.sub(".options reltol=1e-6 abstol=1e-14 vntol=1e-8 chgtol=1e-17 klu", deck, count=1),
     "half step": lambda deck: TRAN.sub(r".tran 100n \1 0 0.5u", deck, count=1),
 }
-# where the tighter run's transient stops before done, the charge and voltage tolerances alone are tightened
+# where the tighter run stops before done or ends at another code, the charge and voltage tolerances alone are tightened
 RETRY = ("tighter charge", lambda deck: OPTIONS.sub(".options reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-17 klu", deck, count=1))
 FIGURES = re.compile(r"(?m)^(code|offset_uv) = (\S+)$")
 CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)$")
@@ -90,8 +90,12 @@ def main():
         started = datetime.datetime.fromtimestamp(min(path.stat().st_mtime for path in commands), datetime.timezone.utc)
     # the decks are those of the bench's runs, so the commit is theirs
     tree = options.bench.resolve() if options.bench else ROOT
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=tree, capture_output=True, text=True).stdout.strip()
+    # reused runs are of the last commit that changed what their decks are built from
+    revision = ["git", "log", "-1", "--format=%h", "--", "bench", "spice", "sch", "rtl", "meas", "signoff"]
+    commit = subprocess.run(revision if options.reuse else ["git", "rev-parse", "--short", "HEAD"], cwd=tree,
+                            capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *revision[5:]], cwd=tree,
+                           capture_output=True, text=True).stdout.strip()
     deck = (ROOT / "bench/cal.sp").read_text()
     settings = OPTIONS.search(deck)[0] + ", " + TRAN.search(deck)[0] + ", " + " ".join(re.findall(r"(?m)^set xtrtol=\S+$", deck))
 
@@ -128,12 +132,13 @@ def main():
             for key, name, future in runs:
                 rows[key][name] = future.result()
         for key, source in sources:
-            if rows[key]["tighter"][0] is None:
+            if rows[key]["tighter"][0] != rows[key]["bench"][0]:
                 rows[key][RETRY[0]] = (figures(ROOT / "build/solver" / RETRY[0].replace(" ", "_") / source.name) if options.reuse
                                        else variant(source, *RETRY))
 
     names = ["bench", *VARIANTS, RETRY[0]]
-    moved = sum(len({result[0] for result in rows[key].values() if result[0] is not None}) > 1 for key in rows)
+    shifted = [key for key in rows if len({result[0] for result in rows[key].values() if result[0] is not None}) > 1]
+    moved = len(shifted)
     missing = [f"{corner} sample {sample}" for (corner, sample), row in rows.items()
                if all(row.get(name, (None,))[0] is None for name in ("tighter", RETRY[0]))]
     lines = ["Solver settings of the calibration", "==================================", "",
@@ -146,12 +151,15 @@ def main():
              "with every core busy (the bench's own runs 12 at once on 8 cores, the others 8 at once). The offset comes from operating points with the code held, which run at the same "
              "settings as the transient; where any operating point of a run fell back to a transient one, its offset "
              "is not given ('fell back'), and only its code is compared. A run whose operating points took minutes each in "
-             "that fallback was stopped once its transient had written the final code, so it has no CPU figure ('stopped')."
+             "that fallback was stopped once its transient had written the final code, so it has no CPU figure ('stopped'). "
+             "Where the tighter run's transient stopped before done ('stopped early') or ended at another code, the same "
+             "sample was run again with reltol 1e-5 and abstol 1e-14, vntol 1e-9 and chgtol 1e-17 (tighter charge); "
+             "elsewhere that run was not made. Those runs were made after the others, beside other work, so their CPU "
+             "minutes are not comparable with the others'."
              + (f" The bench's own runs are those of {options.bench}, a signoff run with every core busy, so their CPU"
                 " minutes are not comparable with the others'." if options.bench else ""),
-             " Where the tighter run's transient stopped before done ('stopped early'), the same sample was run again "
-             "with reltol 1e-5 and abstol 1e-14, vntol 1e-9 and chgtol 1e-17 (tighter charge); elsewhere that run was not made.",
-             "", f"The final code moved at {moved} of {len(rows)} samples."
+             "", f"The final code moved at {moved} of {len(rows)} samples"
+             + (": " + ", ".join(f"{corner} sample {sample}" for corner, sample in shifted) if shifted else "") + "."
              + (f" No tighter run reached done at {', '.join(missing)}." if missing else ""), "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Sample"]

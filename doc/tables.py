@@ -26,7 +26,7 @@ SCHEMATIC_ROWS = {"output_cm", "summing_loop_margin", "offset", "untrimmed_offse
 
 
 # the sources are kept here by hand, beside the benches, and not read from the runs' netlists
-OTHER_SOURCES = {"core_area": "layout", "model_agreement": "model and schematic",
+OTHER_SOURCES = {"core_area": "layout", "model_agreement": "model and schematic", "model_trim_step": "model and schematic",
                  "logic_bench": "RTL and model", "logic_reset": "RTL", "flow_setup": "routed logic",
                  "flow_hold": "routed logic", "flow_violations": "routed logic"}
 
