@@ -25,31 +25,31 @@ VARIANTS = {
 # where the tighter run stops before done or ends at another code, the charge and voltage tolerances alone are tightened
 RETRY = ("tighter charge", lambda deck: OPTIONS.sub(".options reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-17 klu", deck, count=1))
 FIGURES = re.compile(r"(?m)^(code|offset_uv) = (\S+)$")
-CPU = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)$")
+ELAPSED = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)$")
 FALLBACK = "Transient op started"
 
 
 def figures(folder):
-    """(code, offset in uV or None, CPU minutes or None) of one run folder of the cal bench.
+    """(code, offset in uV or None, minutes or None) of one run folder of the cal bench.
 
     The code is the transient's. The offset comes from the held-code operating points, so it is None where any
     operating point of the run fell back to a transient one or the measure found no offset.
     """
     found = dict(FIGURES.findall((folder / "post.log").read_text()))
     log = (folder / "run.log").read_text(errors="replace")
-    cpu = CPU.findall(log)
+    elapsed = ELAPSED.findall(log)
     lines = (folder / "cal.txt").read_text().split("\n")
     if lines[0].split() != ["done", "untrimmed", "middle", "code"] or len(lines[1].split()) != 4:
         raise RuntimeError(f"{folder} holds no code")
     # done_time keeps the deck's 1 where the transient stopped before done
     if float(lines[1].split()[0]) >= 1:
-        return None, None, float(cpu[-1]) / 60 if cpu else None
+        return None, None, float(elapsed[-1]) / 60 if elapsed else None
     code = float(lines[1].split()[3])
     if "code" in found and float(found["code"]) != code:
         raise RuntimeError(f"{folder}: the measure's code differs from cal.txt's")
     offset = float(found["offset_uv"]) if "offset_uv" in found and FALLBACK not in log else None
-    # a run stopped after its transient prints no CPU time
-    return code, offset, float(cpu[-1]) / 60 if cpu else None
+    # a run stopped after its transient prints no analysis time
+    return code, offset, float(elapsed[-1]) / 60 if elapsed else None
 
 
 def variant(source, name, change):
@@ -147,33 +147,34 @@ def main():
              "Each sample of the cal bench at two corners (core from its schematic leaves) was calibrated at the bench's own "
              f"settings ({settings}), again with every tolerance tightened (reltol 1e-6, abstol 1e-14, vntol 1e-8, "
              "chgtol 1e-17) and again with the maximum step halved to 0.5 us. The figures are the final code and the offset "
-             "row's figure (the worst of 0.4, 0.5 and 0.6 V input common mode), and the CPU minutes of ngspice's analyses, "
+             "row's figure (the worst of 0.4, 0.5 and 0.6 V input common mode), and the minutes of ngspice's analyses by its own "
+             "clock, which counts elapsed time, "
              "with every core busy (the bench's own runs 12 at once on 8 cores, the others 8 at once). The offset comes from operating points with the code held, which run at the same "
              "settings as the transient; where any operating point of a run fell back to a transient one, its offset "
              "is not given ('fell back'), and only its code is compared. A run whose operating points took minutes each in "
-             "that fallback was stopped once its transient had written the final code, so it has no CPU figure ('stopped'). "
+             "that fallback was stopped once its transient had written the final code, so it has no time ('stopped'). "
              "Where the tighter run's transient stopped before done ('stopped early') or ended at another code, the same "
              "sample was run again with reltol 1e-5 and abstol 1e-14, vntol 1e-9 and chgtol 1e-17 (tighter charge); "
-             "elsewhere that run was not made. Those runs were made after the others, beside other work, so their CPU "
+             "elsewhere that run was not made. Those runs were made after the others, beside other work, so their "
              "minutes are not comparable with the others'."
-             + (f" The bench's own runs are those of {options.bench}, a signoff run with every core busy, so their CPU"
+             + (f" The bench's own runs are those of {options.bench}, a signoff run with every core busy, so their"
                 " minutes are not comparable with the others'." if options.bench else ""),
              "", f"The final code moved at {moved} of {len(rows)} samples"
              + (": " + ", ".join(f"{corner} sample {sample}" for corner, sample in shifted) if shifted else "") + "."
              + (f" No tighter run reached done at {', '.join(missing)}." if missing else ""), "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Sample"]
-    lines += [f"     - {name.capitalize()}: code, offset (uV), CPU (min)" for name in names]
+    lines += [f"     - {name.capitalize()}: code, offset (uV), minutes" for name in names]
     for (corner, sample), result in rows.items():
         lines += [f"   * - {corner}", f"     - {sample}"]
         for name in names:
             if name not in result:
                 lines.append("     - not run")
                 continue
-            code, offset, cpu = result[name]
+            code, offset, minutes = result[name]
             figure = "no offset" if code is None else "fell back" if offset is None else f"{offset:.1f}"
             lines.append("     - " + ("stopped early" if code is None else f"{code:g}") + f", {figure}, "
-                         + ("stopped" if cpu is None else f"{cpu:.1f}"))
+                         + ("stopped" if minutes is None else f"{minutes:.1f}"))
     options.report.write_text("\n".join(lines) + "\n")
     print(f"doc/solver.py: wrote {options.report}; the code moved at {moved} of {len(rows)} samples")
 
