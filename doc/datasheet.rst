@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-26, started at 20:28 UTC on commit 771c0ac, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-27, started at 07:55 UTC on commit 86e11ef, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -104,8 +104,8 @@ The table gives every row of the specification and the project's own rows from t
      - schematic
    * - offset
      - at most 250
-     - 89.16 uV
-     - ss_1v62_95 sample 4
+     - 93.103 uV
+     - ss_1v62_m40 sample 5
      - met
      - schematic
    * - trim_span
@@ -212,8 +212,8 @@ The table gives every row of the specification and the project's own rows from t
      - routed logic
    * - offset_held
      - at most 250
-     - 119.73 uV
-     - ss_1v62_m40 sample 2
+     - 87.89 uV
+     - tt_1v80_27 sample 4
      - met
      - schematic
    * - summing_loop_margin
@@ -228,6 +228,12 @@ The table gives every row of the specification and the project's own rows from t
      - ss_1v62_95
      - met
      - extracted core
+   * - model_trim_step
+     - at most 190
+     - 142.1 uV
+     - tt_1v80_27
+     - met
+     - model and schematic
    * - decision_noise
      - at most 0.6
      - 0.4882 steps
@@ -242,7 +248,7 @@ The table gives every row of the specification and the project's own rows from t
      - extracted core
    * - untrimmed_offset
      - no limit
-     - 1046.3 uV
+     - 2904.2 uV
      - tt_1v80_27 sample 1
      - stretch, measured
      - schematic
@@ -283,7 +289,7 @@ The table gives every row of the specification and the project's own rows from t
      - stretch, measured
      - layout
 
-Every row is met at every corner. The offset after calibration is 6.5 to 89.2 uV over the 24 samples of the four corners, and 6.4 to 119.7 uV with the code held after 5 K and 0.1 V of drift. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -66.0 to -36.1 dB.
+Every row is met at every corner. The offset after calibration is 6.2 to 93.1 uV over the 24 samples of the four corners, and 6.6 to 87.9 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -44.7 to +66.8 uV by its full calibration at the nominal sample of the four corners. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -66.0 to -36.1 dB.
 
 Statistics
 ----------
@@ -300,7 +306,7 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - Mean (dB)
      - Sigma (dB)
      - Worst (dB)
-   * - CI run, 2026-12-26 20:28 UTC (conversion bench)
+   * - CI run, 2026-12-27 07:55 UTC (conversion bench)
      - extracted core
      - tt_1v80_27
      - 16
@@ -365,15 +371,15 @@ The drawn core, sda_core (the OTA, the common-mode loop and the resistors), meas
 Curves
 ------
 
-The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves come from ``make curves CORNER=tt_1v80_27``, run on 2026-12-26 from 06:16 to 06:20 UTC, and each title names its corner and source.
+The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves were drawn from the tt_1v80_27 run folders of the loops, thd and cm benches of the CI run above (``python3 -m doc.curves --loops RUN/spec/loops/tt_1v80_27 --thd RUN/spec/thd/tt_1v80_27_vicm_0.4 --cm RUN/spec/cm/tt_1v80_27_sample_*``, the command that ``make bench-curves`` runs on runs of its own), and each title names its corner and source.
 
 .. figure:: curves/dm_loop.png
 
-   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.13 MHz, phase margin 69.1 degrees.
+   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 1.00 MHz, phase margin 84.6 degrees.
 
 .. figure:: curves/cm_loop.png
 
-   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 3.73 MHz, phase margin 68.6 degrees.
+   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.34 MHz, phase margin 79.0 degrees.
 
 .. figure:: curves/spectrum.png
 
@@ -439,4 +445,4 @@ Both targets are 0 while bias_en is low. t_i and bin_j are the controller's ther
 
 The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The StrongARM's offset and noise come from a copy in the comparator bench's fixture, so at a mismatch sample they are that copy's draw, not those of the comparator in the calibrated circuit. The model_agreement row runs at the nominal sample of each corner. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
 
-In the CI run of 2026-12-26 at 20:28 UTC the model's code and the transistor calibration's agreed exactly at all four corners (code 255.5, with the half-step cell). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27, in the run of 06:48 UTC), which is the half-step code. The mean trim step that the model takes from its cells is 125.8 to 150.3 uV over the corners in the run of 20:28 UTC.
+In the CI run of 2026-12-27 at 07:55 UTC the model's code and the transistor calibration's agreed exactly at all four corners (code 255.5, with the half-step cell). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27, in the run of 06:48 UTC), which is the half-step code. The mean trim step that the model takes from its cells is 125.8 to 150.3 uV over the corners in the same run, and the row model_trim_step holds it at tt_1v80_27 (142.1 uV, at most the offset budget's 190 uV), so that a circuit fault in the trim DAC moves a figure of the model: the planted fault dac_unit_length_model gives 269.6 uV there.
