@@ -25,14 +25,14 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-26 started at 20:28 UTC on commit 771c0ac (`.ci/run` under env -i with an empty HOME and this machine's PATH, on which pyenv's python3 stands ahead of the distribution's), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml and signoff/sda_core.toml ended in SIGNOFF PASS, and all 26 rows of signoff/sokdiagamp.toml were met. Its one failure was the planted fault bias_startup_open: with the patch the startup measure exited with an error, which signoff reads as no value rather than as a row that went from pass to fail. meas.settle now gives a signal that has not settled the whole record after the enable as a lower bound (commit 4bc34ad, doc/failures.rst); the circuits and every other bench are the same in that commit. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-27 started at 07:55 UTC on commit 86e11ef (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 27 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught. The commits after 86e11ef change only documents, doc/solver.py and doc/tables.py. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | tt_1v80_27 | met | schematic |
 | function | at most 0 | 0 | tt_1v80_27 | met | schematic |
 | power | at most 300 | 275.693 uW | tt_1v80_27 | met | schematic |
-| offset | at most 250 | 89.16 uV | ss_1v62_95 sample 4 | met | schematic |
+| offset | at most 250 | 93.103 uV | ss_1v62_m40 sample 5 | met | schematic |
 | trim_span | at least 24 | 31.443 mV | ff_1v98_m40 | met | extracted core |
 | trim_monotonic | at least 0 | 0.59019 LSB | ff_1v98_m40 sample 4 | met | schematic |
 | comparator_noise | at most 1 | 0.1504 steps | ff_1v98_m40 | met | extracted core |
@@ -50,12 +50,13 @@ The figures below are the worst of each row in the clean-clone CI run of 2026-12
 | flow_setup | at least 0 | 192.24 ns | tt_1v80_27 | met | routed logic |
 | flow_hold | at least 0 | 0.192 ns | tt_1v80_27 | met | routed logic |
 | flow_violations | at most 0 | 0 | tt_1v80_27 | met | routed logic |
-| offset_held | at most 250 | 119.73 uV | ss_1v62_m40 sample 2 | met | schematic |
+| offset_held | at most 250 | 87.89 uV | tt_1v80_27 sample 4 | met | schematic |
 | summing_loop_margin | at least 55 | 62.37 deg | ff_1v98_m40 | met | schematic |
 | trim_step | at most 190 | 149.15 uV | ss_1v62_95 | met | extracted core |
+| model_trim_step | at most 190 | 142.1 uV | tt_1v80_27 | met | model and schematic |
 | decision_noise | at most 0.6 | 0.4882 steps | ss_1v62_95 | met | extracted core |
 | lowpass_settling | at most 0.5 | 0.245536 steps | ss_1v62_95 | met | extracted core |
-| untrimmed_offset | no limit | 1046.3 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
+| untrimmed_offset | no limit | 2904.2 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
 | thd_stretch | at most -70 | -80.5178 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
 | noise_stretch | at most 130 | 171.68 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
 | conversion_mean | no limit | -46.89659 dB | tt_1v80_27, mean of 16 samples | stretch, measured | extracted core |
@@ -63,32 +64,66 @@ The figures below are the worst of each row in the clean-clone CI run of 2026-12
 | conversion_worst | no limit | -43.2707 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
 | core_area | no limit | 247524.5 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-The offset row's 24 values lie between 6.5 and 89.2 uV, and offset_held's between 6.4 and 119.7 uV.
+The offset row's 24 values lie between 6.2 and 93.1 uV, and offset_held's between 6.6 and 87.9 uV. The bench clock now comes from 100 ohm into the routed controller's pin capacitance in place of a kit buffer, which changes the order in which ngspice draws the mismatch of every device after it, so every sample's figures moved from the earlier runs (the untrimmed offsets now lie between 0.84 and 3.90 mV). The tb's full calibration leaves -44.7, +66.8, +46.6 and -16.9 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb.offset_uv, nominal sample, with its inputs held 2 mV apart).
 
 ## CI time
 
-The CI run above took 106 minutes on this machine (8 cores of a 2.0 GHz Xeon): 3 minutes to install, build and run the unit tests and controller checks, 1 for signoff/crossings.toml, 3 for signoff/sda_core.toml, 91.5 for the benches of signoff/sokdiagamp.toml and 7.5 for its planted faults. That is over the issue's aim of 75 minutes on 8 cores and the specification's 30 (signoff/pending, ci_time). The calibrations are over half of it. CPU minutes of each bench, from `python3 doc/tables.py cpu RUN` (each run is one single-threaded ngspice or script, so its wall time with no more runs than cores is its CPU time):
+The CI run above took 57 minutes on this machine (8 cores of an AMD EPYC): about 3 minutes to install, build and run the unit tests and controller checks, 1 for signoff/crossings.toml, 1 for signoff/sda_core.toml, 43 for the benches of signoff/sokdiagamp.toml and 10 for its planted faults. A run at nice 19 of one sample of the solver record ran beside it and got about 18 CPU minutes, most of them during the faults. The CI budget of sokdiagamp architecture (section Budgets) is at most 400 CPU minutes of benches and 70 minutes on 8 cores with the tb converged; the specification aims at 30 minutes (signoff/pending, ci_time). CPU minutes of each bench, from `python3 doc/tables.py cpu RUN` (each run is one single-threaded ngspice or script, so its wall time with no more runs than cores is its CPU time):
 
 | Bench | ff_1v98_m40 | ss_1v62_95 | ss_1v62_m40 | tt_1v80_27 | Total |
 |---|---|---|---|---|---|
-| cal | 90.97 (6 runs) | 77.14 (6 runs) | 80.95 (6 runs) | 97.82 (6 runs) | 346.87 |
-| cm | 4.67 (8 runs) | 4.67 (8 runs) | 5.23 (8 runs) | 4.50 (8 runs) | 19.08 |
-| comp | 23.24 | 19.46 | 22.29 | 21.15 | 86.13 |
-| conversion |  |  |  | 3.67 (16 runs) | 3.67 |
-| dac | 3.83 (8 runs) | 6.92 (8 runs) | 5.22 (8 runs) | 6.85 (8 runs) | 22.83 |
-| flow |  |  |  | 5.84 | 5.84 |
-| gain | 1.31 (2 runs) | 0.91 (2 runs) | 2.04 (2 runs) | 1.88 (2 runs) | 6.14 |
-| logic |  |  |  | 0.56 | 0.56 |
-| loops | 4.99 (3 runs) | 4.82 (3 runs) | 5.36 (3 runs) | 4.58 (3 runs) | 19.75 |
-| model | 19.79 | 17.53 | 19.53 | 19.15 | 76.00 |
-| noise | 1.38 | 1.09 | 1.91 | 1.09 | 5.47 |
+| cal | 42.01 (6 runs) | 41.96 (6 runs) | 45.54 (6 runs) | 47.32 (6 runs) | 176.83 |
+| cm | 1.70 (8 runs) | 1.33 (8 runs) | 1.69 (8 runs) | 1.43 (8 runs) | 6.15 |
+| comp | 0.90 | 0.86 | 0.94 | 0.90 | 3.60 |
+| conversion |  |  |  | 1.93 (16 runs) | 1.93 |
+| dac | 1.47 (8 runs) | 3.42 (8 runs) | 1.98 (8 runs) | 3.89 (8 runs) | 10.76 |
+| flow |  |  |  | 3.08 | 3.08 |
+| gain | 0.55 (2 runs) | 0.33 (2 runs) | 0.75 (2 runs) | 0.76 (2 runs) | 2.38 |
+| logic |  |  |  | 0.31 | 0.31 |
+| loops | 2.11 (3 runs) | 2.15 (3 runs) | 1.98 (3 runs) | 2.00 (3 runs) | 8.25 |
+| model | 9.30 | 7.86 | 8.99 | 8.75 | 34.91 |
+| noise | 0.47 | 0.39 | 0.59 | 0.47 | 1.92 |
 | reset |  |  |  | 0.00 | 0.00 |
-| startup | 3.91 | 3.82 | 3.99 | 4.02 | 15.75 |
-| tb | 5.78 | 4.96 | 4.78 | 4.93 | 20.46 |
-| thd | 7.24 (2 runs) | 5.13 (2 runs) | 6.97 (2 runs) | 5.40 (2 runs) | 24.73 |
-| trim | 0.55 | 0.14 | 0.56 | 0.36 | 1.60 |
-| all |  |  |  |  | 654.9 |
+| startup | 2.11 | 1.73 | 1.94 | 2.03 | 7.82 |
+| tb | 9.46 | 7.92 | 8.87 | 9.46 | 35.71 |
+| thd | 4.12 (2 runs) | 3.03 (2 runs) | 3.58 (2 runs) | 3.19 (2 runs) | 13.93 |
+| trim | 0.47 | 0.12 | 0.39 | 0.37 | 1.35 |
+| all |  |  |  |  | 308.9 |
 
+The planted faults, from `python3 doc/tables.py faults RUN`: the benches and corners that each reruns, their minutes, and the fault's whole time with its patch and build (faults run side by side):
+
+| Fault | Reruns | CPU minutes of its benches | Whole minutes, with its build |
+|---|---|---|---|
+| average_rounded_down | logic at tt_1v80_27 | 0.32 | 0.34 |
+| bias_startup_open | startup at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 18.06 | 9.20 |
+| comparator_stuck | tb at tt_1v80_27 | 4.58 | 4.60 |
+| dac_unit_length | trim at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 2.67 | 1.50 |
+| dac_unit_length_model | model at tt_1v80_27 | 9.77 | 9.95 |
+| rin_drawn_length | gain at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 8.13 | 4.62 |
+
+Against the CI run of 771c0ac (655 CPU minutes and 106 minutes on 8 cores of a 2.0 GHz Xeon), two changes cut the time. The comp bench's transient carries the lowpass, swap and StrongARM alone, and the amplifier's noise and trim step come from a deck of the extracted core. The bench clock and enable come from 100 ohm with 1 ns transitions into the routed controller's pin capacitance, in place of kit buffers that drove only the co-simulation's input bridge. The tb, which now calibrates at the cal bench's settings, and the model bench's calibration share that fixture. Where a calibration's time points lie and why a quarter of them are rejected is in doc/failures.rst (Calibration time spent where no decision is made).
+
+This machine is not that of the run of 771c0ac, so the benches of 6f3be8b, the commit before these changes, were run on it with `signoff run signoff/sokdiagamp.toml --only spec` on a clean clone, from 08:55 to 09:56 UTC on 2026-12-27, alone on its 8 cores. They took 444.2 CPU minutes and 61 minutes, against 308.9 CPU minutes and 43 minutes for the same benches of 86e11ef, whose tb now calibrates at the converged settings (35.7 CPU minutes against 15.4). CPU minutes of each bench, counted as above:
+
+| Bench | 6f3be8b | 86e11ef (the CI run above) |
+|---|---|---|
+| cal | 251.80 | 176.83 |
+| cm | 7.64 | 6.15 |
+| comp | 56.17 | 3.60 |
+| conversion | 2.23 | 1.93 |
+| dac | 12.69 | 10.76 |
+| flow | 2.95 | 3.08 |
+| gain | 3.71 | 2.38 |
+| logic | 0.30 | 0.31 |
+| loops | 9.23 | 8.25 |
+| model | 46.76 | 34.91 |
+| noise | 3.34 | 1.92 |
+| reset | 0.00 | 0.00 |
+| startup | 12.35 | 7.82 |
+| tb | 15.38 | 35.71 |
+| thd | 18.54 | 13.93 |
+| trim | 1.05 | 1.35 |
+| all | 444.2 | 308.9 |
 
 ## Offset budget
 
@@ -98,11 +133,11 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 |---|---|---|---|
 | Quantisation | Both searches keep the largest code below their crossing, and the controller loads the centre of the two at half-step resolution, so the residual lies within half a trim step either way. | Half of a 123.3 to 149.2 uV step: 62 to 75 uV. The model's residual over the trim span with noise off lies between -0.503 and +0.509 step, with a mean within 0.01 step of zero. | trim bench in the CI run above (extracted core); `make sweep` of 2026-12-26 from 16:53 UTC (model) |
 | Input common mode | Side-to-side mismatch of Rin, Rg and Rf turns the 0.1 V between the calibration's common mode and 0.4 or 0.6 V into offset. | 12.9 uV sigma per 0.1 V, 38.7 uV at 3 sigma (22.1 and 66.2 uV with the kit's reference mismatch coefficients) | `make cm-term` of 2026-12-26 (schematic) |
-| Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | 0.421 to 0.488 step rms a decision over the four corners behind the 0.8 us lowpass (extracted core), 0.12 to 0.15 step of it the StrongARM's own | comp bench runs of 2026-12-26 from 19:49 and 20:08 UTC; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`, run with the earlier 0.5 us lowpass) |
-| Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | offset_held 119.7 uV at worst, against 67.3 uV without drift for the same sample (ss_1v62_m40 sample 2) | cal bench in the CI run above (schematic core) |
+| Decision noise | The amplifier's noise through the lowpass and the StrongARM's own noise in each decision, reduced by the majority of 7 and the average of two searches. | 0.421 to 0.488 step rms a decision over the four corners behind the 0.87 us lowpass (extracted core), 0.12 to 0.15 step of it the StrongARM's own | comp bench in the CI run above; the model's spread with noise, 42.1 to 49.1 uV sigma at 0.5 V (`make sweep`, run with the earlier 0.5 us lowpass) |
+| Drift | A code held 5 K and 0.1 V away from the calibration's temperature and supply. | offset_held 87.9 uV at worst, against 59.6 uV without drift for the same sample (tt_1v80_27 sample 4) | cal bench in the CI run above (schematic core) |
 | DAC steps | The local steps between the two searches' codes and the half-step cell's weight. | Smallest step 0.59 LSB over 32 samples; half-step cell 0.49 to 0.51 LSB at tt_1v80_27 | dac bench in the CI run above (schematic core) |
-| Solver | A decision inside the solver's tolerance moves the final code. | At ss_1v62_m40 sample 5 the code was 228.5 at the bench's settings and at reltol 1e-5 with trtol 1; the comparison at every sample of two corners is not recorded yet | runs of 2026-12-26 in doc/failures.rst |
-| All | | The cal bench's offset over 0.4, 0.5 and 0.6 V: 6.5 to 89.2 uV over 24 samples at the four corners | cal bench in the CI run above (schematic core) |
+| Solver | A decision inside the solver's tolerance moves the final code. | Over the 12 samples of tt_1v80_27 and ss_1v62_m40, halving the maximum step moved no final code. Tighter tolerances moved one: ss_1v62_m40 sample 5 ends at 227 at reltol 1e-6 and at reltol 1e-5 with abstol 1e-14, vntol 1e-9 and chgtol 1e-17, against 227.5 at the bench's settings, half a step, with 54.5 against 93.1 uV. The bench's codes in CI are those of the record's own bench runs. | doc/solver.rst (doc/solver.py, runs of 2026-12-27 from 06:39 UTC, schematic core) |
+| All | | The cal bench's offset over 0.4, 0.5 and 0.6 V: 6.2 to 93.1 uV over 24 samples at the four corners | cal bench in the CI run above (schematic core) |
 
 ## Common-mode loop
 
@@ -159,7 +194,7 @@ The wiring capacitance of the nets that set the loops, generated by `make wire-c
 | xcmfb_sum | summing node | 55.7 | 206.5 | 262.2 |
 | shift | level-shifted node | 54.2 | 119.3 | 173.5 |
 
-The core is 6.8 times the 36308 um2 of the first drawing (its sign-off of 2026-12-25 at 19:53 UTC), because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger, and because the feedback strings are w 1.41 units of 414 and 422 um. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, comp, conversion and startup. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
+The core is 6.8 times the 36308 um2 of the first drawing (its sign-off of 2026-12-25 at 19:53 UTC), because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger, and because the feedback strings are w 1.41 units of 414 and 422 um. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, conversion and startup. The comp bench runs its decision transient on the lowpass, swap and StrongARM alone, from sources through 20 kOhm and 2 pF, and takes the amplifier's noise at the lowpass output and the trim step from a deck of the extracted core. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
@@ -227,8 +262,8 @@ The machine needs ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Veril
 | rtl/ | sda_cal and its co-simulation wrapper |
 | model/ | the real-number model sda_amp_model and model/sweep.py, which runs `make sweep` |
 | flow/ | the controller's flow script, its configuration, constraints and timing script |
-| bench/ | ngspice benches, their fixtures, the commands of the noise and model benches (with spice_run.py, which they share), the model's calibration and spectrum tops, the controller's reset and self-checking benches, and held_code.inc with the script that generates it |
+| bench/ | ngspice benches, their fixtures, the commands of the comp, noise and model benches (with spice_run.py, which they share, and the comp bench's two decks), the model's calibration and spectrum tops, the controller's reset and self-checking benches, and held_code.inc with the script that generates it |
 | meas/ | measurements that the benches' scripts run: THD, loop margins, settling, conversion gain, offset, span, comparator noise, whole-circuit function, and the coherent spectrum of the model sweep |
 | tests/ | tests of the measurements, the controller's testbench, a co-simulation case and the planted faults |
 | signoff/ | the configurations, the copy of the locked limits and the list of open items |
-| doc/ | the datasheet, design review, design failures, the mismatch and sweep records with their generators, the scripts that generate the README's tables of results and CPU minutes, and the datasheet's curves in doc/curves/ with doc/curves.py, which draws them |
+| doc/ | the datasheet, design review, design failures, the mismatch, sweep and solver records with their generators, the scripts that generate the README's tables of results, CPU minutes and planted faults, and the datasheet's curves in doc/curves/ with doc/curves.py, which draws them |
