@@ -144,4 +144,4 @@ Calibration time spent where no decision is made
    In the clean-clone CI run of 771c0ac the benches took 655 CPU minutes, 106 minutes on 8 cores. Two causes lay outside the decisions. The comp bench's 20 us transient carried the extracted core, which only its noise and trim-step parts use: the bench took 906 s of CPU at tt_1v80_27, and 68 s with the transient on the decision path alone and the amplifier's figures from a deck of its own (comp bench runs of 2026-12-27 from 05:40 UTC, extracted core), with every figure the same to its printed digits. The bench clock came from a kit buf_2 whose only load was the co-simulation's input bridge, so its unloaded edges set the step after every clock edge. The clock and enable now come from 100 ohm with 1 ns transitions into the routed controller's pin capacitance. A calibration of the nominal sample at tt_1v80_27 then takes 42654 accepted and 13024 rejected time points, of which 39773 and 12547 lie in the searches, 218 accepted points a clock cycle while the StrongARM is clocked and 72 a microsecond while it is not (transient alone, runs of 2026-12-27 from 05:54 UTC, schematic core). The pin capacitance costs 5000 of the points, because the RC of the source and the pin is a state that the truncation-error control follows through every ramp corner: without it the same run takes 37366 accepted points, and with a 19.2 kOhm source that makes the edge, or a clock of smooth tanh edges with no breakpoints, 47348 and 51930. Raising the transient iteration limit itl4 from 10 to 40 or 100 changes no count, so no rejected point comes from a Newton iteration that ran out: they are rejections of the truncation-error control, mostly at the StrongARM's clock edges and regeneration, where the decisions are made, and no tolerance is loosened there.
 
 Final code half a step off at ss_1v62_m40 sample 5
-   The solver record (doc/solver.rst, runs of 2026-12-27 from 06:39 UTC, schematic core) calibrated every sample of tt_1v80_27 and ss_1v62_m40 at the bench's settings, with tighter tolerances and with half the maximum step. Eleven samples kept their codes under every change. ss_1v62_m40 sample 5, the sample that decided inside the solver's tolerance before, ends at 227 at reltol 1e-6 and again at reltol 1e-5 with abstol 1e-14, vntol 1e-9 and chgtol 1e-17, against 227.5 at the bench's reltol 1e-5, so one decision of that sample still lies within the bench's tolerance. Both figures meet the offset row (54.5 and 93.1 uV). reltol 1e-6 is no setting for the bench: its operating points fell back to transient ones, and at tt_1v80_27 sample 2 the transient stopped at 7.5 us with a time step too small. The charge tolerances at reltol 1e-5 took 16.4 minutes at tt_1v80_27 sample 2 against 12.5 at the bench's settings with more runs at once, so they would add about a third to the 24 calibrations of CI. Not mended yet; the item stays in signoff/pending.
+   The solver record (doc/solver.rst, runs of 2026-12-27 from 06:39 UTC, schematic core) calibrated every sample of tt_1v80_27 and ss_1v62_m40 at the bench's settings, with tighter tolerances and with half the maximum step. Eleven samples kept their codes under every change. ss_1v62_m40 sample 5, the sample that decided inside the solver's tolerance before, ends at 227 at reltol 1e-6 and again at reltol 1e-5 with abstol 1e-14, vntol 1e-9 and chgtol 1e-17, against 227.5 at the bench's reltol 1e-5, so one decision of that sample still lies within the bench's tolerance. Both figures meet the offset row (54.5 and 93.1 uV). reltol 1e-6 is no setting for the bench: its operating points fell back to transient ones, and at tt_1v80_27 sample 2 the transient stopped at 7.5 us with a time step too small. The charge tolerances at reltol 1e-5 took 16.4 elapsed minutes at tt_1v80_27 sample 2 against 12.5 at the bench's settings, two runs made beside different numbers of other runs, so the cost of those tolerances in the 24 calibrations of CI is only estimated, at about a third more, and was not measured. Not mended yet; the item stays in signoff/pending.
