@@ -21,8 +21,9 @@ import sys
 
 ITEM = re.compile(r"^(?P<figure>.+?) \((?P<limit>(?:at (?:least|most)|no limit)[^)]*)\) at (?P<where>[^;]+)")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed)(?: on the [^:]+)?: (?P<rest>.*)$")
-SCHEMATIC_ROWS = {"output_cm", "summing_loop_margin", "offset", "untrimmed_offset", "offset_held",
-                  "function_typical", "function", "power", "trim_monotonic"}
+SCHEMATIC_ROWS = {"output_cm", "output_cm_input_range", "output_cm_input_range_3sigma", "summing_loop_margin",
+                  "offset", "untrimmed_offset", "offset_held", "function_typical", "function", "power",
+                  "trim_monotonic"}
 
 
 # the sources are kept here by hand, beside the benches, and not read from the runs' netlists
