@@ -10,7 +10,7 @@ import corner_run
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench/cm_terms.sp"
 NUMBER = corner_run.NUMBER
-DEVICE = re.compile(rf"(?m)^device (\S+) transfer ({NUMBER}) width ({NUMBER}) length ({NUMBER})\s*$")
+DEVICE = re.compile(rf"(?m)^device (\S+) transfer ({NUMBER}) width ({NUMBER}) length ({NUMBER}) count ({NUMBER})\s*$")
 
 
 def coefficients(text):
@@ -32,8 +32,9 @@ def cells(text):
 
 
 def devices(log):
-    """(device path, transfer in mV/mV, width and length in um) of each device that the deck stepped."""
-    found = [(path, float(transfer), float(width) * 1e6, float(length) * 1e6) for path, transfer, width, length in DEVICE.findall(log)]
+    """(device path, transfer in mV/mV, finger width and length in um, finger count) of each device that the deck stepped."""
+    found = [(path, float(transfer), float(width) * 1e6, float(length) * 1e6, int(round(float(count))))
+             for path, transfer, width, length, count in DEVICE.findall(log)]
     stepped = [line for line in log.splitlines() if line.startswith("device ")]
     if len(stepped) != len(found):
         raise ValueError(f"a device line is garbled: {next(line for line in stepped if not DEVICE.match(line))}")
@@ -45,7 +46,7 @@ def devices(log):
 def terms(found, instance_cells, coefficient):
     """Rows of the table: device, cell, size, transfer, sigma of Vth and term, with the root sum of the terms."""
     rows = []
-    for path, transfer, width, length in found:
+    for path, transfer, width, length, count in found:
         parts = path.split(".")
         if len(parts) != 4:
             raise ValueError(f"{path} is not m.INSTANCE.DEVICE.MODEL")
@@ -54,16 +55,19 @@ def terms(found, instance_cells, coefficient):
             raise ValueError(f"the kit gives no mismatch coefficient for {family}")
         if parts[1] not in instance_cells:
             raise ValueError(f"the deck has no instance {parts[1]}")
-        sigma = coefficient[family] / math.sqrt(width * length)
-        rows.append((parts[2].removeprefix("x").upper(), instance_cells[parts[1]], family, width, length, transfer, sigma, transfer * sigma))
-    return rows, math.sqrt(sum(row[7] ** 2 for row in rows))
+        if count < 1:
+            raise ValueError(f"{path} has {count} fingers")
+        sigma = coefficient[family] / math.sqrt(width * length * count)
+        rows.append((parts[2].removeprefix("x").upper(), instance_cells[parts[1]], family, count, width, length, transfer, sigma,
+                     transfer * sigma))
+    return rows, math.sqrt(sum(row[8] ** 2 for row in rows))
 
 
 def table(rows, total, corner):
-    lines = [f"| Device | Cell | Type | Size W/L (um) | Transfer at {corner} (mV/mV) | Sigma of Vth (mV) | Term at {corner} (mV) |",
+    lines = [f"| Device | Cell | Type | Fingers x W/L (um) | Transfer at {corner} (mV/mV) | Sigma of Vth (mV) | Term at {corner} (mV) |",
              "|---|---|---|---|---|---|---|"]
-    lines += [f"| {device} | {cell} | {family} | {width:g}/{length:g} | {transfer:.2f} | {sigma:.3f} | {term:.2f} |"
-              for device, cell, family, width, length, transfer, sigma, term in rows]
+    lines += [f"| {device} | {cell} | {family} | {count} x {width:g}/{length:g} | {transfer:.2f} | {sigma:.3f} | {term:.2f} |"
+              for device, cell, family, count, width, length, transfer, sigma, term in rows]
     lines.append(f"| root sum | | | | | | {total:.2f} |")
     return "\n".join(lines)
 

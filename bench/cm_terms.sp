@@ -36,16 +36,19 @@ foreach device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 m.xcmfb.xmmirror.msky130
   set delvto = "@{$device}[delvto]"
   set width_parameter = "@{$device}[w]"
   set length_parameter = "@{$device}[l]"
+  set count_parameter = "@{$device}[m]"
   let base = $delvto
   let device_width = $width_parameter
   let device_length = $length_parameter
+  let device_count = $count_parameter
   set base_value = $&base
   set width_value = $&device_width
   set length_value = $&device_length
+  set count_value = $&device_count
   alter $delvto = $&base - 1m
   op
   let transfer = ((v(outp) + v(outn)) / 2 - v(vref)) * 1e3 - $nominal
-  echo device $device transfer $&transfer width $width_value length $length_value
+  echo device $device transfer $&transfer width $width_value length $length_value count $count_value
   alter $delvto = $base_value
 end
 

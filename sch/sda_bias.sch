@@ -48,21 +48,21 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vss}
 T {vbn to its off rail} 40 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=6 W=30 nf=10}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=6 W=3 nf=1 mult=10}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l24 lab=vss}
 T {5 uA reference diode, 1 uA per square at L = 6 as every nfet source on vbn} 240 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=6 W=120 nf=40}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=6 W=3 nf=1 mult=40}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=pbranch}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l28 lab=vss}
 T {20 uA into the vbp diode, L = 6 for matching} 440 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=8 W=160 nf=40}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=8 W=4 nf=1 mult=40}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l30 lab=vbp}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l31 lab=vbp}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 -250 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=6 W=12 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=6 W=3 nf=1 mult=4}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l37 lab=vbpc}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l39 lab=vss}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 680 -250 0 0 {name=l46 lab=en}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l47 lab=vbpc}
 C {devices/lab_pin.sym} 720 -250 0 1 {name=l48 lab=vdd}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MNCBRANCH L=8 W=20 nf=5}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=MNCBRANCH L=8 W=4 nf=1 mult=5}
 C {devices/lab_pin.sym} 1020 -430 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 980 -400 0 0 {name=l50 lab=vbp}
 C {devices/lab_pin.sym} 1020 -370 0 1 {name=l51 lab=vbnc}
@@ -119,14 +119,14 @@ C {devices/lab_pin.sym} 1020 -250 0 1 {name=l60 lab=vss}
 
 
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=MPCASCODE L=1 W=26 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -250 0 0 {name=MPCASCODE L=1 W=6.5 nf=1 mult=4}
 C {devices/lab_pin.sym} 1620 -280 0 1 {name=l90 lab=vbp}
 C {devices/lab_pin.sym} 1580 -250 0 0 {name=l91 lab=vbnc}
 C {devices/lab_pin.sym} 1620 -220 0 1 {name=l92 lab=pbranch}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l93 lab=vss}
 T {cascode at the density of the OTA's nfet cascodes: MPBRANCH sees the folding-node voltage, not vbp, so the pfet currents do not follow the supply} 1640 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=60 nf=20}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=3 nf=1 mult=20}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l94 lab=startdrain}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l95 lab=vbn}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l96 lab=vss}
@@ -153,7 +153,7 @@ C {devices/lab_pin.sym} 1920 80 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l109 lab=vss}
 
 T {trim reference: a replica pair's gm times a fixed 66 mV, so I_DAC follows gm1 of the OTA pair} 4300 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MVOLTAGE_SINK L=6 W=6 nf=2}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MVOLTAGE_SINK L=6 W=3 nf=1 mult=2}
 C {devices/lab_pin.sym} 4320 1070 0 1 {name=l201 lab=voltage_sink_drain}
 C {devices/lab_pin.sym} 4280 1100 0 0 {name=l202 lab=vbn}
 C {devices/lab_pin.sym} 4320 1130 0 1 {name=l203 lab=vss}
@@ -182,37 +182,37 @@ C {devices/lab_pin.sym} 4720 870 0 1 {name=l217 lab=replica_gate}
 C {devices/lab_pin.sym} 4720 930 0 1 {name=l218 lab=vss}
 C {devices/lab_pin.sym} 4700 900 0 0 {name=l219 lab=vss}
 T {about 68 kOhm, 66 mV at tt; its 20 % fall from ss to ff sets most of the span's corner spread} 4760 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 450 0 0 {name=MREPLICA_TAIL L=8 W=20 nf=5}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 450 0 0 {name=MREPLICA_TAIL L=8 W=4 nf=1 mult=5}
 C {devices/lab_pin.sym} 5120 420 0 1 {name=l220 lab=vdd}
 C {devices/lab_pin.sym} 5080 450 0 0 {name=l221 lab=vbp}
 C {devices/lab_pin.sym} 5120 480 0 1 {name=l222 lab=replica_source}
 C {devices/lab_pin.sym} 5120 450 0 1 {name=l223 lab=vdd}
 T {about 2.5 uA, OTA tail copy at L = 8} 5140 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5100 600 0 0 {name=MREPLICA_LOW L=4 W=48 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 600 0 0 {name=MREPLICA_LOW L=4 W=12 nf=1 mult=4}
 C {devices/lab_pin.sym} 5120 570 0 1 {name=l224 lab=replica_source}
 C {devices/lab_pin.sym} 5080 600 0 0 {name=l225 lab=vss}
 C {devices/lab_pin.sym} 5120 630 0 1 {name=l226 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5120 600 0 1 {name=l227 lab=replica_source}
 T {n-well on its source as the OTA pair; at five times its density the span moves under 0.5 % in 5 K despite +500 ppm/K in RVOLTAGE} 5140 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 5500 600 0 0 {name=MREPLICA_HIGH L=4 W=48 nf=4}
+C {sky130_fd_pr/pfet_01v8.sym} 5500 600 0 0 {name=MREPLICA_HIGH L=4 W=12 nf=1 mult=4}
 C {devices/lab_pin.sym} 5520 570 0 1 {name=l228 lab=replica_source}
 C {devices/lab_pin.sym} 5480 600 0 0 {name=l229 lab=replica_gate}
 C {devices/lab_pin.sym} 5520 630 0 1 {name=l230 lab=replica_high_drain}
 C {devices/lab_pin.sym} 5520 600 0 1 {name=l231 lab=replica_source}
 T {same as the low side} 5540 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 900 0 0 {name=MLOAD_DIODE L=16 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 900 0 0 {name=MLOAD_DIODE L=16 W=4 nf=1 mult=2}
 C {devices/lab_pin.sym} 5520 870 0 1 {name=l232 lab=replica_high_drain}
 C {devices/lab_pin.sym} 5480 900 0 0 {name=l233 lab=replica_high_drain}
 C {devices/lab_pin.sym} 5520 930 0 1 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 5520 900 0 1 {name=l235 lab=vss}
 T {lvt: replica drains 0.4 V below its source} 5540 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 900 0 0 {name=MLOAD_MIRROR L=16 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 900 0 0 {name=MLOAD_MIRROR L=16 W=4 nf=1 mult=2}
 C {devices/lab_pin.sym} 5120 870 0 1 {name=l236 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5080 900 0 0 {name=l237 lab=replica_high_drain}
 C {devices/lab_pin.sym} 5120 930 0 1 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 5120 900 0 1 {name=l239 lab=vss}
 T {high-side current off the low side} 5140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 1100 0 0 {name=MDIFFERENCE_DIODE L=16 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5100 1100 0 0 {name=MDIFFERENCE_DIODE L=16 W=4 nf=1 mult=2}
 C {devices/lab_pin.sym} 5120 1070 0 1 {name=l240 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5080 1100 0 0 {name=l241 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5120 1130 0 1 {name=l242 lab=vss}
@@ -224,7 +224,7 @@ C {devices/lab_pin.sym} 5880 900 0 0 {name=l245 lab=vbnc}
 C {devices/lab_pin.sym} 5920 930 0 1 {name=l246 lab=dac_branch_drain}
 C {devices/lab_pin.sym} 5920 900 0 1 {name=l247 lab=vss}
 T {branch drain near 0.3 V at any supply} 5940 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 1100 0 0 {name=MDACBRANCH L=16 W=8 nf=2}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5900 1100 0 0 {name=MDACBRANCH L=16 W=4 nf=1 mult=2}
 C {devices/lab_pin.sym} 5920 1070 0 1 {name=l248 lab=dac_branch_drain}
 C {devices/lab_pin.sym} 5880 1100 0 0 {name=l249 lab=replica_low_drain}
 C {devices/lab_pin.sym} 5920 1130 0 1 {name=l250 lab=vss}

@@ -44,10 +44,10 @@ class Sheet:
         flip = 1 if right else 0
         self.lines.append(f"C {{devices/lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.labels} sig_type=std_logic lab={net}}}")
 
-    def fet(self, kind, name, x, y, width, length, mult, gate, drain, source, body, reason, fingers=1):
+    def fet(self, kind, name, x, y, width, length, mult, gate, drain, source, body, reason):
         model = "pfet_01v8" if kind == "p" else "nfet_01v8"
         symbol = PFET if kind == "p" else NFET
-        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} L={length} W={width} nf={fingers} mult={mult} "
+        self.lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} L={length} W={width} nf=1 mult={mult} "
                           f"model={model} spiceprefix=X {JUNCTIONS}}}")
         top, bottom = (source, drain) if kind == "p" else (drain, source)
         self.label(gate, x - 20, y, False)
@@ -86,12 +86,11 @@ def sink(sheet, x, y):
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
               f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511.5 units; same geometry so it tracks vbdac")
     sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, 1, "sink_gate", "sink_gate", "vss", "vss",
-              "one finger, 1/3 uA/um at L = 3 as every nfet source")
-    sheet.fet("n", "Msink_positive", x, y + 260, SINK_W * SINK_FINGERS, SINK_L, 1, "sink_gate", "foldp", "vss", "vss",
-              f"{SINK_FINGERS} fingers of the diode: {SINK_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %",
-              SINK_FINGERS)
-    sheet.fet("n", "Msink_negative", x, y + 380, SINK_W * SINK_FINGERS, SINK_L, 1, "sink_gate", "foldn", "vss", "vss",
-              "same as the foldp sink", SINK_FINGERS)
+              "one finger of the 2/3 unit of the folding-node sinks")
+    sheet.fet("n", "Msink_positive", x, y + 260, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldp", "vss", "vss",
+              f"{SINK_FINGERS} fingers of the diode: {SINK_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %")
+    sheet.fet("n", "Msink_negative", x, y + 380, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldn", "vss", "vss",
+              "same as the foldp sink")
 
 
 def main():

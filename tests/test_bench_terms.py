@@ -56,32 +56,36 @@ GLOBAL = """* global parameters
 + sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
 """
 LOG = """static_error_mv = 2.5
-device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 transfer 6 width 4.2e-05 length 3e-06
-device m.xota.xmtail.msky130_fd_pr__pfet_01v8 transfer -3 width 0.000288 length 8e-06
+device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 transfer 6 width 3e-06 length 3e-06 count 14
+device m.xota.xmtail.msky130_fd_pr__pfet_01v8 transfer -3 width 4e-06 length 8e-06 count 72
 restored_error_mv = 2.5
 """
 DECK = """cm_terms
 xota vdd 0 vinp vinn outp outn foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
 xcmfb vdd 0 outp outn vref cmctl vbn vbnc shift shift
 + sda_cmfb
-XMDIODE diodedrain cmctl vss vss sky130_fd_pr__nfet_01v8 L=3 W=42 nf=14
+XMDIODE diodedrain cmctl vss vss sky130_fd_pr__nfet_01v8 L=3 W=3 nf=1 mult=14 m=14
 """
 
 
 def test_mismatch_terms_of_known_devices():
     rows, total = cm_terms.terms(cm_terms.devices(LOG), cm_terms.cells(DECK), cm_terms.coefficients(GLOBAL))
     diode, tail = rows
-    assert diode[:5] == ("MDIODE", "sda_cmfb", "nfet_01v8", pytest.approx(42), pytest.approx(3))
-    assert diode[6] == pytest.approx(3.356 / math.sqrt(126))
-    assert diode[7] == pytest.approx(6 * 3.356 / math.sqrt(126))
-    assert tail[:3] == ("MTAIL", "sda_ota", "pfet_01v8")
-    assert tail[7] == pytest.approx(-3 * 5.856 / math.sqrt(288 * 8))
-    assert total == pytest.approx(math.hypot(diode[7], tail[7]))
+    assert diode[:6] == ("MDIODE", "sda_cmfb", "nfet_01v8", 14, pytest.approx(3), pytest.approx(3))
+    assert diode[7] == pytest.approx(3.356 / math.sqrt(126))
+    assert diode[8] == pytest.approx(6 * 3.356 / math.sqrt(126))
+    assert tail[:4] == ("MTAIL", "sda_ota", "pfet_01v8", 72)
+    assert tail[8] == pytest.approx(-3 * 5.856 / math.sqrt(288 * 8))
+    assert total == pytest.approx(math.hypot(diode[8], tail[8]))
 
 
 def test_garbled_or_missing_device_lines_fail():
     with pytest.raises(ValueError, match="garbled"):
         cm_terms.devices(LOG.replace("transfer -3", "transfer nan"))
+    with pytest.raises(ValueError, match="garbled"):
+        cm_terms.devices(LOG.replace(" count 72", ""))
+    with pytest.raises(ValueError, match="0 fingers"):
+        cm_terms.terms(cm_terms.devices(LOG.replace("count 72", "count 0")), cm_terms.cells(DECK), cm_terms.coefficients(GLOBAL))
     with pytest.raises(ValueError, match="no device"):
         cm_terms.devices("static_error_mv = 2.5\n")
     with pytest.raises(ValueError, match="no mismatch coefficient"):
