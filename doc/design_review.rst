@@ -171,3 +171,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - minor
      - The comment gives Rg in the file's own units: 3 parallel strings of 9 units, about 292 kOhm, rather than about 450 kOhm.
      - The comment rewritten; reading.
+   * - 41. Whole-width schematics hid the drawn core's 18 mV common-mode error (ff_1v98_m40, 0.4 V).
+     - serious
+     - Transistors described as drawn; loop ratios counted in units; reference drains near the summing node.
+     - Rows output_cm_input_range, output_cm_input_range_3sigma, output_cm_drawn, crossings.

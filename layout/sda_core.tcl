@@ -12,22 +12,28 @@ set transistors {
     MCASN    pfet    12   0.5  2   driven  vbpc    topn    vdd
     MNCP     nfet    16   1    2   drivep  vbnc    foldp   vss
     MNCN     nfet    16   1    2   driven  vbnc    foldn   vss
-    MSINKP   nfet    58.3 6    22  foldp   vbn     vss     vss
+    MSINKPA  nfet    27   12   9   foldp   vbn     vss     vss
+    MSINKPB  nfet    27   12   9   foldp   vbn     vss     vss
+    MSINKPC  nfet    27   12   9   foldp   vbn     vss     vss
+    MSINKPD  nfet    30   12   10  foldp   vbn     vss     vss
     MCMP     nfet    63   3    21  foldp   cmctl   vss     vss
-    MSINKN   nfet    58.3 6    22  foldn   vbn     vss     vss
+    MSINKNA  nfet    27   12   9   foldn   vbn     vss     vss
+    MSINKNB  nfet    27   12   9   foldn   vbn     vss     vss
+    MSINKNC  nfet    27   12   9   foldn   vbn     vss     vss
+    MSINKND  nfet    30   12   10  foldn   vbn     vss     vss
     MCMN     nfet    63   3    21  foldn   cmctl   vss     vss
-    MSENSEP  nlvt    192  0.32 24  sum     outp    sourcep vss
-    MREFP    nlvt    192  0.32 24  vdd     vref    refp    vss
-    MTAILSP  nfet    42   6    14  sourcep vbn     vss     vss
-    MTAILRP  nfet    42   6    14  refp    vbn     vss     vss
-    MSENSEN  nlvt    192  0.32 24  sum     outn    sourcen vss
-    MREFN    nlvt    192  0.32 24  vdd     vref    refn    vss
-    MTAILSN  nfet    42   6    14  sourcen vbn     vss     vss
-    MTAILRN  nfet    42   6    14  refn    vbn     vss     vss
-    MSUM     pfet    32   2    4   sum     shift   sumdeg  vdd
-    MMIRROR  pfet    32   2    4   cmctl   shift   mirrordeg vdd
+    MSENSEP  nlvt    320  0.32 40  sum     outp    sourcep vss
+    MREFP    nlvt    320  0.32 40  refdrain vref   refp    vss
+    MTAILSP  nfet    84   12   28  sourcep vbn     vss     vss
+    MTAILRP  nfet    84   12   28  refp    vbn     vss     vss
+    MSENSEN  nlvt    320  0.32 40  sum     outn    sourcen vss
+    MREFN    nlvt    320  0.32 40  refdrain vref   refn    vss
+    MTAILSN  nfet    84   12   28  sourcen vbn     vss     vss
+    MTAILRN  nfet    84   12   28  refn    vbn     vss     vss
+    MSUM     pfet    64   2    8   sum     shift   sumdeg  vdd
+    MMIRROR  pfet    64   2    8   cmctl   shift   mirrordeg vdd
     MSHIFT   nlvt    20   0.5  4   vdd     sum     shift   vss
-    MSHIFTSINK nfet  60   6    20  shift   vbn     vss     vss
+    MSHIFTSINK nfet  120  12   40  shift   vbn     vss     vss
     MDIODECASCODE nfet 17 1    2   cmctl   vbnc    diodedrain vss
     MDIODE   nfet    42   3    14  diodedrain cmctl vss    vss
     CSUM     nfet    5    4    1   vss     sum     vss     vss
@@ -38,6 +44,7 @@ set transistors {
 set resistors {
     RDEGP    refp    sourcep 1  2   16.5
     RDEGN    refn    sourcen 1  2   16.5
+    RREFLOAD refdrain vdd    1  2   20
     RDUMMY   vss     vss     1  1   48
 }
 
@@ -66,23 +73,27 @@ set feedback_row {
 # res_high_po of w 1.41, one segment each, drawn side by side in one n-well on vdd:
 # name, first node, last node, length
 set wide_resistors {
-    RSUM        sumdeg    vdd  28
-    RMIRROR     mirrordeg vdd  28
-    RWIDEDUMMY  vdd       vdd  28
+    RSUM        sumdeg    vdd  56
+    RMIRROR     mirrordeg vdd  56
+    RWIDEDUMMY  vdd       vdd  56
 }
 
 # rows from the bottom, NAME/k one of k equal parts
 # the input pair is common-centroid, the sense pairs and their tails interdigitated
 set rows {
-    {FEEDBACK RDUMMY RDEGN RDEGP RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
+    {FEEDBACK RDUMMY RDEGN RDEGP RREFLOAD RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
     {MTAIL/4 MINP/2 MINN/2 MINN/2 MINP/2 MTAIL/4}
     {MTAIL/4 MTAIL/4 MCASP MCASN MSUM MMIRROR}
     {MTOPP/2 MTOPN/2 MSHIFT MDIODECASCODE MNCP MNCN}
     {MTOPN/2 MTOPP/2 MDIODE CSUM}
-    {MCMP/3 MSINKP/2 MCMP/3 MSINKP/2 MCMP/3}
-    {MCMN/3 MSINKN/2 MCMN/3 MSINKN/2 MCMN/3}
-    {MTAILSP/2 MTAILRP/2 MTAILSP/2 MTAILRP/2 MSHIFTSINK}
-    {MTAILSN/2 MTAILRN/2 MTAILSN/2 MTAILRN/2
+    {MCMP/3 MSINKPA MCMP/3 MSINKPB MCMP/3}
+    {MSINKPC MSHIFTSINK/4 MSINKPD}
+    {MCMN/3 MSINKNA MCMN/3 MSINKNB MCMN/3}
+    {MSINKNC MSHIFTSINK/4 MSINKND}
+    {MTAILSP/4 MTAILRP/4 MTAILSP/4 MTAILRP/4 MSHIFTSINK/4}
+    {MTAILRP/4 MTAILSP/4 MTAILRP/4 MTAILSP/4 MSHIFTSINK/4}
+    {MTAILSN/4 MTAILRN/4 MTAILSN/4 MTAILRN/4}
+    {MTAILRN/4 MTAILSN/4 MTAILRN/4 MTAILSN/4
      MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4 MSENSEP/4 MREFP/4
      MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4 MSENSEN/4 MREFN/4}
 }

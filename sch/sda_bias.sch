@@ -48,19 +48,19 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vss}
 T {vbn to its off rail} 40 -120 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=6 W=3 nf=1 mult=10}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MREF L=12 W=3 nf=1 mult=20}
 C {devices/lab_pin.sym} 220 -280 0 1 {name=l21 lab=vbn}
 C {devices/lab_pin.sym} 180 -250 0 0 {name=l22 lab=vbn}
 C {devices/lab_pin.sym} 220 -220 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 220 -250 0 1 {name=l24 lab=vss}
-T {5 uA reference diode, 1 uA per square at L = 6 as every nfet source on vbn} 240 -270 0 0 0.2 0.2 {}
+T {5 uA reference diode of 20 fingers of 3/12, the unit of every nfet source on vbn} 240 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=6 W=3 nf=1 mult=40}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -100 0 0 {name=MPBRANCH L=12 W=3 nf=1 mult=80}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l25 lab=pbranch}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=vbn}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l28 lab=vss}
-T {20 uA into the vbp diode, L = 6 for matching} 440 -120 0 0 0.2 0.2 {}
+T {20 uA into the vbp diode, 80 units} 440 -120 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPDIODE L=8 W=4 nf=1 mult=40}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l29 lab=vdd}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 380 -250 0 0 {name=l34 lab=en}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l35 lab=vbp}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l36 lab=vdd}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=6 W=3 nf=1 mult=4}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MPCBRANCH L=12 W=3 nf=1 mult=8}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l37 lab=vbpc}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l38 lab=vbn}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l39 lab=vss}
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1620 -220 0 1 {name=l92 lab=pbranch}
 C {devices/lab_pin.sym} 1620 -250 0 1 {name=l93 lab=vss}
 T {cascode at the density of the OTA's nfet cascodes: MPBRANCH sees the folding-node voltage, not vbp, so the pfet currents do not follow the supply} 1640 -270 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=6 W=3 nf=1 mult=20}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSTART L=12 W=3 nf=1 mult=40}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l94 lab=startdrain}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=l95 lab=vbn}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=l96 lab=vss}
@@ -153,12 +153,12 @@ C {devices/lab_pin.sym} 1920 80 0 1 {name=l108 lab=vss}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l109 lab=vss}
 
 T {trim reference: a replica pair's gm times a fixed 66 mV, so I_DAC follows gm1 of the OTA pair} 4300 300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MVOLTAGE_SINK L=6 W=3 nf=1 mult=2}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1100 0 0 {name=MVOLTAGE_SINK L=12 W=3 nf=1 mult=4}
 C {devices/lab_pin.sym} 4320 1070 0 1 {name=l201 lab=voltage_sink_drain}
 C {devices/lab_pin.sym} 4280 1100 0 0 {name=l202 lab=vbn}
 C {devices/lab_pin.sym} 4320 1130 0 1 {name=l203 lab=vss}
 C {devices/lab_pin.sym} 4320 1100 0 1 {name=l204 lab=vss}
-T {1 uA from vbn, L = 6 as every nfet source on vbn} 4340 1080 0 0 0.2 0.2 {}
+T {1 uA from vbn, 4 units} 4340 1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 900 0 0 {name=MVOLTAGE_CASCODE L=1 W=2 nf=1}
 C {devices/lab_pin.sym} 4320 870 0 1 {name=l205 lab=voltage_mirror}
 C {devices/lab_pin.sym} 4280 900 0 0 {name=l206 lab=vbnc}
