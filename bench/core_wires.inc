@@ -4,9 +4,9 @@
 .subckt sda_core_wires vss vinp vinn outp outn foldp foldn cmctl
 cvinp vinp vss 122f
 cvinn vinn vss 115f
-coutp outp vss 1711f
-coutn outn vss 1671f
-cfoldp foldp vss 293f
-cfoldn foldn vss 297f
+coutp outp vss 1712f
+coutn outn vss 1686f
+cfoldp foldp vss 294f
+cfoldn foldn vss 298f
 ccmctl cmctl vss 330f
 .ends

@@ -23,11 +23,11 @@ set transistors {
     MSINKND  nfet    30   12   10  foldn   vbn     vss     vss
     MCMN     nfet    63   3    21  foldn   cmctl   vss     vss
     MSENSEP  nlvt    320  0.32 40  sum     outp    sourcep vss
-    MREFP    nlvt    320  0.32 40  refdrain vref   refp    vss
+    MREFP    nlvt    320  0.32 40  loadp   vref    refp    vss
     MTAILSP  nfet    84   12   28  sourcep vbn     vss     vss
     MTAILRP  nfet    84   12   28  refp    vbn     vss     vss
     MSENSEN  nlvt    320  0.32 40  sum     outn    sourcen vss
-    MREFN    nlvt    320  0.32 40  refdrain vref   refn    vss
+    MREFN    nlvt    320  0.32 40  loadn   vref    refn    vss
     MTAILSN  nfet    84   12   28  sourcen vbn     vss     vss
     MTAILRN  nfet    84   12   28  refn    vbn     vss     vss
     MSUM     pfet    64   2    8   sum     shift   sumdeg  vdd
@@ -44,7 +44,8 @@ set transistors {
 set resistors {
     RDEGP    refp    sourcep 1  2   16.5
     RDEGN    refn    sourcen 1  2   16.5
-    RREFLOAD refdrain vdd    1  2   20
+    RLOADN   loadn   vdd     1  2   40
+    RLOADP   loadp   vdd     1  2   40
     RDUMMY   vss     vss     1  1   48
 }
 
@@ -81,7 +82,7 @@ set wide_resistors {
 # rows from the bottom, NAME/k one of k equal parts
 # the input pair is common-centroid, the sense pairs and their tails interdigitated
 set rows {
-    {FEEDBACK RDUMMY RDEGN RDEGP RREFLOAD RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
+    {FEEDBACK RDUMMY RDEGN RDEGP RLOADN RLOADP RDUMMY RWIDEDUMMY RSUM RMIRROR RWIDEDUMMY}
     {MTAIL/4 MINP/2 MINN/2 MINN/2 MINP/2 MTAIL/4}
     {MTAIL/4 MTAIL/4 MCASP MCASN MSUM MMIRROR}
     {MTOPP/2 MTOPN/2 MSHIFT MDIODECASCODE MNCP MNCN}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
 T {sense, W/L = 1000 in weak inversion: low Vgs keeps the tail saturated at the 0.55 V trough at ss_1v62_m40} 40 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MREFP L=0.32 W=8 nf=1 mult=40}
-C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=refdrain}
+C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=loadp}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l6 lab=vref}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l7 lab=refp}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l8 lab=vss}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l22 lab=sourcen}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l23 lab=vss}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=MREFN L=0.32 W=8 nf=1 mult=40}
-C {devices/lab_pin.sym} 1020 -230 0 1 {name=l24 lab=refdrain}
+C {devices/lab_pin.sym} 1020 -230 0 1 {name=l24 lab=loadn}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l25 lab=vref}
 C {devices/lab_pin.sym} 1020 -170 0 1 {name=l26 lab=refn}
 C {devices/lab_pin.sym} 1020 -200 0 1 {name=l27 lab=vss}
@@ -136,8 +136,14 @@ C {devices/lab_pin.sym} 820 -370 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l72 lab=vss}
 T {diode load, same L and density as the controlled sinks} 840 -420 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1200 -350 0 0 {name=RREFLOAD W=0.35 L=40}
+C {sky130_fd_pr/res_high_po.sym} 1200 -350 0 0 {name=RLOADP W=0.35 L=80}
 C {devices/lab_pin.sym} 1200 -380 0 1 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 1200 -320 0 1 {name=l74 lab=refdrain}
+C {devices/lab_pin.sym} 1200 -320 0 1 {name=l74 lab=loadp}
 C {devices/lab_pin.sym} 1180 -350 0 0 {name=l75 lab=vss}
-T {reference-side load: its drop puts the MREF drains near the summing node, so DIBL does not offset the pairs} 1240 -370 0 0 0.2 0.2 {}
+T {reference-side load: its drop at 7 uA puts MREFP's drain near the summing node, so DIBL does not offset the pair} 1240 -370 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1500 -350 0 0 {name=RLOADN W=0.35 L=80}
+C {devices/lab_pin.sym} 1500 -380 0 1 {name=l76 lab=vdd}
+C {devices/lab_pin.sym} 1500 -320 0 1 {name=l77 lab=loadn}
+C {devices/lab_pin.sym} 1480 -350 0 0 {name=l78 lab=vss}
+T {a load of its own for each pair: on one shared node DC sweeps converge only by gmin stepping} 1540 -370 0 0 0.2 0.2 {}
