@@ -151,4 +151,4 @@ Output common mode of the circuit as drawn
    Every transistor of every block is now one finger's width with mult and m set to its count, and every ratio of the loop is a count of one unit: the vbn family is 3/12 fingers of 0.25 uA, so the fixed sinks' 37 fingers centre the output common mode to about 4 mV a finger, and the detector tails, the follower's sink and the bias's nfet sources are counts of it. An 80 um res_high_po load on each reference device's drain puts it within 0.25 V of the summing node at the four corners, against 0.6 to 0.7 V on vdd. The sense devices are W/L = 1000, which lowers their Vgs at the trough so the tails stay saturated, and the summing mirror has 0.2 V of degeneration and 8 fingers. At the nominal sample the static error then lies within -2.4 to +4.5 mV at 0.4 and 0.6 V over the four corners, the fs and sf corners at both ends of supply and temperature and four more crossings, and the detector's share of the tone within -3.5 to +2.6 mV (the same fixture, 2026-12-27 from 17:55 and 18:41 UTC, not kept in the project). Tried and not kept: the cmctl diode and the controlled sinks at L = 6, which cut the diode's mismatch term from 1.7 to 1.0 mV but took the common-mode loop's margin at ff_1v98_m40 from 61 to 44 degrees on the schematic core; a cascode on the vbn diode, which brought every nfet ratio to within 0.02 % but left the static spread as it was, since the pfet branch and the sinks share the error; and a cascode on the vbp diode, which widened the spread to 8 mV.
 
 DC sweeps of the trim DAC that need gmin stepping
-   With the reference devices' drains on loads of their own, the dac bench's DC sweep over the 512 codes converges only by gmin stepping at every code in some mismatch samples: with one load shared by both pairs, 11 of its 32 samples (about 128 CPU minutes in all, against 11 before), and with a load a pair, 4 of them at ss_1v62_95 and tt_1v80_27 (about 65 CPU minutes; signoff sim runs of 2026-12-27 from 18:45 and 19:06 UTC, schematic core). Newton steps from the last code converge at every code when the reference drains sit on vdd or on a fixed source, and with gmin raised from 1e-12 to 2e-12, at any reltol from 1e-6 to 1e-5. A larger gmin loads every junction and moved the bench's figures (the differential current by 0.04 step at 1e-11), so it is not used, and the bench keeps its cost.
+   With the reference devices' drains on loads of their own, the dac bench's DC sweep over the 512 codes converges only by gmin stepping at every code in some mismatch samples: with one load shared by both pairs, 10 of its 32 samples (about 128 CPU minutes in all, against 11 before), and with a load a pair, 4 of them at ss_1v62_95 and tt_1v80_27 (about 65 CPU minutes; signoff sim runs of 2026-12-27 from 18:45 and 19:06 UTC, schematic core). Newton steps from the last code converge at every code when the reference drains sit on vdd or on a fixed source, and with gmin raised from 1e-12 to 2e-12, at any reltol from 1e-6 to 1e-5. A larger gmin loads every junction and moved the bench's figures (the differential current by 0.04 step at 1e-11), so it is not used, and the bench keeps its cost.

@@ -141,34 +141,35 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 
 ## Common-mode loop
 
-The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 600, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V and keeps the detector linear over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates (0.83 V at ss_1v62_m40 with no tone) and the sense devices stay saturated at the 1.05 V output peak. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 1.5 times its current. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance of about 130 uS, so the parts that set currents are matched and Vds-matched:
+The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 1000, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates and the sense devices stay saturated at the 1.05 V output peak. Each reference device's drain has an 80 um res_high_po load from vdd whose drop at 7 uA puts it within 0.25 V of the summing node, so drain-induced barrier lowering does not offset the pairs. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 21 fingers against its 14. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance, so the loop's balance is a ratio of counts and its Vds are matched:
 
-- the pfet sources of the OTA and the vbp diode are L = 8, the nfet sources on vbn L = 6, the cmctl diode and the controlled sinks L = 3;
-- the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp, which took the supply and temperature out of the static error;
-- the mirror has 0.1 V of res_high_po source degeneration, which halves its current mismatch without more gate area on the follower's output;
+- every transistor is described as the layout draws it, one finger's width with mult and m set to the count, because the kit scales each corner's threshold shift by the instance's width;
+- the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 3/3 fingers;
+- the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp;
+- the mirror has 0.2 V of res_high_po source degeneration, which cuts its current mismatch without more gate area on the follower's output;
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
-- the fixed sinks are sized so that the nominal output common mode over the tone is centred over the four corners.
+- the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by about 4 mV.
 
-The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-26 at 16:12 UTC; resistor and trim DAC mismatch are not included. Their root sum is 3.58 mV at ss_1v62_m40 and 3.21 mV at tt_1v80_27 (the same target and day).
+The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice, over the root of W L times the finger count), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-27 at 17:44 UTC; resistor and trim DAC mismatch are not included. Their root sum is 3.02 mV at ss_1v62_m40 and 2.63 mV at tt_1v80_27 (the same target and day).
 
-| Device | Cell | Size (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
+| Device | Cell | Fingers x W/L (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|
-| MDIODE (cmctl diode) | sda_cmfb | 42/3 | 6.80 | 0.299 | 2.03 |
-| MPBRANCH (feeds the vbp diode) | sda_bias | 120/6 | 9.89 | 0.125 | 1.24 |
-| MMIRROR | sda_cmfb | 32/2 | 1.70 | 0.732 | 1.25 |
-| MSUM | sda_cmfb | 32/2 | -1.68 | 0.732 | -1.23 |
-| MPDIODE (vbp diode) | sda_bias | 160/8 | 5.99 | 0.164 | 0.98 |
-| MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 42/6 | -3.10 | 0.211 | -0.66 each |
-| MCMP, MCMN (controlled sinks) | sda_ota | 63/3 | -3.38 | 0.244 | -0.82 each |
-| MTAIL (OTA tail) | sda_ota | 288/8 | -3.46 | 0.122 | -0.42 |
-| MSENSEP, MSENSEN | sda_cmfb | 192/0.32 | -0.49 | 0.696 | -0.34 each |
-| MREFP, MREFN | sda_cmfb | 192/0.32 | 0.48 | 0.696 | 0.33 each |
-| MSINKP, MSINKN (fixed sinks) | sda_ota | 58.3/6 | -1.57 | 0.179 | -0.28 each |
-| MTOPP, MTOPN | sda_ota | 104/8 | -1.24 | 0.203 | -0.25 each |
+| MDIODE (cmctl diode) | sda_cmfb | 14 x 3/3 | 7.15 | 0.299 | 2.14 |
+| MPDIODE (vbp diode) | sda_bias | 40 x 4/8 | 6.25 | 0.164 | 1.02 |
+| MCMP, MCMN (controlled sinks) | sda_ota | 21 x 3/3 | -3.55 | 0.244 | -0.87 each |
+| MPBRANCH (feeds the vbp diode) | sda_bias | 80 x 3/12 | 10.28 | 0.063 | 0.64 |
+| MMIRROR | sda_cmfb | 8 x 8/2 | 1.17 | 0.518 | 0.61 |
+| MSUM | sda_cmfb | 8 x 8/2 | -1.15 | 0.518 | -0.60 |
+| MTAIL (OTA tail) | sda_ota | 72 x 4/8 | -3.62 | 0.122 | -0.44 |
+| MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 28 x 3/12 | -3.20 | 0.106 | -0.34 each |
+| MSENSEP, MSENSEN | sda_cmfb | 40 x 8/0.32 | -0.49 | 0.539 | -0.26 each |
+| MREFP, MREFN | sda_cmfb | 40 x 8/0.32 | 0.48 | 0.539 | 0.26 each |
+| MTOPP, MTOPN | sda_ota | 26 x 4/8 | -1.28 | 0.203 | -0.26 each |
+| MSINKP, MSINKN (fixed sinks) | sda_ota | 37 x 3/12 | -1.56 | 0.092 | -0.14 each |
 
 ## Drawn core
 
-sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows, each controlled sink is split in thirds between the halves of its fixed sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs and their tails are interdigitated part by part. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF, most of it to vss through the wells of its Rf string (the table of wiring capacitance below), which halves the DM unity-gain frequency. The degeneration resistors are drawn as two segments of 16.5 um in series. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
+sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows. Each side's controlled sink is split in thirds between two of the four parts of its fixed sink (9, 9, 9 and 10 fingers), whose other two parts share the next row with a quarter of the follower's sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs are interdigitated part by part, and their tails in quarters over two rows a side, the sense and reference tails alternating in opposite order in the two rows. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF, most of it to vss through the wells of its Rf string (the table of wiring capacitance below), which halves the DM unity-gain frequency. The degeneration resistors are drawn as two segments of 16.5 um in series, and the reference devices' load as two of 20 um. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
 The core alone, from `signoff run signoff/sda_core.toml --out build/signoff/docs-core -j 2` of 2026-12-27 from 05:40 to 05:44 UTC on commit 6f3be8b, which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS). Every figure below is of the extracted layout, read from the run's report and, for the wires, from its extracted netlist:
 
@@ -194,7 +195,7 @@ The wiring capacitance of the nets that set the loops, generated by `make wire-c
 | xcmfb_sum | summing node | 55.7 | 206.5 | 262.2 |
 | shift | level-shifted node | 54.2 | 119.3 | 173.5 |
 
-The core is 6.8 times the 36308 um2 of the first drawing (its sign-off of 2026-12-25 at 19:53 UTC), because the redesigned loop's pfet sources are 8 um long, its nfet sources 3 to 6 um long and the detector's devices several times larger, and because the feedback strings are w 1.41 units of 414 and 422 um. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, conversion and startup. The comp bench runs its decision transient on the lowpass, swap and StrongARM alone, from sources through 20 kOhm and 2 pF, and takes the amplifier's noise at the lowpass output and the trim step from a deck of the extracted core. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
+The core is AREA_RATIO times the 36308 um2 of the first drawing (its sign-off of 2026-12-25 at 19:53 UTC), because the loop's pfet sources are 8 um long, its nfet sources on vbn 12 um long and the detector's devices several times larger, and because the feedback strings are w 1.41 units of 414 and 422 um. The benches that judge the rows the specification gives on the extracted core (gain, thd, noise, loops) simulate the extracted core in signoff/sokdiagamp.toml, and so do trim, conversion, startup and cm_drawn, which reads the output common mode of the extracted core at its outputs alone. The comp bench runs its decision transient on the lowpass, swap and StrongARM alone, from sources through 20 kOhm and 2 pF, and takes the amplifier's noise at the lowpass output and the trim step from a deck of the extracted core. The benches of rows that the specification judges on the schematic or on transistors build the core from its schematic leaves with the extraction's wire loads (bench/core_wires.inc, from `make wire-caps`): cm, because the bench reads the detector's devices by name, cal, tb and dac, because a calibration on the extracted core takes several times as long and its operating points converge only by gmin stepping (doc/failures.rst). The noise bench finds its trim code by a binary search of held-code operating points of that schematic-core circuit, the code at which the calibration's two searches centre with an ideal comparator, and runs .noise on the extracted core at that code. The loops bench breaks the DM and CM loops at the ports drivep and driven of the extracted core, which the level above joins to outp and outn, and it measures the summing diode's own loop on a schematic copy of the detector. That copy's cmctl carries only its own diode.
 
 ## Ports
 
