@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-27, started at 07:55 UTC on commit 86e11ef, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-27, started at 19:27 UTC on commit 6c7064e, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -98,80 +98,80 @@ The table gives every row of the specification and the project's own rows from t
      - schematic
    * - power
      - at most 300
-     - 275.693 uW
+     - 276.895 uW
      - tt_1v80_27
      - met
      - schematic
    * - offset
      - at most 250
-     - 93.103 uV
+     - 90.811 uV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - trim_span
      - at least 24
-     - 31.443 mV
+     - 31.394 mV
      - ff_1v98_m40
      - met
      - extracted core
    * - trim_monotonic
      - at least 0
-     - 0.59019 LSB
-     - ff_1v98_m40 sample 4
+     - 0.49002 LSB
+     - ff_1v98_m40 sample 8
      - met
      - schematic
    * - comparator_noise
      - at most 1
-     - 0.1504 steps
+     - 0.1506 steps
      - ff_1v98_m40
      - met
      - extracted core
    * - gain
      - at least 3.84, at most 4.16
-     - 3.917116
+     - 3.917317
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - thd
      - at most -60
-     - -80.5178 dBc
+     - -79.084 dBc
      - ss_1v62_95 vicm=0.4
      - met
      - extracted core
    * - noise
      - at most 180
-     - 171.68 nV/rtHz
+     - 170.22 nV/rtHz
      - ss_1v62_95
      - met
      - extracted core
    * - output_cm
      - at most 15
-     - 12.37025 mV
+     - 10.74116 mV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - cm_ugf_ratio
      - at least 0.7
-     - 1.956
+     - 1.775
      - ss_1v62_m40
      - met
      - extracted core
    * - dm_phase_margin
      - at least 55
-     - 82.13 deg
+     - 81.52 deg
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - cm_phase_margin
      - at least 55
-     - 76.64 deg
+     - 71.83 deg
      - ff_1v98_m40
      - met
      - extracted core
    * - startup
      - at most 20
-     - 15.13 us
-     - ss_1v62_95
+     - 10.68 us
+     - ss_1v62_m40
      - met
      - extracted core
    * - model_agreement
@@ -212,31 +212,31 @@ The table gives every row of the specification and the project's own rows from t
      - routed logic
    * - offset_held
      - at most 250
-     - 87.89 uV
-     - tt_1v80_27 sample 4
+     - 98.05 uV
+     - tt_1v80_27 sample 5
      - met
      - schematic
    * - summing_loop_margin
      - at least 55
-     - 62.37 deg
-     - ff_1v98_m40
+     - 68.42 deg
+     - ss_1v62_m40
      - met
      - schematic
    * - trim_step
      - at most 190
-     - 149.15 uV
+     - 150.07 uV
      - ss_1v62_95
      - met
      - extracted core
    * - model_trim_step
      - at most 190
-     - 142.1 uV
+     - 142.4 uV
      - tt_1v80_27
      - met
      - model and schematic
    * - decision_noise
      - at most 0.6
-     - 0.4882 steps
+     - 0.4841 steps
      - ss_1v62_95
      - met
      - extracted core
@@ -246,50 +246,68 @@ The table gives every row of the specification and the project's own rows from t
      - ss_1v62_95
      - met
      - extracted core
+   * - output_cm_input_range
+     - at most 15
+     - 10.62094 mV
+     - ss_1v62_m40 vicm=0.6 sample 5
+     - met
+     - schematic
+   * - output_cm_input_range_3sigma
+     - at most 15
+     - 13.14941 mV
+     - ss_1v62_m40 vicm=0.6, 3sigma of 20 samples
+     - met
+     - schematic
+   * - output_cm_drawn
+     - at most 15
+     - 5.666059 mV
+     - ss_1v62_m40 vicm=0.5
+     - met
+     - extracted core
    * - untrimmed_offset
      - no limit
-     - 2904.2 uV
+     - 3064.1 uV
      - tt_1v80_27 sample 1
      - stretch, measured
      - schematic
    * - thd_stretch
      - at most -70
-     - -80.5178 dBc
+     - -79.084 dBc
      - ss_1v62_95 vicm=0.4
      - stretch, met
      - extracted core
    * - noise_stretch
      - at most 130
-     - 171.68 nV/rtHz
+     - 170.22 nV/rtHz
      - ss_1v62_95
      - stretch, missed
      - extracted core
    * - conversion_mean
      - no limit
-     - -46.89659 dB
+     - -46.49766 dB
      - tt_1v80_27, mean of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_sigma
      - no limit
-     - 9.573466 dB
+     - 7.720631 dB
      - tt_1v80_27, sigma of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_worst
      - no limit
-     - -43.2707 dB
+     - -64.1213 dB
      - tt_1v80_27 sample 1
      - stretch, measured
      - extracted core
    * - core_area
      - no limit
-     - 247524.5 um2
+     - 351352.7 um2
      - the bounding box of sda_core
      - stretch, measured
      - layout
 
-Every row is met at every corner. The offset after calibration is 6.2 to 93.1 uV over the 24 samples of the four corners, and 6.6 to 87.9 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -44.7 to +66.8 uV by its full calibration at the nominal sample of the four corners. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -66.0 to -36.1 dB.
+Every row is met at every corner. The offset after calibration is 8.0 to 90.8 uV over the 24 samples of the four corners, and 11.7 to 98.1 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -66.0 to -31.7 uV by its full calibration at the nominal sample of the four corners. The output common mode stays within 10.7 mV of vref over the tone at 0.5 V, and within 10.6 mV at 0.4 and 0.6 V, in every one of 20 mismatch samples a corner (schematic, mean plus three sigma at most 13.1 mV), and the extracted core's nominal sample stays within 5.7 mV at 0.4, 0.5 and 0.6 V. Its static output common mode agrees with the schematic's within 0.1 mV at the four corners. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -64.5 to -36.7 dB.
 
 Statistics
 ----------
@@ -306,13 +324,13 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - Mean (dB)
      - Sigma (dB)
      - Worst (dB)
-   * - CI run, 2026-12-27 07:55 UTC (conversion bench)
+   * - CI run, 2026-12-27 19:27 UTC (conversion bench)
      - extracted core
      - tt_1v80_27
      - 16
-     - -46.90
-     - 9.57
-     - -36.1
+     - -46.50
+     - 7.72
+     - -36.7
    * - mismatch record, 2026-12-26 (doc/mismatch.rst)
      - schematic
      - tt_1v80_27
@@ -366,7 +384,7 @@ Offset after calibration with noise, from the model (``make sweep`` of 2026-12-2
 
 The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the comparator's kickback and the DAC's mismatch, so these spreads are smaller than those of the transistor samples in the offset row.
 
-The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 247524.5 um2 by its bounding box, in the CI run above and in the sign-off of the core alone (``signoff run signoff/sda_core.toml`` of 2026-12-27 from 05:40 to 05:44 UTC on commit 6f3be8b, extracted layout). That run also matched 216 devices and 15 ports by LVS, found no DRC violation in Magic or KLayout (antenna and density rules not run), and gave a closed-loop gain of the extracted core of 3.9171 to 3.9570 over the four corners at 0.4 and 0.6 V of input common mode. The other blocks are not drawn.
+The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 351352.7 um2 by its bounding box, in the CI run above and in its sign-off of the core alone (``signoff run signoff/sda_core.toml``, extracted layout). That run also matched 218 devices and 15 ports by LVS, found no DRC violation in Magic or KLayout (antenna and density rules not run), and gave a closed-loop gain of the extracted core of 3.9173 to 3.9581 over the four corners at 0.4 and 0.6 V of input common mode. The other blocks are not drawn.
 
 Curves
 ------
@@ -375,15 +393,15 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: curves/dm_loop.png
 
-   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 1.00 MHz, phase margin 84.6 degrees.
+   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 0.98 MHz, phase margin 84.1 degrees.
 
 .. figure:: curves/cm_loop.png
 
-   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.34 MHz, phase margin 79.0 degrees.
+   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.15 MHz, phase margin 74.3 degrees.
 
 .. figure:: curves/spectrum.png
 
-   Output spectrum at 1.0 Vpp differential and 10 kHz, extracted core, tt_1v80_27, 0.4 V input common mode: THD -87.0 dBc over harmonics 2 to 9.
+   Output spectrum at 1.0 Vpp differential and 10 kHz, extracted core, tt_1v80_27, 0.4 V input common mode: THD -88.2 dBc over harmonics 2 to 9.
 
 .. figure:: curves/output_cm.png
 
@@ -395,7 +413,7 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: ../layout/sda_core.png
 
-   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``); drawn again on 2026-12-27 from the layout of commit e6964c5, it is the same file.
+   The drawn core, sda_core, drawn from its GDS by layout/picture.py (``make picture``) from the layout of commit ee493a8.
 
 Real-number model
 -----------------
@@ -445,4 +463,4 @@ Both targets are 0 while bias_en is low. t_i and bin_j are the controller's ther
 
 The model bench (bench/model.py, bench model of signoff/sokdiagamp.toml) takes these figures at its corner through signoff's models and netlists, runs one transistor calibration of the whole circuit with the core from its schematic leaves, runs the model's calibration with noise off, and prints the two final codes and model.code_error, their difference. The held-code operating points use the same circuit as the transistor calibration, so the trim DAC's cells and the amplifier's offset are those of the run's own sample. The StrongARM's offset and noise come from a copy in the comparator bench's fixture, so at a mismatch sample they are that copy's draw, not those of the comparator in the calibrated circuit. The model_agreement row runs at the nominal sample of each corner. The model leaves out the amplifier's distortion, its flicker noise, the kickback of the comparator onto the lowpass, and the shift of the offset over input common mode.
 
-In the CI run of 2026-12-27 at 07:55 UTC the model's code and the transistor calibration's agreed exactly at all four corners (code 255.5, with the half-step cell). At the nominal sample the null lies half way between codes 255 and 256 (the output is -0.24 and +0.24 mV at those codes at tt_1v80_27, in the run of 06:48 UTC), which is the half-step code. The mean trim step that the model takes from its cells is 125.8 to 150.3 uV over the corners in the same run, and the row model_trim_step holds it at tt_1v80_27 (142.1 uV, at most the offset budget's 190 uV), so that a circuit fault in the trim DAC moves a figure of the model: the planted fault dac_unit_length_model gives 269.6 uV there.
+In the CI run of 2026-12-27 at 19:27 UTC the model's code and the transistor calibration's agreed exactly at all four corners (code 255.5, with the half-step cell). The mean trim step that the model takes from its cells is 124.9 to 151.8 uV over the corners in the same run, and the row model_trim_step holds it at tt_1v80_27 (142.4 uV, at most the offset budget's 190 uV), so that a circuit fault in the trim DAC moves a figure of the model: the planted fault dac_unit_length_model gives 270.3 uV there.

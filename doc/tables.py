@@ -81,7 +81,7 @@ def results_rst(table):
     return "\n".join(lines)
 
 
-SAMPLE = re.compile(r"_(?:sample_\d+|vicm_[0-9.]+)$")
+SAMPLE = re.compile(r"(?:_(?:sample_\d+|vicm_[0-9.]+))+$")
 
 
 def minutes(spec):

@@ -18,9 +18,13 @@ def test_minutes_sum_samples_of_a_corner(tmp_path):
     run_folder(tmp_path, "cal", "tt_1v80_27_sample_1", 1000, 1120)
     run_folder(tmp_path, "cal", "tt_1v80_27_sample_2", 1000, 1060)
     run_folder(tmp_path, "gain", "ss_1v62_95_vicm_0.4", 2000, 2030)
+    run_folder(tmp_path, "cm", "ff_1v98_m40_sample_1", 3000, 3030)
+    run_folder(tmp_path, "cm", "ff_1v98_m40_vicm_0.4_sample_2", 3000, 3090)
+    run_folder(tmp_path, "cm", "ff_1v98_m40_vicm_0.6_sample_2", 3000, 3120)
     table = tables.minutes(tmp_path / "spec")
     assert table["cal"]["tt_1v80_27"] == pytest.approx((3.0, 2))
     assert table["gain"]["ss_1v62_95"] == pytest.approx((0.5, 1))
+    assert table["cm"] == {"ff_1v98_m40": pytest.approx((4.0, 3))}
 
 
 def test_minutes_fail_without_a_command_file(tmp_path):
