@@ -20,7 +20,7 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l1 lab=sum}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l2 lab=voutp}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l3 lab=sourcep}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {sense, W/L = 1000 in weak inversion: low Vgs keeps the tail saturated at the 0.55 V trough at ss_1v62_m40} 40 -220 0 0 0.2 0.2 {}
+T {sense, W/L = 1000 in weak inversion: low Vgs keeps the tail saturated, by about 19 mV, at the 0.55 V trough at ss_1v62_m40} 40 -220 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=MREFP L=0.32 W=8 nf=1 mult=40}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l5 lab=loadp}
@@ -80,7 +80,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 -550 0 0 {name=RSUM W=1.41 L=56}
 C {devices/lab_pin.sym} 400 -580 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 400 -520 0 1 {name=l40 lab=sumdeg}
 C {devices/lab_pin.sym} 380 -550 0 0 {name=l41 lab=vdd}
-T {degeneration about 0.2 V: cuts the mirror's current mismatch by three without more gate area on shift} 440 -570 0 0 0.2 0.2 {}
+T {degeneration about 0.2 V: lowers the mirror's current mismatch as far as the follower's sink leaves room on shift at ss_1v62_m40} 440 -570 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 600 -550 0 0 {name=RMIRROR W=1.41 L=56}
 C {devices/lab_pin.sym} 600 -580 0 1 {name=l42 lab=vdd}

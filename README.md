@@ -152,7 +152,7 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - every transistor is described as the layout draws it, one finger's width with mult and m set to the count, because the kit scales each corner's threshold shift by the instance's width;
 - the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 3/3 fingers;
 - the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp;
-- the mirror has 0.2 V of res_high_po source degeneration, which cuts its current mismatch without more gate area on the follower's output;
+- the mirror has 8 fingers a side and 0.2 V of res_high_po source degeneration, as much as the follower's sink leaves room for on the level-shifted node at ss_1v62_m40;
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by about 4 mV.
 
