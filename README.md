@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-27 started at 19:27 UTC on commit 6c7064e (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 30 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after 6c7064e change only documents, doc/tables.py and its test. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-27 started at 19:27 UTC on commit 6c7064e (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 30 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after 6c7064e change only documents, two comments of sch/sda_cmfb.sch, doc/tables.py and its test. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
