@@ -147,7 +147,7 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 
 ## Common-mode loop
 
-The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 1000, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates and the sense devices stay saturated at the 1.05 V output peak. Each reference device's drain has an 80 um res_high_po load from vdd whose drop at 7 uA puts it within 0.25 V of the summing node, so drain-induced barrier lowering does not offset the pairs. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 21 fingers against its 14. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance, so the loop's balance is a ratio of counts and its Vds are matched:
+The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 1000, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates and the sense devices stay saturated at the 1.05 V output peak. Each reference device's drain has an 80 um res_high_po load from vdd whose drop at 7 uA puts it within 0.3 V of the summing node (0.12 to 0.30 V above it at the four corners, nominal sample), so drain-induced barrier lowering does not offset the pairs. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 21 fingers against its 14. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance, so the loop's balance is a ratio of counts and its Vds are matched:
 
 - every transistor is described as the layout draws it, one finger's width with mult and m set to the count, because the kit scales each corner's threshold shift by the instance's width;
 - the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 3/3 fingers;
