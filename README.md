@@ -67,7 +67,7 @@ The figures below are the worst of each row in the clean-clone CI run of 2026-12
 | conversion_worst | no limit | -64.1213 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
 | core_area | no limit | 351352.7 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-The offset row's 24 values lie between 8.0 and 90.8 uV, and offset_held's between 11.7 and 98.1 uV. Describing every transistor as drawn and the mended common-mode loop change the order in which ngspice draws the mismatch of every device, so every sample's figures moved from the earlier runs (the untrimmed offsets now lie between 1.17 and 4.19 mV). The tb's full calibration leaves -40.1, -62.5, -66.0 and -31.7 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb.offset_uv, nominal sample, with its inputs held 2 mV apart). At the crossings of 1.62 and 1.98 V with -40 and 95 C that the locked corners leave out, the output common mode over the tone stays within 5.8 mV on the schematic and 6.2 mV on the extracted core at the nominal sample, worst at ss_1v98_m40 and 0.6 V (signoff/crossings.toml in the same run). Over 20 mismatch samples at 0.4 and 0.6 V at those nine crossings it stays within 11.4 mV on the schematic, with a mean plus three sigma of at most 13.9 mV, both at ss_1v98_m40 and 0.6 V (a signoff sim of the cm bench of 2026-12-27 from 20:28 UTC with a configuration of those crossings that is not kept in the project and not run in CI, about 60 CPU minutes). The extracted core's static output common mode (cm_drawn.static_error_mv) agrees within 0.1 mV with the schematic's at 0.4 and 0.6 V at the four corners (operating points of the cm fixture on the schematic of 2026-12-27 at 19:34 UTC).
+The offset row's 24 values lie between 8.0 and 90.8 uV, and offset_held's between 11.7 and 98.1 uV. Describing every transistor as drawn and the mended common-mode loop change the order in which ngspice draws the mismatch of every device, so every sample's figures moved from the earlier runs (the untrimmed offsets now lie between 1.17 and 4.19 mV). The tb's full calibration leaves -40.1, -62.5, -66.0 and -31.7 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb.offset_uv, nominal sample, with its inputs held 2 mV apart). At the crossings of 1.62 and 1.98 V with -40 and 95 C that the locked corners leave out, the output common mode over the tone stays within 5.8 mV on the schematic and 6.2 mV on the extracted core at the nominal sample, worst at ss_1v98_m40 and 0.6 V (signoff/crossings.toml in the same run). Over 20 mismatch samples at 0.4 and 0.6 V at those nine crossings it stays within 11.4 mV on the schematic, with a mean plus three sigma of at most 13.9 mV, both at ss_1v98_m40 and 0.6 V (a signoff sim of the cm bench of 2026-12-27 from 20:28 UTC with a configuration of those crossings that is not kept in the project and not run in CI, 65.5 CPU minutes). The extracted core's static output common mode (cm_drawn.static_error_mv) agrees within 0.1 mV with the schematic's at 0.4 and 0.6 V at the four corners (operating points of the cm fixture on the schematic of 2026-12-27 at 19:34 UTC).
 
 ## CI time
 
