@@ -148,7 +148,7 @@ Final code half a step off at ss_1v62_m40 sample 5
 
 Output common mode of the circuit as drawn
    The output_cm row met 15 mV at 0.5 V over 8 samples, but at ff_1v98_m40 and 0.4 V the cm bench read 15.76 mV at sample 40 of 60, and the schematic with every multi-finger transistor of the core written as single fingers read 18.1 mV at the nominal sample, as the extracted core did. The schematics gave each such transistor one instance of the whole width with nf fingers, and the kit scales a corner's threshold shift with the instance's width (pfet_01v8 by 0.028*7/w + 0.972, nfet_01v8 by 0.035*7/w + 0.965), so a 288 um instance and 72 fingers of 4 um shift differently. The bias references (MREF 30/6 in 10 fingers, MPDIODE 160/8 in 40) and the trim DAC's sinks (8/3 in 4 fingers against a 2/3 diode) were written the same way, and the fixed sinks' 2.65 um fingers, a width of their own against the 3 um fingers of the vbn diode, had been tuned to centre the whole-width view. Written finger by finger in every block, the nominal static error of the schematic agreed with the extracted core within 0.35 mV, and fs and sf corners fell inside the spread of ss and ff, but it still ran from -2.8 mV at ff_1v98_m40 to +6.7 mV at ss_1v62_95 (operating points of the cm fixture of 2026-12-27 from 16:40 UTC, schematic, nominal sample, not kept in the project). With ideal tails, sinks and pfet sources the spread stayed 6.4 mV and followed the supply by -8.6 mV/V: the reference devices of the detector pairs had their drains on vdd and the sense devices theirs on the summing node, about 0.7 V lower, so DIBL offset each pair by about 9 mV and by an amount that followed the supply. Over the tone the detector added -4.5 mV at ff_1v98_m40, where the pairs are near full steering and their even-order response grows with any offset, and +3.1 mV at ss_1v62_m40, where the sense-side tail left saturation at the 0.55 V trough. Mismatch added 3.2 to 3.6 mV sigma, most of it from the cmctl diode, the summing mirror and the vbp reference (make cm-terms).
-   Every transistor of every block is now one finger's width with mult and m set to its count, and every ratio of the loop is a count of one unit: the vbn family is 3/12 fingers of 0.25 uA, so the fixed sinks' 37 fingers centre the output common mode to about 4 mV a finger, and the detector tails, the follower's sink and the bias's nfet sources are counts of it. An 80 um res_high_po load on each reference device's drain puts it 0.12 to 0.30 V above the summing node at the four corners, against 0.77 to 0.89 V on vdd (operating points of the cm fixture of 2026-12-27 at 20:26 UTC, nominal sample). The sense devices are W/L = 1000, which lowers their Vgs at the trough so the tails stay saturated, and the summing mirror has 0.2 V of degeneration and 8 fingers. At the nominal sample the static error then lies within -2.4 to +4.5 mV at 0.4 and 0.6 V over the four corners, the fs and sf corners at both ends of supply and temperature and four more crossings, and the detector's share of the tone within -3.5 to +2.6 mV (the same fixture, 2026-12-27 from 17:55 and 18:41 UTC, not kept in the project). Tried and not kept: the cmctl diode and the controlled sinks at L = 6, which cut the diode's mismatch term from 1.7 to 1.0 mV but took the common-mode loop's margin at ff_1v98_m40 from 61 to 44 degrees on the schematic core; a cascode on the vbn diode, which brought every nfet ratio to within 0.02 % but left the static spread as it was, since the pfet branch and the sinks share the error; and a cascode on the vbp diode, which widened the spread to 8 mV. In the clean-clone CI run of 2026-12-27 from 19:27 UTC the output common mode stays within 10.7 mV of vref over the tone at 0.5 V and within 10.6 mV at 0.4 and 0.6 V over 20 samples a corner (mean plus three sigma at most 13.1 mV, schematic), and within 5.7 mV on the extracted core's nominal sample.
+   Every transistor of every block is now one finger's width with mult and m set to its count, and every ratio of the loop is a count of one unit: the vbn family is 3/12 fingers of 0.25 uA, so the fixed sinks' 37 fingers centre the output common mode to about 4 mV a finger, and the detector tails, the follower's sink and the bias's nfet sources are counts of it. An 80 um res_high_po load on each reference device's drain puts it 0.12 to 0.30 V above the summing node at the four corners, against 0.77 to 0.89 V on vdd (operating points of the cm fixture of 2026-12-27 at 20:26 UTC, nominal sample). The sense devices are W/L = 1000, which lowers their Vgs at the trough so the tails stay saturated, and the summing mirror has 0.15 to 0.22 V of degeneration and 8 fingers. At the nominal sample the static error then lies within -2.4 to +4.5 mV at 0.4 and 0.6 V over the four corners, the fs and sf corners at both ends of supply and temperature and four more crossings, and the detector's share of the tone within -3.5 to +2.6 mV (the same fixture, 2026-12-27 from 17:55 and 18:41 UTC, not kept in the project). Tried and not kept: the cmctl diode and the controlled sinks at L = 6, which cut the diode's mismatch term from 1.7 to 1.0 mV but took the common-mode loop's margin at ff_1v98_m40 from 61 to 44 degrees on the schematic core; a cascode on the vbn diode, which brought every nfet ratio to within 0.02 % but left the static spread as it was, since the pfet branch and the sinks share the error; and a cascode on the vbp diode, which widened the spread to 8 mV. In the clean-clone CI run of 2026-12-27 from 19:27 UTC the output common mode stays within 10.7 mV of vref over the tone at 0.5 V and within 10.6 mV at 0.4 and 0.6 V over 20 samples a corner (mean plus three sigma at most 13.1 mV, schematic), and within 5.7 mV on the extracted core's nominal sample.
 
 DC sweeps of the trim DAC that need gmin stepping
    With the reference devices' drains on loads of their own, the dac bench's DC sweep over the 512 codes converges only by gmin stepping at every code in some mismatch samples: with one load shared by both pairs, 10 of its 32 samples (about 128 CPU minutes in all, against 11 before), and with a load a pair, 4 of them at ss_1v62_95 and tt_1v80_27 (about 65 CPU minutes; signoff sim runs of 2026-12-27 from 18:45 and 19:06 UTC, schematic core). Newton steps from the last code converge at every code when the reference drains sit on vdd or on a fixed source, and with gmin raised from 1e-12 to 2e-12, at any reltol from 1e-6 to 1e-5. A larger gmin loads every junction and moved the bench's figures (the differential current by 0.04 step at 1e-11), so it is not used, and the bench keeps its cost.

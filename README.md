@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-27 started at 19:27 UTC on commit 6c7064e (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 30 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after 6c7064e change only documents, two comments of sch/sda_cmfb.sch, doc/tables.py and its test. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-27 started at 19:27 UTC on commit 6c7064e (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 30 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after 6c7064e change only documents, comments of sch/sda_cmfb.sch and sch/sda_ota.sch, the reason of a row of signoff/crossings.toml, doc/tables.py and its test. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
@@ -152,9 +152,9 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - every transistor is described as the layout draws it, one finger's width with mult and m set to the count, because the kit scales each corner's threshold shift by the instance's width;
 - the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 3/3 fingers;
 - the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp;
-- the mirror has 8 fingers a side and 0.2 V of res_high_po source degeneration, as much as the follower's sink leaves room for on the level-shifted node at ss_1v62_m40;
+- the mirror has 8 fingers a side and 0.15 to 0.22 V of res_high_po source degeneration over the four corners, as much as the follower's sink leaves room for on the level-shifted node at ss_1v62_m40;
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
-- the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by about 4 mV.
+- the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by 3.4 to 4.9 mV (operating points of the cm fixture of 2026-12-27 at 20:45 UTC, nominal sample).
 
 The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice, over the root of W L times the finger count), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-27 at 19:26 UTC; resistor and trim DAC mismatch are not included. Their root sum is 3.02 mV at ss_1v62_m40 and 2.63 mV at tt_1v80_27 (the same target and day).
 
