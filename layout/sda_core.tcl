@@ -16,12 +16,12 @@ set transistors {
     MSINKPB  nfet    27   12   9   foldp   vbn     vss     vss
     MSINKPC  nfet    27   12   9   foldp   vbn     vss     vss
     MSINKPD  nfet    30   12   10  foldp   vbn     vss     vss
-    MCMP     nfet    63   3    21  foldp   cmctl   vss     vss
+    MCMP     nfet    31.5 6    21  foldp   cmctl   vss     vss
     MSINKNA  nfet    27   12   9   foldn   vbn     vss     vss
     MSINKNB  nfet    27   12   9   foldn   vbn     vss     vss
     MSINKNC  nfet    27   12   9   foldn   vbn     vss     vss
     MSINKND  nfet    30   12   10  foldn   vbn     vss     vss
-    MCMN     nfet    63   3    21  foldn   cmctl   vss     vss
+    MCMN     nfet    31.5 6    21  foldn   cmctl   vss     vss
     MSENSEP  nlvt    320  0.32 40  sum     outp    sourcep vss
     MREFP    nlvt    320  0.32 40  loadp   vref    refp    vss
     MTAILSP  nfet    84   12   28  sourcep vbn     vss     vss
@@ -35,7 +35,7 @@ set transistors {
     MSHIFT   nlvt    20   0.5  4   vdd     sum     shift   vss
     MSHIFTSINK nfet  120  12   40  shift   vbn     vss     vss
     MDIODECASCODE nfet 17 1    2   cmctl   vbnc    diodedrain vss
-    MDIODE   nfet    42   3    14  diodedrain cmctl vss    vss
+    MDIODE   nfet    21   6    14  diodedrain cmctl vss    vss
     CSUM     nfet    5    4    1   vss     sum     vss     vss
 }
 

@@ -129,12 +129,12 @@ C {devices/lab_pin.sym} 820 -520 0 1 {name=l67 lab=diodedrain}
 C {devices/lab_pin.sym} 820 -550 0 1 {name=l68 lab=vss}
 T {cascode like the OTA's: the diode sees the folding-node voltage of the sinks it drives} 840 -570 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=3 W=3 nf=1 mult=14}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=MDIODE L=6 W=1.5 nf=1 mult=14}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l69 lab=diodedrain}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l70 lab=cmctl}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l72 lab=vss}
-T {diode load, same L and density as the controlled sinks} 840 -420 0 0 0.2 0.2 {}
+T {diode load, the controlled sinks' 1.5/6 finger at their density} 840 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 -350 0 0 {name=RLOADP W=0.35 L=80}
 C {devices/lab_pin.sym} 1200 -380 0 1 {name=l73 lab=vdd}

@@ -87,12 +87,12 @@ C {devices/lab_pin.sym} 520 0 0 1 {name=l40 lab=vss}
 T {fixed sink about 9.2 uA, 37 fingers of the vbn diode's 3/12 unit; the count centres the
 output common mode over the corners, a finger moves it 3.4 to 4.9 mV} 540 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MCMP L=3 W=3 nf=1 mult=21}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MCMP L=6 W=1.5 nf=1 mult=21}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l41 lab=foldp}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l42 lab=cmctl}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l44 lab=vss}
-T {controlled sink about 21 uA, 21 fingers against the cmctl diode's 14; L = 3 keeps the cmctl pole above the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
+T {controlled sink about 21 uA, 21 fingers against the cmctl diode's 14; 1.5/6 fingers run nearer strong inversion than 3/3 ones of the same gate area, so a threshold mismatch moves their current less, and the gate area keeps the cmctl pole clear of the CM loop's unity-gain frequency} 740 20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MSINKN L=12 W=3 nf=1 mult=37}
 C {devices/lab_pin.sym} 920 -30 0 1 {name=l45 lab=foldn}
@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 880 0 0 0 {name=l46 lab=vbn}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l48 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MCMN L=3 W=3 nf=1 mult=21}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MCMN L=6 W=1.5 nf=1 mult=21}
 C {devices/lab_pin.sym} 1120 -30 0 1 {name=l49 lab=foldn}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l50 lab=cmctl}
 C {devices/lab_pin.sym} 1120 30 0 1 {name=l51 lab=vss}
