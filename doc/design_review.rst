@@ -49,7 +49,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - The README's table of CPU minutes for each bench at each corner, from one whole run.
    * - 10. The cmctl pole is gm/3Cgs or lower, since the diode drives every controlled sink.
      - minor
-     - The cmctl diode carries 14 uA, two thirds of each controlled sink, and the diode and sinks are L = 3, so the pole stays well above the CM unity-gain frequency.
+     - The cmctl diode carries 14 uA, two thirds of each controlled sink, and the diode and sinks are 1.5/6 fingers, whose gate area keeps the pole above the CM unity-gain frequency.
      - Row cm_phase_margin.
    * - 11. A code found cold gives over 1 mV of offset once the chip is warm, because the DAC current is fixed while gm1 falls.
      - serious
@@ -93,7 +93,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - As case 15, and row output_cm at the crossings.
    * - 21. The sense pairs, the detector tails and the OTA's tail and sources give 4.3 mV sigma together, and the first cut's 18.4 mV points at the vbn and vbp references.
      - serious
-     - As case 17. The largest terms now are the cmctl diode (2.0 mV) and the vbp branch and the mirror devices (1.2 mV each) at ss_1v62_m40, 3.6 mV in all.
+     - As case 17. The largest terms now are the cmctl diode (1.24 mV), the vbp diode (1.02 mV) and the vbp branch and the mirror devices (0.6 mV each) at ss_1v62_m40, 2.26 mV in all (make cm-terms).
      - As case 17.
    * - 22. A trim current proportional to absolute temperature moves the span the wrong way.
      - serious
@@ -175,3 +175,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - serious
      - Transistors described as drawn; loop ratios counted in units; reference drains near the summing node.
      - Rows output_cm_input_range, output_cm_input_range_3sigma, output_cm_drawn, crossings.
+   * - 42. Over 200 mismatch samples at ff_1v98_m40 and 0.4 V the output common mode reached 15.03 mV; the cmctl diode led.
+     - serious
+     - cmctl diode and controlled sinks of 1.5/6 fingers.
+     - Rows output_cm_tail, output_cm_tail_3sigma; output_cm_tail_ss pending.

@@ -150,5 +150,10 @@ Output common mode of the circuit as drawn
    The output_cm row met 15 mV at 0.5 V over 8 samples, but at ff_1v98_m40 and 0.4 V the cm bench read 15.76 mV at sample 40 of 60, and the schematic with every multi-finger transistor of the core written as single fingers read 18.1 mV at the nominal sample, as the extracted core did. The schematics gave each such transistor one instance of the whole width with nf fingers, and the kit scales a corner's threshold shift with the instance's width (pfet_01v8 by 0.028*7/w + 0.972, nfet_01v8 by 0.035*7/w + 0.965), so a 288 um instance and 72 fingers of 4 um shift differently. The bias references (MREF 30/6 in 10 fingers, MPDIODE 160/8 in 40) and the trim DAC's sinks (8/3 in 4 fingers against a 2/3 diode) were written the same way, and the fixed sinks' 2.65 um fingers, a width of their own against the 3 um fingers of the vbn diode, had been tuned to centre the whole-width view. Written finger by finger in every block, the nominal static error of the schematic agreed with the extracted core within 0.35 mV, and fs and sf corners fell inside the spread of ss and ff, but it still ran from -2.8 mV at ff_1v98_m40 to +6.7 mV at ss_1v62_95 (operating points of the cm fixture of 2026-12-27 from 16:40 UTC, schematic, nominal sample, not kept in the project). With ideal tails, sinks and pfet sources the spread stayed 6.4 mV and followed the supply by -8.6 mV/V: the reference devices of the detector pairs had their drains on vdd and the sense devices theirs on the summing node, about 0.7 V lower, so DIBL offset each pair by about 9 mV and by an amount that followed the supply. Over the tone the detector added -4.5 mV at ff_1v98_m40, where the pairs are near full steering and their even-order response grows with any offset, and +3.1 mV at ss_1v62_m40, where the sense-side tail left saturation at the 0.55 V trough. Mismatch added 3.2 to 3.6 mV sigma, most of it from the cmctl diode, the summing mirror and the vbp reference (make cm-terms).
    Every transistor of every block is now one finger's width with mult and m set to its count, and every ratio of the loop is a count of one unit: the vbn family is 3/12 fingers of 0.25 uA, so the fixed sinks' 37 fingers centre the output common mode to about 4 mV a finger, and the detector tails, the follower's sink and the bias's nfet sources are counts of it. An 80 um res_high_po load on each reference device's drain puts it 0.12 to 0.30 V above the summing node at the four corners, against 0.77 to 0.89 V on vdd (operating points of the cm fixture of 2026-12-27 at 20:26 UTC, nominal sample). The sense devices are W/L = 1000, which lowers their Vgs at the trough so the tails stay saturated, and the summing mirror has 0.15 to 0.22 V of degeneration and 8 fingers. At the nominal sample the static error then lies within -2.4 to +4.5 mV at 0.4 and 0.6 V over the four corners, the fs and sf corners at both ends of supply and temperature and four more crossings, and the detector's share of the tone within -3.5 to +2.6 mV (the same fixture, 2026-12-27 from 17:55 and 18:41 UTC, not kept in the project). Tried and not kept: the cmctl diode and the controlled sinks at L = 6, which cut the diode's mismatch term from 1.7 to 1.0 mV but took the common-mode loop's margin at ff_1v98_m40 from 61 to 44 degrees on the schematic core; a cascode on the vbn diode, which brought every nfet ratio to within 0.02 % but left the static spread as it was, since the pfet branch and the sinks share the error; and a cascode on the vbp diode, which widened the spread to 8 mV. In the clean-clone CI run of 2026-12-27 from 19:27 UTC the output common mode stays within 10.7 mV of vref over the tone at 0.5 V and within 10.6 mV at 0.4 and 0.6 V over 20 samples a corner (mean plus three sigma at most 13.1 mV, schematic), and within 5.7 mV on the extracted core's nominal sample.
 
+Output common mode over 200 mismatch samples at the cold corners
+   Over 200 fixed-seed samples at ff_1v98_m40 and 0.4 V the cm bench read 15.03 mV at sample 156 and a mean plus three sigma of 15.43 mV, where the rows of 20 samples a corner met 15 mV (signoff sim of 2026-12-27 from 23:54 UTC, schematic, the circuit of 9ceb76a). The static error had a sigma of 2.94 mV, and make cm-terms gave the cmctl diode 1.77 of a 2.57 mV root sum at that corner: its threshold error reaches both controlled sinks, and its 3/3 fingers ran in moderate inversion at a gm/Id near 15 /V. The tone added about 4 mV in the same direction, more for samples further below vref, because the detector pairs are near full steering at the tone's peaks with res_low and lose gain there. The cmctl diode and the controlled sinks are now 1.5/6 fingers, the gate area of a 3/3 finger nearer strong inversion: the diode's term at ss_1v62_m40 fell from 2.14 to 1.24 mV and the root sum at ff_1v98_m40 from 2.57 to 1.98 mV (make cm-terms of 2026-12-28 from 00:52 UTC), and over the same 200 samples the static error's sigma fell to 2.44 mV, the worst sample to 13.82 mV and the mean plus three sigma to 13.94 mV (signoff sim of 2026-12-28 from 00:51 UTC). The CM loop's margin at ff_1v98_m40 fell from 71.8 to 63.7 degrees on the extracted core.
+   Tried and not kept, on copies of the cm and loops decks of signoff sim runs with the core from its schematic leaves and the extraction's wire loads (2026-12-28 from 00:00 UTC, not kept in the project): 1/6 fingers, with the same spread over 60 samples and 1.4 degrees more margin, but drawn with the generator's drain and source straps a quarter finger from the centre their via pads came 0.13 um apart (met2 spacing in Magic and KLayout); 1/7, 1.2/7, 1/8, 0.75/8 and 1/10 fingers, whose 3 % less spread cost the CM margin at ff_1v98_m40 down to 50 to 61 degrees; the summing mirror at L = 4, which took the summing loop's margin to 51.9 degrees; RDEGP and RDEGN at 40 um, which took the tone's share at ff_1v98_m40 from 3.7 to 2.2 mV at the nominal sample but at ss_1v62_m40 from 2.1 to 4.5 mV, the sense tails' margin at the trough from 25 to 21 mV; and the sense and reference devices at 80 fingers, which took the tone's share at ss_1v62_m40 to 0.2 mV (margin 40 mV) but at ff_1v98_m40 to 4.0 mV, and the mean plus three sigma over 60 samples there from 12.50 to 13.33 mV. Four times the area for RSUM and RMIRROR moved the static sigma at ss_1v62_m40 from 2.47 to 2.44 mV over 60 samples.
+   Not mended: at ss_1v62_m40 and 0.4 V the same 200 samples give a mean plus three sigma of 14.27 mV, but sample 80 reads 16.55 mV, its static error +13.37 mV, 3.5 sigma above the mean of +2.98 mV (signoff sim of 2026-12-28 from 01:11 UTC, schematic). A copy of that run's deck with the earlier 3/3 fingers and wire loads read 17.67 mV at sample 80 and a mean plus three sigma of 15.24 mV (2026-12-28 from 01:34 UTC), so the tail there was longer before. The static sigma at ss_1v62_m40, 2.96 mV, exceeds the 2.26 mV root sum of make cm-terms, which leaves out the resistors and the trim DAC; the rest is not traced. The sense-device size that would shorten the tail there lengthens it at ff_1v98_m40, so row output_cm_tail_ss stands in signoff/pending.
+
 DC sweeps of the trim DAC that need gmin stepping
    With the reference devices' drains on loads of their own, the dac bench's DC sweep over the 512 codes converges only by gmin stepping at every code in some mismatch samples: with one load shared by both pairs, 10 of its 32 samples (about 128 CPU minutes in all, against 11 before), and with a load a pair, 4 of them at ss_1v62_95 and tt_1v80_27 (about 65 CPU minutes; signoff sim runs of 2026-12-27 from 18:45 and 19:06 UTC, schematic core). Newton steps from the last code converge at every code when the reference drains sit on vdd or on a fixed source, and with gmin raised from 1e-12 to 2e-12, at any reltol from 1e-6 to 1e-5. A larger gmin loads every junction and moved the bench's figures (the differential current by 0.04 step at 1e-11), so it is not used, and the bench keeps its cost.

@@ -150,22 +150,22 @@ The offset after calibration has a design target of 200 uV at every corner, ever
 The loop follows the low-distortion current-steering loop with a diode-connected mirror load of Control of the Common-Mode Component in CMOS Continuous-Time Fully Differential Signal Processing (section 5.4). Each output drives the gate of an nfet_01v8_lvt sense device (W/L = 1000, weak inversion) whose partner sees Vref. The two devices of a pair have their own 7 uA tails, joined by 33 kOhm of res_high_po, which makes the pair linear to about +-0.3 V over the 1.0 Vpp tone. The sense devices' drain currents are summed into a pfet diode whose gate is driven by an nfet_01v8_lvt follower from the summing node, so the node sits one lvt Vgs above the mirror gates and the sense devices stay saturated at the 1.05 V output peak. Each reference device's drain has an 80 um res_high_po load from vdd whose drop at 7 uA puts it within 0.3 V of the summing node (0.12 to 0.30 V above it at the four corners, nominal sample), so drain-induced barrier lowering does not offset the pairs. The mirror copies the sum 1:1 into the cmctl diode, which drives the OTA's controlled sinks at 21 fingers against its 14. Every output-referred current error of the loop reaches the output common mode divided by the loop's transconductance, so the loop's balance is a ratio of counts and its Vds are matched:
 
 - every transistor is described as the layout draws it, one finger's width with mult and m set to the count, because the kit scales each corner's threshold shift by the instance's width;
-- the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 3/3 fingers;
+- the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 1.5/6 fingers, which at the gate area of a 3/3 finger run nearer strong inversion, so a threshold mismatch moves their current less;
 - the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp;
 - the mirror has 8 fingers a side and 0.15 to 0.22 V of res_high_po source degeneration over the four corners, as much as the follower's sink leaves room for on the level-shifted node at ss_1v62_m40;
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by 3.4 to 4.9 mV (operating points of the cm fixture of 2026-12-27 at 20:45 UTC, nominal sample).
 
-The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice, over the root of W L times the finger count), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-27 at 19:26 UTC; resistor and trim DAC mismatch are not included. Their root sum is 3.02 mV at ss_1v62_m40 and 2.63 mV at tt_1v80_27 (the same target and day).
+The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice, over the root of W L times the finger count), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 00:52 UTC; resistor and trim DAC mismatch are not included. Their root sum is 2.26 mV at ss_1v62_m40, 2.02 mV at tt_1v80_27 and 1.98 mV at ff_1v98_m40 (the same target, from 00:52 to 00:55 UTC).
 
 | Device | Cell | Fingers x W/L (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|
-| MDIODE (cmctl diode) | sda_cmfb | 14 x 3/3 | 7.15 | 0.299 | 2.14 |
-| MPDIODE (vbp diode) | sda_bias | 40 x 4/8 | 6.24 | 0.164 | 1.02 |
-| MCMP, MCMN (controlled sinks) | sda_ota | 21 x 3/3 | -3.55 | 0.244 | -0.87 each |
-| MPBRANCH (feeds the vbp diode) | sda_bias | 80 x 3/12 | 10.27 | 0.063 | 0.64 |
+| MDIODE (cmctl diode) | sda_cmfb | 14 x 1.5/6 | 4.16 | 0.299 | 1.24 |
+| MPDIODE (vbp diode) | sda_bias | 40 x 4/8 | 6.25 | 0.164 | 1.02 |
+| MPBRANCH (feeds the vbp diode) | sda_bias | 80 x 3/12 | 10.28 | 0.063 | 0.64 |
 | MMIRROR | sda_cmfb | 8 x 8/2 | 1.17 | 0.518 | 0.61 |
 | MSUM | sda_cmfb | 8 x 8/2 | -1.15 | 0.518 | -0.60 |
+| MCMP, MCMN (controlled sinks) | sda_ota | 21 x 1.5/6 | -2.08 | 0.244 | -0.51 each |
 | MTAIL (OTA tail) | sda_ota | 72 x 4/8 | -3.62 | 0.122 | -0.44 |
 | MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 28 x 3/12 | -3.20 | 0.106 | -0.34 each |
 | MSENSEP, MSENSEN | sda_cmfb | 40 x 8/0.32 | -0.49 | 0.539 | -0.26 each |
