@@ -178,4 +178,4 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 42. Over 200 mismatch samples at ff_1v98_m40 and 0.4 V the output common mode reached 15.03 mV; the cmctl diode led.
      - serious
      - cmctl diode and controlled sinks of 1.5/6 fingers.
-     - Rows output_cm_tail, output_cm_tail_3sigma; output_cm_tail_ss pending.
+     - Rows output_cm_tail, output_cm_tail_3sigma; ss_1v62_m40 pending.

@@ -22,7 +22,7 @@ import sys
 ITEM = re.compile(r"^(?P<figure>.+?) \((?P<limit>(?:at (?:least|most)|no limit)[^)]*)\) at (?P<where>[^;]+)")
 STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<verb>measured|met|missed)(?: on the [^:]+)?: (?P<rest>.*)$")
 SCHEMATIC_ROWS = {"output_cm", "output_cm_input_range", "output_cm_input_range_3sigma", "output_cm_tail",
-                  "output_cm_tail_ss", "output_cm_tail_3sigma", "summing_loop_margin",
+                  "output_cm_tail_3sigma", "summing_loop_margin",
                   "offset", "untrimmed_offset", "offset_held", "function_typical", "function", "power",
                   "trim_monotonic"}
 
