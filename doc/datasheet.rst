@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-27, started at 19:27 UTC on commit 6c7064e, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-28, started at 02:12 UTC on commit cf6acab, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -98,19 +98,19 @@ The table gives every row of the specification and the project's own rows from t
      - schematic
    * - power
      - at most 300
-     - 276.895 uW
+     - 276.898 uW
      - tt_1v80_27
      - met
      - schematic
    * - offset
      - at most 250
-     - 90.811 uV
+     - 72.003 uV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - trim_span
      - at least 24
-     - 31.394 mV
+     - 31.393 mV
      - ff_1v98_m40
      - met
      - extracted core
@@ -128,49 +128,49 @@ The table gives every row of the specification and the project's own rows from t
      - extracted core
    * - gain
      - at least 3.84, at most 4.16
-     - 3.917317
+     - 3.91714
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - thd
      - at most -60
-     - -79.084 dBc
+     - -79.4407 dBc
      - ss_1v62_95 vicm=0.4
      - met
      - extracted core
    * - noise
      - at most 180
-     - 170.22 nV/rtHz
+     - 156.81 nV/rtHz
      - ss_1v62_95
      - met
      - extracted core
    * - output_cm
      - at most 15
-     - 10.74116 mV
+     - 9.901133 mV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - cm_ugf_ratio
      - at least 0.7
-     - 1.775
+     - 1.744
      - ss_1v62_m40
      - met
      - extracted core
    * - dm_phase_margin
      - at least 55
-     - 81.52 deg
+     - 81.46 deg
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - cm_phase_margin
      - at least 55
-     - 71.83 deg
+     - 63.69 deg
      - ff_1v98_m40
      - met
      - extracted core
    * - startup
      - at most 20
-     - 10.68 us
+     - 10.7 us
      - ss_1v62_m40
      - met
      - extracted core
@@ -212,19 +212,19 @@ The table gives every row of the specification and the project's own rows from t
      - routed logic
    * - offset_held
      - at most 250
-     - 98.05 uV
-     - tt_1v80_27 sample 5
+     - 95.182 uV
+     - ss_1v62_m40 sample 6
      - met
      - schematic
    * - summing_loop_margin
      - at least 55
-     - 68.42 deg
+     - 68.37 deg
      - ss_1v62_m40
      - met
      - schematic
    * - trim_step
      - at most 190
-     - 150.07 uV
+     - 150.08 uV
      - ss_1v62_95
      - met
      - extracted core
@@ -236,7 +236,7 @@ The table gives every row of the specification and the project's own rows from t
      - model and schematic
    * - decision_noise
      - at most 0.6
-     - 0.4841 steps
+     - 0.4683 steps
      - ss_1v62_95
      - met
      - extracted core
@@ -248,55 +248,67 @@ The table gives every row of the specification and the project's own rows from t
      - extracted core
    * - output_cm_input_range
      - at most 15
-     - 10.62094 mV
-     - ss_1v62_m40 vicm=0.6 sample 5
+     - 11.05284 mV
+     - ff_1v98_m40 vicm=0.4 sample 12
      - met
      - schematic
    * - output_cm_input_range_3sigma
      - at most 15
-     - 13.14941 mV
+     - 12.56185 mV
      - ss_1v62_m40 vicm=0.6, 3sigma of 20 samples
+     - met
+     - schematic
+   * - output_cm_tail
+     - at most 15
+     - 13.819 mV
+     - ff_1v98_m40 vicm=0.4 sample 156
+     - met
+     - schematic
+   * - output_cm_tail_3sigma
+     - at most 15
+     - 13.94202 mV
+     - ff_1v98_m40 vicm=0.4, 3sigma of 200 samples
      - met
      - schematic
    * - output_cm_drawn
      - at most 15
-     - 5.666059 mV
+     - 5.835557 mV
      - ss_1v62_m40 vicm=0.5
      - met
      - extracted core
    * - untrimmed_offset
      - no limit
-     - 3064.1 uV
+     - 2880.8 uV
      - tt_1v80_27 sample 1
      - stretch, measured
      - schematic
    * - thd_stretch
      - at most -70
-     - -79.084 dBc
+     - -79.4407 dBc
      - ss_1v62_95 vicm=0.4
      - stretch, met
      - extracted core
    * - noise_stretch
      - at most 130
-     - 170.22 nV/rtHz
+     - 156.81 nV/rtHz
      - ss_1v62_95
      - stretch, missed
      - extracted core
    * - conversion_mean
      - no limit
-     - -46.49766 dB
+     - -47.0534 dB
      - tt_1v80_27, mean of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_sigma
      - no limit
-     - 7.720631 dB
+     - 7.012712 dB
      - tt_1v80_27, sigma of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_worst
      - no limit
-     - -64.1213 dB
+     - -46.0892 dB
      - tt_1v80_27 sample 1
      - stretch, measured
      - extracted core
@@ -307,7 +319,7 @@ The table gives every row of the specification and the project's own rows from t
      - stretch, measured
      - layout
 
-Every row is met at every corner. The offset after calibration is 8.0 to 90.8 uV over the 24 samples of the four corners, and 11.7 to 98.1 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -66.0 to -31.7 uV by its full calibration at the nominal sample of the four corners. The output common mode stays within 10.7 mV of vref over the tone at 0.5 V, and within 10.6 mV at 0.4 and 0.6 V, in every one of 20 mismatch samples a corner (schematic, mean plus three sigma at most 13.1 mV), and the extracted core's nominal sample stays within 5.7 mV at 0.4, 0.5 and 0.6 V. Its static output common mode agrees with the schematic's within 0.1 mV at the four corners. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -64.5 to -36.7 dB.
+Every row is met at every corner. The offset after calibration is 8.7 to 72.0 uV over the 24 samples of the four corners, and 1.7 to 95.2 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -66.0 to -31.7 uV by its full calibration at the nominal sample of the four corners. The output common mode stays within 9.9 mV of vref over the tone at 0.5 V, and within 11.1 mV at 0.4 and 0.6 V, in every one of 20 mismatch samples a corner (schematic, mean plus three sigma at most 12.6 mV). Over 200 mismatch samples at ff_1v98_m40 and 0.4 V it stays within 13.8 mV, with a mean plus three sigma of 13.9 mV, and the extracted core's nominal sample stays within 5.8 mV at 0.4, 0.5 and 0.6 V. Over 200 samples at ss_1v62_m40 and 0.4 V, a run outside CI, one sample reaches 16.55 mV, past the 15 mV limit, with a mean plus three sigma of 14.27 mV (signoff sim of 2026-12-28 from 01:11 UTC on commit 33250b1); this is open. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -65.4 to -37.9 dB.
 
 Statistics
 ----------
@@ -384,7 +396,7 @@ Offset after calibration with noise, from the model (``make sweep`` of 2026-12-2
 
 The model's trim cells and offset are those of the nominal circuit at each corner, and the model leaves out the comparator's kickback and the DAC's mismatch, so these spreads are smaller than those of the transistor samples in the offset row.
 
-The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 351352.7 um2 by its bounding box, in the CI run above and in its sign-off of the core alone (``signoff run signoff/sda_core.toml``, extracted layout). That run also matched 218 devices and 15 ports by LVS, found no DRC violation in Magic or KLayout (antenna and density rules not run), and gave a closed-loop gain of the extracted core of 3.9173 to 3.9581 over the four corners at 0.4 and 0.6 V of input common mode. The other blocks are not drawn.
+The drawn core, sda_core (the OTA, the common-mode loop and the resistors), measures 351352.7 um2 by its bounding box, in the CI run above and in its sign-off of the core alone (``signoff run signoff/sda_core.toml``, extracted layout). That run also matched 218 devices and 15 ports by LVS, found no DRC violation in Magic or KLayout (antenna and density rules not run), and gave a closed-loop gain of the extracted core of 3.9171 to 3.9586 over the four corners at 0.4 and 0.6 V of input common mode. The other blocks are not drawn.
 
 Curves
 ------
@@ -397,11 +409,11 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: curves/cm_loop.png
 
-   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.15 MHz, phase margin 74.3 degrees.
+   Common-mode loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 2.09 MHz, phase margin 67.0 degrees.
 
 .. figure:: curves/spectrum.png
 
-   Output spectrum at 1.0 Vpp differential and 10 kHz, extracted core, tt_1v80_27, 0.4 V input common mode: THD -88.2 dBc over harmonics 2 to 9.
+   Output spectrum at 1.0 Vpp differential and 10 kHz, extracted core, tt_1v80_27, 0.4 V input common mode: THD -88.3 dBc over harmonics 2 to 9.
 
 .. figure:: curves/output_cm.png
 
