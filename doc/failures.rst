@@ -152,7 +152,7 @@ Output common mode of the circuit as drawn
 
 Output common mode over 200 mismatch samples at the cold corners
    Over 200 fixed-seed samples at ff_1v98_m40 and 0.4 V the cm bench read 15.03 mV at sample 156 and a mean plus three sigma of 15.43 mV, where the rows of 20 samples a corner met 15 mV (signoff sim of 2026-12-27 from 23:54 UTC, schematic, the circuit of 9ceb76a). The static error had a sigma of 2.94 mV, and make cm-terms gave the cmctl diode 1.77 of a 2.57 mV root sum at that corner: its threshold error reaches both controlled sinks, and its 3/3 fingers ran in moderate inversion at a gm/Id near 15 /V. The tone added about 4 mV in the same direction, more for samples further below vref, because the detector pairs are near full steering at the tone's peaks with res_low and lose gain there. The cmctl diode and the controlled sinks are now 1.5/6 fingers, the gate area of a 3/3 finger nearer strong inversion: the diode's term at ss_1v62_m40 fell from 2.14 to 1.24 mV and the root sum at ff_1v98_m40 from 2.57 to 1.98 mV (make cm-terms of 2026-12-28 from 00:52 UTC), and over the same 200 samples the static error's sigma fell to 2.44 mV, the worst sample to 13.82 mV and the mean plus three sigma to 13.94 mV (signoff sim of 2026-12-28 from 00:51 UTC). The CM loop's margin at ff_1v98_m40 fell from 71.8 to 63.7 degrees on the extracted core.
-   Tried and not kept, on copies of the cm and loops decks of signoff sim runs with the core from its schematic leaves and the extraction's wire loads (2026-12-28 from 00:00 UTC, not kept in the project): 1/6 fingers, with the same spread over 60 samples and 1.4 degrees more margin, but drawn with the generator's drain and source straps a quarter finger from the centre their via pads came 0.13 um apart (met2 spacing in Magic and KLayout); 1/7, 1.2/7, 1/8, 0.75/8 and 1/10 fingers, whose 3 % less spread cost the CM margin at ff_1v98_m40 down to 50 to 61 degrees; the summing mirror at L = 4, which took the summing loop's margin to 51.9 degrees; RDEGP and RDEGN at 40 um, which took the tone's share at ff_1v98_m40 from 3.7 to 2.2 mV at the nominal sample but at ss_1v62_m40 from 2.1 to 4.5 mV, the sense tails' margin at the trough from 25 to 21 mV; and the sense and reference devices at 80 fingers, which took the tone's share at ss_1v62_m40 to 0.2 mV (margin 40 mV) but at ff_1v98_m40 to 4.0 mV, and the mean plus three sigma over 60 samples there from 12.50 to 13.33 mV. Four times the area for RSUM and RMIRROR moved the static sigma at ss_1v62_m40 from 2.47 to 2.44 mV over 60 samples.
+   Tried and not kept, on copies of the cm and loops decks of signoff sim runs with the core from its schematic leaves and the extraction's wire loads (2026-12-28 from 00:00 UTC, not kept in the project): 1/6 fingers, with the same spread over 60 samples and 1.4 degrees more margin, but drawn with the generator's drain and source straps a quarter finger from the centre their via pads came 0.13 um apart (met2 spacing in Magic and KLayout); 1/7 and 1.2/7 fingers, whose 2 % less spread over 60 samples cost the CM margin at ff_1v98_m40 down to 60.1 and 60.6 degrees, and 1/8, 0.75/8 and 1/10 fingers, down to 56.9, 57.4 and 49.7 degrees (their spread not run); the summing mirror at L = 4, which took the summing loop's margin to 51.9 degrees; RDEGP and RDEGN at 40 um, which took the tone's share at ff_1v98_m40 from 3.7 to 2.2 mV at the nominal sample but at ss_1v62_m40 from 2.1 to 4.5 mV, the sense tails' margin at the trough from 25 to 21 mV; and the sense and reference devices at 80 fingers, which took the tone's share at ss_1v62_m40 to 0.2 mV (margin 40 mV) but at ff_1v98_m40 to 4.0 mV, and the mean plus three sigma over 60 samples there from 12.50 to 13.33 mV. Four times the area for RSUM and RMIRROR moved the static sigma at ss_1v62_m40 from 2.47 to 2.44 mV over 60 samples.
    Not mended: at ss_1v62_m40 and 0.4 V the same 200 samples give a mean plus three sigma of 14.27 mV, but sample 80 reads 16.55 mV, its static error +13.37 mV, 3.5 sigma above the mean of +2.98 mV (signoff sim of 2026-12-28 from 01:11 UTC, schematic). A copy of that run's deck with the earlier 3/3 fingers and wire loads read 17.67 mV at sample 80 and a mean plus three sigma of 15.24 mV (2026-12-28 from 01:34 UTC), so the tail there was longer before. The static sigma at ss_1v62_m40, 2.96 mV, exceeds the 2.26 mV root sum of make cm-terms, which leaves out the resistors and the trim DAC; the rest is not traced. The sense-device size that would shorten the tail there lengthens it at ff_1v98_m40, so the miss stands in signoff/pending (output_cm_tail_slow_cold). It is not a row of CI: its 200 samples would add about 60 CPU minutes to a run that the 200 samples at ff_1v98_m40 already lengthen.
 
 DC sweeps of the trim DAC that need gmin stepping
