@@ -10,7 +10,7 @@ CORNER ?= tt_1v80_27
 SAMPLES ?= 6
 PACKAGES := python3-pytest python3-numpy python3-matplotlib python3-pil patch
 
-.PHONY: packages logic-par all netlists cm-term tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
+.PHONY: packages logic-par all netlists cm-term cm-tail tb mc loops test unit cal-tb cal-cosim reset flow logic signoff layout picture curves bench-curves offset-histogram sweep clean
 all: netlists bench/held_code.inc $(CAL_LIBRARY) build/layout/sda_core.gds
 
 netlists: $(NETLISTS)
@@ -121,6 +121,13 @@ bench-curves: all packages
 
 offset-histogram: packages
 	python3 -m doc.curves --offsets $(SWEEP_OFFSETS) --sweep-label '$(SWEEP_LABEL)'
+
+# the tail rows' 200 samples at ss_1v62_m40, too long for CI, recorded with the sentence that names the run
+TAIL_RUN := build/signoff/cm-tail
+TAIL_HEADING ?= $(error give TAIL_HEADING, the sentence that names the run)
+cm-tail: all packages
+	signoff sim $(CONFIG) cm --corner ss_1v62_m40 -j 4 --out $(TAIL_RUN)
+	python3 doc/cm_tail.py --heading '$(TAIL_HEADING)' $(TAIL_RUN)/spec
 
 # long model runs at the four corners, recorded in doc/sweep.rst and doc/sweep_offsets.csv
 sweep: all

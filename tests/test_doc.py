@@ -118,3 +118,42 @@ def test_mismatch_table_fails_on_a_missing_row(tmp_path):
 def test_results_read_a_stretch_row_measured_on_the_layout():
     table = tables.rows(report([], ["stretch row core_area, measured: 85280.83 um2 (no limit) at the bounding box of sda_core"]))
     assert table == [("core_area", "no limit", "85280.83 um2", "the bounding box of sda_core", "stretch, measured", "layout")]
+
+
+def tail_run(folder, values, table=None):
+    folder.mkdir(exist_ok=True)
+    lines = ["row,where,value,unit,netlist"] + [f"output_cm,ss_1v62_m40 sample 1,3.0,mV,schematic"]
+    lines += [f"output_cm_tail,ss_1v62_m40 vicm=0.4 sample {index},{value},mV,schematic" for index, value in enumerate(values, 1)]
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    (folder / "table.md").write_text(table or "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+                                     "|---|---|---|---|---|---|---|---|\n"
+                                     "| every one of 200 samples | at most 15 | 16.5 | mV | sample 80 | 1.5 | 16.5 | missed on the schematic |\n")
+    return folder
+
+
+def test_cm_tail_lists_the_largest_samples_in_either_order(tmp_path):
+    from doc import cm_tail
+    values = [1.0] * 200
+    values[79], values[5] = 16.5, 12.25
+    found = cm_tail.read_values(tail_run(tmp_path / "a", values) / "values.csv")
+    assert [value for _, value, _ in cm_tail.largest(found)[:3]] == [16.5, 12.25, 1.0]
+    assert cm_tail.largest(found)[0][0].endswith("sample 80")
+    found = cm_tail.read_values(tail_run(tmp_path / "b", values[::-1]) / "values.csv")
+    assert cm_tail.largest(found)[0] == ("ss_1v62_m40 vicm=0.4 sample 121", 16.5, "mV")
+    assert cm_tail.read_table(tmp_path / "a" / "table.md")[1][-1] == "missed on the schematic"
+
+
+def test_cm_tail_fails_on_a_short_or_garbled_record(tmp_path):
+    from doc import cm_tail
+    with pytest.raises(ValueError, match="199 samples"):
+        cm_tail.read_values(tail_run(tmp_path / "short", [1.0] * 199) / "values.csv")
+    with pytest.raises(ValueError, match="not a table"):
+        cm_tail.read_table(tail_run(tmp_path / "empty", [1.0] * 200, table="no table\n") / "table.md")
+    with pytest.raises(ValueError, match="ragged"):
+        cm_tail.read_table(tail_run(tmp_path / "ragged", [1.0] * 200, table="| Row | Status |\n|---|---|\n| a | b | c |\n") / "table.md")
+    with pytest.raises(ValueError):
+        (tmp_path / "bad").mkdir()
+        (tmp_path / "bad" / "values.csv").write_text("row,where,value,unit\noutput_cm_tail,s,abc,mV\n")
+        cm_tail.read_values(tmp_path / "bad" / "values.csv")
+    with pytest.raises(SystemExit, match="cm_tail"):
+        cm_tail.main(["--heading", "x", str(tmp_path / "missing")])
