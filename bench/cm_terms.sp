@@ -1,4 +1,4 @@
-cm_terms: output common mode moved by 1 mV of threshold on each large device of the common-mode loop, no tone
+cm_terms: output common mode moved by 1 mV of threshold on each large device of the common-mode loop and by 1 % of each of its resistors, no tone
 
 .param vicm=0.5 code=256
 .include amplifier.inc
@@ -32,7 +32,9 @@ foreach device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 m.xcmfb.xmmirror.msky130
 + m.xbias.xmpbranch.msky130_fd_pr__nfet_01v8 m.xbias.xmpdiode.msky130_fd_pr__pfet_01v8
 + m.xota.xmcmp.msky130_fd_pr__nfet_01v8 m.xota.xmcmn.msky130_fd_pr__nfet_01v8 m.xota.xmtail.msky130_fd_pr__pfet_01v8
 + m.xota.xmsinkp.msky130_fd_pr__nfet_01v8 m.xota.xmsinkn.msky130_fd_pr__nfet_01v8 m.xota.xmtopp.msky130_fd_pr__pfet_01v8
-+ m.xota.xmtopn.msky130_fd_pr__pfet_01v8
++ m.xota.xmtopn.msky130_fd_pr__pfet_01v8 m.xdac.xmsink_reference.msky130_fd_pr__pfet_01v8
++ m.xdac.xmsink_diode.msky130_fd_pr__nfet_01v8 m.xdac.xmsink_positive.msky130_fd_pr__nfet_01v8
++ m.xdac.xmsink_negative.msky130_fd_pr__nfet_01v8
   set delvto = "@{$device}[delvto]"
   set width_parameter = "@{$device}[w]"
   set length_parameter = "@{$device}[l]"
@@ -50,6 +52,23 @@ foreach device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 m.xcmfb.xmmirror.msky130
   let transfer = ((v(outp) + v(outn)) / 2 - v(vref)) * 1e3 - $nominal
   echo device $device transfer $&transfer width $width_value length $length_value count $count_value
   alter $delvto = $base_value
+end
+
+* each resistor's head and body raised by 1 % and put back
+foreach resistor r.xcmfb.xrsum r.xcmfb.xrmirror r.xcmfb.xrdegp r.xcmfb.xrdegn r.xcmfb.xrloadp r.xcmfb.xrloadn
+  set head = "@{$resistor}.rhead[resistance]"
+  set body = "@{$resistor}.rbody[resistance]"
+  let head_base = $head
+  let body_base = $body
+  set head_value = $&head_base
+  set body_value = $&body_base
+  alter $head = $&head_base * 1.01
+  alter $body = $&body_base * 1.01
+  op
+  let transfer = ((v(outp) + v(outn)) / 2 - v(vref)) * 1e3 - $nominal
+  echo resistor $resistor transfer $&transfer head $head_value body $body_value
+  alter $head = $head_value
+  alter $body = $body_value
 end
 
 * the last device put back gives the nominal point again

@@ -14,8 +14,9 @@ CELLS = [(f"therm{k}", 16) for k in range(30, -1, -1)] + [(f"bin{k}", 2**k) for 
 
 SINK_UNITS = 64
 SINK_W = 2
-SINK_L = 3
-SINK_FINGERS = 4
+SINK_L = 12
+DIODE_FINGERS = 4
+SINK_FINGERS = 16
 
 COLUMNS = 7
 PITCH_X = 1200
@@ -85,10 +86,10 @@ def sink(sheet, x, y):
     sheet.text("folding-node sink, I_DAC/2 from each side", x - 60, y - 120, 0.3)
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
               f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511.5 units; same geometry so it tracks vbdac")
-    sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, 1, "sink_gate", "sink_gate", "vss", "vss",
-              "one finger of the 2/3 unit of the folding-node sinks")
+    sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, DIODE_FINGERS, "sink_gate", "sink_gate", "vss", "vss",
+              f"{DIODE_FINGERS} long fingers: its threshold moves both sinks at once, so it sets the output common mode")
     sheet.fet("n", "Msink_positive", x, y + 260, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldp", "vss", "vss",
-              f"{SINK_FINGERS} fingers of the diode: {SINK_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %")
+              f"{SINK_FINGERS // DIODE_FINGERS} times the diode: {SINK_FINGERS // DIODE_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %")
     sheet.fet("n", "Msink_negative", x, y + 380, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldn", "vss", "vss",
               "same as the foldp sink")
 

@@ -54,17 +54,26 @@ def test_a_net_without_capacitance_fails():
 GLOBAL = """* global parameters
 + sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356e-03 ;  Nmos VT
 + sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856e-03 ;  Pmos VT
++ sw_mm_sky130_fd_pr__res_high_po = 2.060e-02 ;  300 Ohm-sq Poly resistor
++ sw_mm_sky130_fd_pr__res_generic_po_head = 6.300e-02 ;  Poly resistor head
 """
 LOG = """static_error_mv = 2.5
 device m.xcmfb.xmdiode.msky130_fd_pr__nfet_01v8 transfer 6 width 3e-06 length 3e-06 count 14
 device m.xota.xmtail.msky130_fd_pr__pfet_01v8 transfer -3 width 4e-06 length 8e-06 count 72
+resistor r.xcmfb.xrsum transfer -2 head 200 body 12000
+resistor r.xcmfb.xrmirror transfer 3 head 200 body 12000
 restored_error_mv = 2.5
 """
 DECK = """cm_terms
+.subckt sda_cmfb vdd vss voutp voutn vref cmctl vbn vbnc shift mirror
+XMDIODE diodedrain cmctl vss vss sky130_fd_pr__nfet_01v8 L=3 W=3 nf=1 mult=14 m=14
+XRSUM sumdeg vdd vdd sky130_fd_pr__res_high_po W=1.41 L=56 mult=1 m=1
+XRMIRROR mirrordeg vdd vdd sky130_fd_pr__res_high_po W=1.41
++ L=56 mult=1 m=1
+.ends
 xota vdd 0 vinp vinn outp outn foldp foldn cmctl vbp vbpc vbnc vbn sda_ota
 xcmfb vdd 0 outp outn vref cmctl vbn vbnc shift shift
 + sda_cmfb
-XMDIODE diodedrain cmctl vss vss sky130_fd_pr__nfet_01v8 L=3 W=3 nf=1 mult=14 m=14
 """
 
 
@@ -72,8 +81,9 @@ def test_mismatch_terms_of_known_devices():
     rows, total = cm_terms.terms(cm_terms.devices(LOG), cm_terms.cells(DECK), cm_terms.coefficients(GLOBAL))
     diode, tail = rows
     assert diode[:6] == ("MDIODE", "sda_cmfb", "nfet_01v8", 14, pytest.approx(3), pytest.approx(3))
-    assert diode[7] == pytest.approx(3.356 / math.sqrt(126))
-    assert diode[8] == pytest.approx(6 * 3.356 / math.sqrt(126))
+    # the kit's geometry factor of nfet_01v8 at 3/3, worked by hand: 1.01333 x 1.04667 x 1.00522
+    assert diode[7] == pytest.approx(1.066161 * 3.356 / math.sqrt(126), rel=1e-6)
+    assert diode[8] == pytest.approx(6 * 1.066161 * 3.356 / math.sqrt(126), rel=1e-6)
     assert tail[:4] == ("MTAIL", "sda_ota", "pfet_01v8", 72)
     assert tail[8] == pytest.approx(-3 * 5.856 / math.sqrt(288 * 8))
     assert total == pytest.approx(math.hypot(diode[8], tail[8]))
@@ -94,6 +104,42 @@ def test_garbled_or_missing_device_lines_fail():
         cm_terms.terms(cm_terms.devices(LOG), cm_terms.cells(DECK.replace("xota", "xamp")), cm_terms.coefficients(GLOBAL))
     with pytest.raises(ValueError):
         cm_terms.coefficients("* nothing here\n")
+
+
+def test_the_geometry_factor_is_nfet_01v8s_alone():
+    assert cm_terms.scale("nfet_01v8", 3, 3) == pytest.approx(1.066161, rel=1e-6)
+    assert cm_terms.scale("nfet_01v8", 3, 12) < cm_terms.scale("nfet_01v8", 1.5, 6)
+    assert cm_terms.scale("pfet_01v8", 0.42, 0.5) == 1.0
+    assert cm_terms.scale("nfet_01v8_lvt", 0.42, 0.5) == 1.0
+
+
+def test_resistor_terms_of_known_resistors():
+    rows = cm_terms.resistor_terms(cm_terms.resistors(LOG), cm_terms.cells(DECK), cm_terms.sizes(DECK),
+                                   cm_terms.resistor_coefficients(GLOBAL))
+    rsum, rmirror = rows
+    # body 2.06 % / sqrt(1.41 x 56) of 12 kohm and head 6.3 % / sqrt(1.41) of 200 ohm, over 12.2 kohm
+    assert rsum[:6] == ("RSUM", "sda_cmfb", "res_high_po", 1, pytest.approx(1.41), pytest.approx(56))
+    assert rsum[7] == pytest.approx(0.244051, rel=1e-5)
+    assert rsum[8] == pytest.approx(-2 * 0.244051, rel=1e-5)
+    assert rmirror[8] == pytest.approx(3 * 0.244051, rel=1e-5)
+
+
+def test_garbled_or_missing_resistor_lines_fail():
+    coefficient = cm_terms.resistor_coefficients(GLOBAL)
+    with pytest.raises(ValueError, match="garbled"):
+        cm_terms.resistors(LOG.replace("head 200 body 12000", "head 200"))
+    with pytest.raises(ValueError, match="no resistor line"):
+        cm_terms.resistors(LOG.replace("resistor ", "device_ "))
+    with pytest.raises(ValueError, match="no W or L"):
+        cm_terms.sizes(DECK.replace("W=1.41 L=56", "W=1.41"))
+    with pytest.raises(ValueError, match="has no res_high_po xrmirror"):
+        cm_terms.resistor_terms(cm_terms.resistors(LOG), cm_terms.cells(DECK), cm_terms.sizes(DECK.replace("XRMIRROR", "XRM")),
+                                coefficient)
+    with pytest.raises(ValueError, match="ohm"):
+        cm_terms.resistor_terms(cm_terms.resistors(LOG.replace("head 200", "head 0")), cm_terms.cells(DECK), cm_terms.sizes(DECK),
+                                coefficient)
+    with pytest.raises(ValueError, match="head mismatch"):
+        cm_terms.resistor_coefficients(GLOBAL.replace("res_generic_po_head", "res_other"))
 
 
 def strings_log(rin=191.14, stray=1e-18, skip=None):
