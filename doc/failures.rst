@@ -161,4 +161,4 @@ DC sweeps of the trim DAC that need gmin stepping
 Output common mode past 15 mV at ss_1v62_m40 from the trim DAC's sinks
    What failed: over 200 mismatch samples at ss_1v62_m40 and 0.4 V, sample 80 read 16.55 mV against 15 mV (doc/cm_tail.rst, record of fc271e3). About 1.9 mV sigma of the static error was not in the mismatch terms.
    Cause: the trim DAC's folding-node sinks were mirrored from one 2/3 nfet_01v8 finger. Its threshold mismatch, 1.5 mV sigma with the kit's geometry factor for nfet_01v8, moves both sinks alike, which is a common-mode current into the folding nodes; the loop's low DC gain lets about 1 mV reach the output per mV. Removing each device group's mismatch in turn from sample 80 (operating points, 24 samples run alike) gave the sink diode +4.0 mV of the sample's +10.6 mV. make cm-terms counted neither the DAC, the resistors nor the kit's geometry factor for nfet_01v8, which adds 14 % to the 1.5/6 fingers.
-   Fix: the sink diode is 4 fingers of 2/12 and each sink 16, the same 1:4 ratio; the diode's term at ss_1v62_m40 falls to 0.37 mV. make cm-terms now steps the DAC's sinks by threshold and the six resistors of the detector and mirror by 1 %, and applies the kit's geometry factor: root sum 2.62 mV at ss_1v62_m40, against a measured static sigma of 2.51 mV over the 200 samples. The worst sample reads 11.97 mV and the mean plus three sigma 11.78 mV (make cm-tail, 14:43 UTC). RSUM and RMIRROR remain at 0.7 mV each. Not yet run on this circuit: the 200 samples at ff_1v98_m40, the other benches and CI.
+   Fix: the sink diode is 4 fingers of 2/12 and each sink 16, the same 1:4 ratio; the diode's term at ss_1v62_m40 falls to 0.37 mV. make cm-terms now steps the DAC's sinks by threshold and the six resistors of the detector and mirror by 1 %, and applies the kit's geometry factor: root sum 2.62 mV at ss_1v62_m40, against a measured static sigma of 2.51 mV over the 200 samples. The worst sample reads 11.97 mV and the mean plus three sigma 11.78 mV (make cm-tail, 14:43 UTC). At ff_1v98_m40 the 200 samples read 13.61 mV worst and 14.34 mV mean plus three sigma, against 13.82 and 13.94 mV before (14:53 UTC). RSUM and RMIRROR remain at 0.7 mV each. Not yet run on this circuit: the other benches and CI.
