@@ -158,22 +158,39 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by 3.4 to 4.9 mV (operating points of the cm fixture of 2026-12-27 at 20:45 UTC, nominal sample).
 
-The terms of the mismatch, each the transfer from 1 mV in series with the gate of one device to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um, from the kit's models_global.spice, over the root of W L times the finger count), are below for the largest devices. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 00:52 UTC; resistor and trim DAC mismatch are not included. Their root sum is 2.26 mV at ss_1v62_m40, 2.02 mV at tt_1v80_27 and 1.98 mV at ff_1v98_m40 (the same target, from 00:52 to 00:55 UTC).
+The terms of the mismatch are below: for each transistor the transfer from 1 mV in series with its gate to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um from the kit's models_global.spice, over the root of W L times the finger count, and for nfet_01v8 times the geometry factor that the kit's models_fet.spice applies), and for each resistor of the detector and mirror the transfer of 1 % of its resistance times the kit's body and head mismatch for its size. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 15:01 UTC on commit fa024b8. Their root sum at ss_1v62_m40 is 2.62 mV, against a static sigma of 2.51 mV over the 200 samples of make cm-tail at 0.4 V (doc/cm_tail.rst). The other corners were not run for these terms on this circuit.
 
-| Device | Cell | Fingers x W/L (um) | Transfer at ss_1v62_m40 (mV/mV) | Sigma of Vth (mV) | Term at ss_1v62_m40 (mV) |
-|---|---|---|---|---|---|
-| MDIODE (cmctl diode) | sda_cmfb | 14 x 1.5/6 | 4.16 | 0.299 | 1.24 |
-| MPDIODE (vbp diode) | sda_bias | 40 x 4/8 | 6.25 | 0.164 | 1.02 |
-| MPBRANCH (feeds the vbp diode) | sda_bias | 80 x 3/12 | 10.28 | 0.063 | 0.64 |
-| MMIRROR | sda_cmfb | 8 x 8/2 | 1.17 | 0.518 | 0.61 |
-| MSUM | sda_cmfb | 8 x 8/2 | -1.15 | 0.518 | -0.60 |
-| MCMP, MCMN (controlled sinks) | sda_ota | 21 x 1.5/6 | -2.08 | 0.244 | -0.51 each |
-| MTAIL (OTA tail) | sda_ota | 72 x 4/8 | -3.62 | 0.122 | -0.44 |
-| MTAILSP, MTAILSN (sense-side tails) | sda_cmfb | 28 x 3/12 | -3.20 | 0.106 | -0.34 each |
-| MSENSEP, MSENSEN | sda_cmfb | 40 x 8/0.32 | -0.49 | 0.539 | -0.26 each |
-| MREFP, MREFN | sda_cmfb | 40 x 8/0.32 | 0.48 | 0.539 | 0.26 each |
-| MTOPP, MTOPN | sda_ota | 26 x 4/8 | -1.28 | 0.203 | -0.26 each |
-| MSINKP, MSINKN (fixed sinks) | sda_ota | 37 x 3/12 | -1.56 | 0.092 | -0.14 each |
+| Device | Cell | Type | Count x W/L (um) | Transfer at ss_1v62_m40 | Sigma | Term at ss_1v62_m40 (mV) |
+|---|---|---|---|---|---|---|
+| MDIODE | sda_cmfb | nfet_01v8 | 14 x 1.5/6 | 4.15 mV/mV | 0.340 mV of Vth | 1.41 |
+| MMIRROR | sda_cmfb | pfet_01v8 | 8 x 8/2 | 1.17 mV/mV | 0.518 mV of Vth | 0.61 |
+| MSUM | sda_cmfb | pfet_01v8 | 8 x 8/2 | -1.15 mV/mV | 0.518 mV of Vth | -0.60 |
+| MTAILSP | sda_cmfb | nfet_01v8 | 28 x 3/12 | -3.20 mV/mV | 0.110 mV of Vth | -0.35 |
+| MTAILSN | sda_cmfb | nfet_01v8 | 28 x 3/12 | -3.20 mV/mV | 0.110 mV of Vth | -0.35 |
+| MSENSEP | sda_cmfb | nfet_01v8_lvt | 40 x 8/0.32 | -0.49 mV/mV | 0.539 mV of Vth | -0.26 |
+| MSENSEN | sda_cmfb | nfet_01v8_lvt | 40 x 8/0.32 | -0.49 mV/mV | 0.539 mV of Vth | -0.26 |
+| MREFP | sda_cmfb | nfet_01v8_lvt | 40 x 8/0.32 | 0.48 mV/mV | 0.539 mV of Vth | 0.26 |
+| MREFN | sda_cmfb | nfet_01v8_lvt | 40 x 8/0.32 | 0.48 mV/mV | 0.539 mV of Vth | 0.26 |
+| MPBRANCH | sda_bias | nfet_01v8 | 80 x 3/12 | 10.27 mV/mV | 0.065 mV of Vth | 0.67 |
+| MPDIODE | sda_bias | pfet_01v8 | 40 x 4/8 | 6.24 mV/mV | 0.164 mV of Vth | 1.02 |
+| MCMP | sda_ota | nfet_01v8 | 21 x 1.5/6 | -2.07 mV/mV | 0.278 mV of Vth | -0.58 |
+| MCMN | sda_ota | nfet_01v8 | 21 x 1.5/6 | -2.07 mV/mV | 0.278 mV of Vth | -0.58 |
+| MTAIL | sda_ota | pfet_01v8 | 72 x 4/8 | -3.62 mV/mV | 0.122 mV of Vth | -0.44 |
+| MSINKP | sda_ota | nfet_01v8 | 37 x 3/12 | -1.56 mV/mV | 0.096 mV of Vth | -0.15 |
+| MSINKN | sda_ota | nfet_01v8 | 37 x 3/12 | -1.56 mV/mV | 0.096 mV of Vth | -0.15 |
+| MTOPP | sda_ota | pfet_01v8 | 26 x 4/8 | -1.28 mV/mV | 0.203 mV of Vth | -0.26 |
+| MTOPN | sda_ota | pfet_01v8 | 26 x 4/8 | -1.28 mV/mV | 0.203 mV of Vth | -0.26 |
+| MSINK_REFERENCE | sda_trim_dac | pfet_01v8 | 64 x 0.42/20 | 0.65 mV/mV | 0.253 mV of Vth | 0.16 |
+| MSINK_DIODE | sda_trim_dac | nfet_01v8 | 4 x 2/12 | 1.01 mV/mV | 0.372 mV of Vth | 0.37 |
+| MSINK_POSITIVE | sda_trim_dac | nfet_01v8 | 16 x 2/12 | -0.51 mV/mV | 0.186 mV of Vth | -0.10 |
+| MSINK_NEGATIVE | sda_trim_dac | nfet_01v8 | 16 x 2/12 | -0.51 mV/mV | 0.186 mV of Vth | -0.10 |
+| RSUM | sda_cmfb | res_high_po | 1 x 1.41/56 | -2.74 mV/% | 0.244 % of R | -0.67 |
+| RMIRROR | sda_cmfb | res_high_po | 1 x 1.41/56 | 2.82 mV/% | 0.244 % of R | 0.69 |
+| RDEGP | sda_cmfb | res_high_po | 1 x 0.35/33 | -0.01 mV/% | 0.635 % of R | -0.01 |
+| RDEGN | sda_cmfb | res_high_po | 1 x 0.35/33 | -0.01 mV/% | 0.635 % of R | -0.01 |
+| RLOADP | sda_cmfb | res_high_po | 1 x 0.35/80 | -0.04 mV/% | 0.397 % of R | -0.02 |
+| RLOADN | sda_cmfb | res_high_po | 1 x 0.35/80 | -0.04 mV/% | 0.397 % of R | -0.02 |
+| root sum | | | | | | 2.62 |
 
 ## Drawn core
 
