@@ -179,3 +179,7 @@ The plan was reviewed before design by reviewers who had no part in it, working 
      - serious
      - cmctl diode and controlled sinks of 1.5/6 fingers.
      - Rows output_cm_tail, output_cm_tail_3sigma; ss_1v62_m40 pending.
+   * - 43. At ss_1v62_m40 and 0.4 V one of 200 samples reached 16.55 mV: the trim DAC's single-finger sink diode shifted both folding-node sinks alike.
+     - serious
+     - Sink diode 4 x 2/12, sinks 16 x 2/12; cm-terms counts DAC sinks, resistors and nfet_01v8's geometry factor.
+     - make cm-tail (doc/cm_tail.rst); CI not yet run.
