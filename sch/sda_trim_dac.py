@@ -87,7 +87,7 @@ def sink(sheet, x, y):
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
               f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511.5 units; same geometry so it tracks vbdac")
     sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, DIODE_FINGERS, "sink_gate", "sink_gate", "vss", "vss",
-              f"{DIODE_FINGERS} long fingers: its threshold moves both sinks at once, so it sets the output common mode")
+              f"{DIODE_FINGERS} long fingers, since its threshold shifts both sinks alike")
     sheet.fet("n", "Msink_positive", x, y + 260, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldp", "vss", "vss",
               f"{SINK_FINGERS // DIODE_FINGERS} times the diode: {SINK_FINGERS // DIODE_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %")
     sheet.fet("n", "Msink_negative", x, y + 380, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldn", "vss", "vss",

@@ -158,7 +158,7 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
 - the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by 3.4 to 4.9 mV (operating points of the cm fixture of 2026-12-27 at 20:45 UTC, nominal sample).
 
-The terms of the mismatch are below: for each transistor the transfer from 1 mV in series with its gate to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um from the kit's models_global.spice, over the root of W L times the finger count, and for nfet_01v8 times the geometry factor that the kit's models_fet.spice applies), and for each resistor of the detector and mirror the transfer of 1 % of its resistance times the kit's body and head mismatch for its size. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 15:00 UTC on commit fa024b8. Their root sum at ss_1v62_m40 is 2.62 mV, against a static sigma of 2.51 mV over the 200 samples of make cm-tail at 0.4 V (doc/cm_tail.rst). The other corners were not run for these terms on this circuit.
+The terms of the mismatch are below: for each transistor the transfer from 1 mV in series with its gate to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um from the kit's models_global.spice, over the root of W L times the finger count, and for nfet_01v8 times the geometry factor that the kit's models_fet.spice applies), and for each resistor of the detector and mirror the transfer of 1 % of its resistance times the kit's body and head mismatch for its size. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 15:00 UTC on commit fa024b8. Their root sum at ss_1v62_m40 is 2.62 mV, against a sigma of 2.51 mV of the static error that the logs of make cm-tail's 200 samples at 0.4 V print (run of 14:43 UTC, doc/cm_tail.rst). The other corners were not run for these terms on this circuit.
 
 | Device | Cell | Type | Count x W/L (um) | Transfer at ss_1v62_m40 | Sigma | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|---|
