@@ -12,11 +12,11 @@ LOGIC_L = 0.15
 # the half-step cell is one unit in series with another, half a unit
 CELLS = [(f"therm{k}", 16) for k in range(30, -1, -1)] + [(f"bin{k}", 2**k) for k in range(3, -1, -1)] + [("half", 0.5)]
 
-SINK_UNITS = 64
+SINK_UNITS = 256
 SINK_W = 2
-SINK_L = 12
-DIODE_FINGERS = 4
-SINK_FINGERS = 16
+SINK_L = 6
+DIODE_FINGERS = 8
+SINK_FINGERS = 8
 
 COLUMNS = 7
 PITCH_X = 1200
@@ -85,11 +85,13 @@ def cell(sheet, bit, units, x, y):
 def sink(sheet, x, y):
     sheet.text("folding-node sink, I_DAC/2 from each side", x - 60, y - 120, 0.3)
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
-              f"mult={SINK_UNITS} of the DAC unit, an eighth of its 511.5 units; same geometry so it tracks vbdac")
+              f"mult={SINK_UNITS} of the DAC unit, half its 511.5 units; same geometry so it tracks vbdac. a 1:1 "
+              "mirror, so the sink gate follows vbdac at start-up")
     sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, DIODE_FINGERS, "sink_gate", "sink_gate", "vss", "vss",
-              f"{DIODE_FINGERS} long fingers, since its threshold shifts both sinks alike")
+              f"{DIODE_FINGERS} fingers of 2/6, 96 um2, since its threshold shifts both sinks alike; "
+              "inversion level of the sinks, so their drains at the folding nodes stay saturated")
     sheet.fet("n", "Msink_positive", x, y + 260, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldp", "vss", "vss",
-              f"{SINK_FINGERS // DIODE_FINGERS} times the diode: {SINK_FINGERS // DIODE_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.2 %")
+              f"same as the diode: {SINK_FINGERS // DIODE_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.1 %")
     sheet.fet("n", "Msink_negative", x, y + 380, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldn", "vss", "vss",
               "same as the foldp sink")
 
