@@ -178,8 +178,8 @@ The plan was reviewed before design by reviewers who had no part in it, working 
    * - 42. Over 200 mismatch samples at ff_1v98_m40 and 0.4 V the output common mode reached 15.03 mV; the cmctl diode led.
      - serious
      - cmctl diode and controlled sinks of 1.5/6 fingers.
-     - Rows output_cm_tail, output_cm_tail_3sigma; ss_1v62_m40 pending.
+     - Rows output_cm_tail, output_cm_tail_3sigma; make cm-tail at ss_1v62_m40.
    * - 43. At ss_1v62_m40 and 0.4 V one of 200 samples reached 16.55 mV: the trim DAC's single-finger sink diode shifted both folding-node sinks alike.
      - serious
-     - Sink diode 4 x 2/12, sinks 16 x 2/12; cm-terms counts DAC sinks, resistors and nfet_01v8's geometry factor.
-     - make cm-tail (doc/cm_tail.rst); CI not yet run.
+     - Sink diode 8 x 2/6 mirrored 1:1, so start-up holds; cm-terms counts DAC sinks, resistors and nfet_01v8's geometry factor.
+     - make cm-tail (doc/cm_tail.rst); rows output_cm_tail, startup.

@@ -161,4 +161,9 @@ DC sweeps of the trim DAC that need gmin stepping
 Output common mode past 15 mV at ss_1v62_m40 from the trim DAC's sinks
    What failed: over 200 mismatch samples at ss_1v62_m40 and 0.4 V, sample 80 read 16.55 mV against 15 mV (doc/cm_tail.rst, record of fc271e3). About 1.9 mV sigma of the static error was not in the mismatch terms.
    Cause: the trim DAC's folding-node sinks were mirrored from one 2/3 nfet_01v8 finger. Its threshold mismatch, 1.5 mV sigma with the kit's geometry factor for nfet_01v8, moves both sinks alike, which is a common-mode current into the folding nodes; the loop's low DC gain lets about 1 mV reach the output per mV. Removing each device group's mismatch in turn from sample 80 (operating points, 24 samples run alike) gave the sink diode +4.0 mV of the sample's +10.6 mV. make cm-terms counted neither the DAC, the resistors nor the kit's geometry factor for nfet_01v8, which adds 14 % to the 1.5/6 fingers.
-   Fix: the sink diode is 4 fingers of 2/12 and each sink 16, the same 1:4 ratio; the diode's term at ss_1v62_m40 falls to 0.37 mV. make cm-terms now steps the DAC's sinks by threshold and the six resistors of the detector and mirror by 1 %, and applies the kit's geometry factor: root sum 2.62 mV at ss_1v62_m40, against a measured static sigma of 2.51 mV over the 200 samples. The worst sample reads 11.97 mV and the mean plus three sigma 11.78 mV (make cm-tail, 14:43 UTC). At ff_1v98_m40 the 200 samples read 13.61 mV worst and 14.34 mV mean plus three sigma, against 13.82 and 13.94 mV before (14:53 UTC). RSUM and RMIRROR remain at 0.7 mV each. Not yet run on this circuit: the other benches and CI.
+   Fix: the sink diode is 4 fingers of 2/12 and each sink 16, the same 1:4 ratio; the diode's term at ss_1v62_m40 falls to 0.37 mV. make cm-terms now steps the DAC's sinks by threshold and the six resistors of the detector and mirror by 1 %, and applies the kit's geometry factor: root sum 2.62 mV at ss_1v62_m40, against a measured static sigma of 2.51 mV over the 200 samples. The worst sample reads 11.97 mV and the mean plus three sigma 11.78 mV (make cm-tail, 14:43 UTC). At ff_1v98_m40 the 200 samples read 13.61 mV worst and 14.34 mV mean plus three sigma, against 13.82 and 13.94 mV before (14:53 UTC). RSUM and RMIRROR remain at 0.7 mV each. These long sinks slowed the start-up past its limit (the next note), and the sinks are now mirrored 1:1 with the same diode area.
+
+Start-up past 20 us from the trim DAC's long sinks
+   What failed: the landing's CI run of 7679d79 read startup 23.65 us at ff_1v98_m40 against 20 us, and a signoff sim at ss_1v62_m40 read 22.52 us (2026-12-28, 16:07 UTC); the clean-clone CI run of cf6acab had read at most 10.7 us.
+   Cause: the sinks of the previous note, 4 fingers of 2/12 for the diode and 16 for each sink, put 864 um2 of gate on the sink gate, fed by 64 DAC units, about 0.6 uA. vbdac comes up slowly, from about 10 to 24 us after en at ff_1v98_m40, and the DAC's sources turned on while the sink gate still lagged, so the sources' excess reached the folding nodes as common-mode current and the output common mode rose about 20 mV at 19 to 23 us, after it had settled at 10 us (operating points and transients of copies of the startup deck of the signoff sim runs, not kept in the project).
+   Fix: the sinks are mirrored 1:1 from 256 DAC units, and the diode and each sink are 8 fingers of 2/6, so the diode keeps its 96 um2 and its mismatch term (0.38 mV at ss_1v62_m40), the sinks stay near the inversion level of before and saturated at the folding nodes, and the sink gate carries 288 um2 for four times the current. The hump above the settled level falls to 5.6 mV at ff_1v98_m40 and 8.7 mV at ss_1v62_m40, about what the earlier single-finger diode gave (9.1 mV at ss_1v62_m40), and startup reads 10.04 us at ff_1v98_m40 (signoff sim from 16:21 UTC). The reference adds 192 units, 1.7 uA, to the supply and 27 % to vbdac's gate load; at 33 us vbdac is within 0.3 mV of its final value at both cold corners, and the calibration's first comparison is at the middle code, where the DAC's scale does not count. Tried and not kept: a 1:1 mirror of 2 fingers of 2/12 a device, whose sinks at eight times the current density moved the static common mode at ss_1v62_m40 by 0.37 mV; a 1:2 mirror from 128 units with a 2-finger diode, whose hump of 12.4 mV at ss_1v62_m40 came within 0.3 mV of the 15 mV tolerance; and a 1:4 mirror with a 1-finger diode of 2/12, whose hump at ff_1v98_m40 was 11.9 mV. Over 200 samples at ss_1v62_m40 and 0.4 V the worst sample reads 12.29 mV and the mean plus three sigma 12.08 mV (make cm-tail, 16:28 UTC), and at ff_1v98_m40 13.13 and 14.08 mV (signoff sim of the cm bench from 16:22 UTC).

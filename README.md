@@ -155,14 +155,14 @@ The loop follows the low-distortion current-steering loop with a diode-connected
 - the pfet sources of the OTA and the vbp diode are 4/8 fingers, every nfet source on vbn (the reference diode, the vbp branch, the fixed sinks, the detector tails and the follower's sink) is a 3/12 finger of 0.25 uA, and the cmctl diode and the controlled sinks are 1.5/6 fingers, which at the gate area of a 3/3 finger run nearer strong inversion, so a threshold mismatch moves their current less;
 - the cmctl diode and the nfet that feeds the vbp diode have an nfet cascode on vbnc, so they see the folding-node voltage of the sinks instead of their own gate voltage or vbp;
 - the mirror has 8 fingers a side and 0.15 to 0.22 V of res_high_po source degeneration over the four corners, as much as the follower's sink leaves room for on the level-shifted node at ss_1v62_m40;
-- the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop;
+- the trim DAC returns I_DAC/2 from each folding node through nfet sinks, so its current, which tracks gm1, does not load the loop; the sinks are mirrored 1:1 from 256 of the DAC's units, so their gate follows vbdac at start-up, and the diode and each sink are 8 fingers of 2/6, so the diode's threshold, which moves both sinks alike, adds 0.38 mV of the root sum below;
 - the fixed sinks' count of 37 fingers centres the output common mode over the tone at the four corners; a finger moves it by 3.4 to 4.9 mV (operating points of the cm fixture of 2026-12-27 at 20:45 UTC, nominal sample).
 
-The terms of the mismatch are below: for each transistor the transfer from 1 mV in series with its gate to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um from the kit's models_global.spice, over the root of W L times the finger count, and for nfet_01v8 times the geometry factor that the kit's models_fet.spice applies), and for each resistor of the detector and mirror the transfer of 1 % of its resistance times the kit's body and head mismatch for its size. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 15:00 UTC on commit fa024b8. Their root sum at ss_1v62_m40 is 2.62 mV, against a sigma of 2.51 mV of the static error that the logs of make cm-tail's 200 samples at 0.4 V print (run of 14:43 UTC, doc/cm_tail.rst). The other corners were not run for these terms on this circuit.
+The terms of the mismatch are below: for each transistor the transfer from 1 mV in series with its gate to the static output common mode times the kit's threshold mismatch for its area (pfet_01v8 5.856, nfet_01v8_lvt 5.456, nfet_01v8 3.356 mV um from the kit's models_global.spice, over the root of W L times the finger count, and for nfet_01v8 times the geometry factor that the kit's models_fet.spice applies), and for each resistor of the detector and mirror the transfer of 1 % of its resistance times the kit's body and head mismatch for its size. They are printed by `make cm-terms CORNER=ss_1v62_m40` (bench/cm_terms.sp: operating points of the amplifier fixture with the core from its schematic leaves, nominal sample, inputs shorted at 0.5 V, no tone), run on 2026-12-28 at 16:34 UTC on commit 53bd719. Their root sum at ss_1v62_m40 is 2.63 mV, against a sigma of 2.51 mV of the static error that the logs of make cm-tail's 200 samples at 0.4 V print (run of 16:28 UTC, doc/cm_tail.rst). At tt_1v80_27 and ff_1v98_m40 the root sums are 2.35 and 2.25 mV (`make cm-terms` at those corners, 16:35 UTC, same commit).
 
 | Device | Cell | Type | Count x W/L (um) | Transfer at ss_1v62_m40 | Sigma | Term at ss_1v62_m40 (mV) |
 |---|---|---|---|---|---|---|
-| MDIODE | sda_cmfb | nfet_01v8 | 14 x 1.5/6 | 4.15 mV/mV | 0.340 mV of Vth | 1.41 |
+| MDIODE | sda_cmfb | nfet_01v8 | 14 x 1.5/6 | 4.16 mV/mV | 0.340 mV of Vth | 1.41 |
 | MMIRROR | sda_cmfb | pfet_01v8 | 8 x 8/2 | 1.17 mV/mV | 0.518 mV of Vth | 0.61 |
 | MSUM | sda_cmfb | pfet_01v8 | 8 x 8/2 | -1.15 mV/mV | 0.518 mV of Vth | -0.60 |
 | MTAILSP | sda_cmfb | nfet_01v8 | 28 x 3/12 | -3.20 mV/mV | 0.110 mV of Vth | -0.35 |
@@ -180,17 +180,17 @@ The terms of the mismatch are below: for each transistor the transfer from 1 mV 
 | MSINKN | sda_ota | nfet_01v8 | 37 x 3/12 | -1.56 mV/mV | 0.096 mV of Vth | -0.15 |
 | MTOPP | sda_ota | pfet_01v8 | 26 x 4/8 | -1.28 mV/mV | 0.203 mV of Vth | -0.26 |
 | MTOPN | sda_ota | pfet_01v8 | 26 x 4/8 | -1.28 mV/mV | 0.203 mV of Vth | -0.26 |
-| MSINK_REFERENCE | sda_trim_dac | pfet_01v8 | 64 x 0.42/20 | 0.65 mV/mV | 0.253 mV of Vth | 0.16 |
-| MSINK_DIODE | sda_trim_dac | nfet_01v8 | 4 x 2/12 | 1.01 mV/mV | 0.372 mV of Vth | 0.37 |
-| MSINK_POSITIVE | sda_trim_dac | nfet_01v8 | 16 x 2/12 | -0.51 mV/mV | 0.186 mV of Vth | -0.10 |
-| MSINK_NEGATIVE | sda_trim_dac | nfet_01v8 | 16 x 2/12 | -0.51 mV/mV | 0.186 mV of Vth | -0.10 |
+| MSINK_REFERENCE | sda_trim_dac | pfet_01v8 | 256 x 0.42/20 | 0.65 mV/mV | 0.126 mV of Vth | 0.08 |
+| MSINK_DIODE | sda_trim_dac | nfet_01v8 | 8 x 2/6 | 1.01 mV/mV | 0.375 mV of Vth | 0.38 |
+| MSINK_POSITIVE | sda_trim_dac | nfet_01v8 | 8 x 2/6 | -0.51 mV/mV | 0.375 mV of Vth | -0.19 |
+| MSINK_NEGATIVE | sda_trim_dac | nfet_01v8 | 8 x 2/6 | -0.51 mV/mV | 0.375 mV of Vth | -0.19 |
 | RSUM | sda_cmfb | res_high_po | 1 x 1.41/56 | -2.74 mV/% | 0.244 % of R | -0.67 |
 | RMIRROR | sda_cmfb | res_high_po | 1 x 1.41/56 | 2.82 mV/% | 0.244 % of R | 0.69 |
-| RDEGP | sda_cmfb | res_high_po | 1 x 0.35/33 | -0.01 mV/% | 0.635 % of R | -0.01 |
+| RDEGP | sda_cmfb | res_high_po | 1 x 0.35/33 | -0.01 mV/% | 0.635 % of R | -0.00 |
 | RDEGN | sda_cmfb | res_high_po | 1 x 0.35/33 | -0.01 mV/% | 0.635 % of R | -0.01 |
 | RLOADP | sda_cmfb | res_high_po | 1 x 0.35/80 | -0.04 mV/% | 0.397 % of R | -0.02 |
 | RLOADN | sda_cmfb | res_high_po | 1 x 0.35/80 | -0.04 mV/% | 0.397 % of R | -0.02 |
-| root sum | | | | | | 2.62 |
+| root sum | | | | | | 2.63 |
 
 ## Drawn core
 
