@@ -73,7 +73,7 @@ Recalibration
 Characteristics
 ---------------
 
-The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-28, started at 02:12 UTC on commit cf6acab, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
+The table gives every row of the specification and the project's own rows from the clean-clone CI run of 2026-12-28, started at 16:36 UTC on commit acfc83c, generated from its report by ``python3 doc/tables.py results-rst``. Input-referred figures are the differential output divided by 4.00. Worst at names the corner, and the mismatch sample or input common mode, of the figure printed. The Source column gives what the row's bench simulates: the extracted core or the core from its schematic leaves with the extraction's wire loads (schematic), with the other blocks as schematics, the real-number model, the controller's RTL, or the routed controller; the list of rows that build the core from its schematic leaves is kept by hand in doc/tables.py. Rows marked stretch gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -98,19 +98,19 @@ The table gives every row of the specification and the project's own rows from t
      - schematic
    * - power
      - at most 300
-     - 276.898 uW
+     - 280.537 uW
      - tt_1v80_27
      - met
      - schematic
    * - offset
      - at most 250
-     - 72.003 uV
+     - 86.335 uV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - trim_span
      - at least 24
-     - 31.393 mV
+     - 31.394 mV
      - ff_1v98_m40
      - met
      - extracted core
@@ -128,43 +128,43 @@ The table gives every row of the specification and the project's own rows from t
      - extracted core
    * - gain
      - at least 3.84, at most 4.16
-     - 3.91714
+     - 3.917269
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - thd
      - at most -60
-     - -79.4407 dBc
+     - -79.4578 dBc
      - ss_1v62_95 vicm=0.4
      - met
      - extracted core
    * - noise
      - at most 180
-     - 156.81 nV/rtHz
+     - 154.78 nV/rtHz
      - ss_1v62_95
      - met
      - extracted core
    * - output_cm
      - at most 15
-     - 9.901133 mV
+     - 9.531785 mV
      - ss_1v62_m40 sample 5
      - met
      - schematic
    * - cm_ugf_ratio
      - at least 0.7
-     - 1.744
+     - 1.745
      - ss_1v62_m40
      - met
      - extracted core
    * - dm_phase_margin
      - at least 55
-     - 81.46 deg
+     - 81.43 deg
      - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - cm_phase_margin
      - at least 55
-     - 63.69 deg
+     - 63.62 deg
      - ff_1v98_m40
      - met
      - extracted core
@@ -212,8 +212,8 @@ The table gives every row of the specification and the project's own rows from t
      - routed logic
    * - offset_held
      - at most 250
-     - 95.182 uV
-     - ss_1v62_m40 sample 6
+     - 117.1 uV
+     - ss_1v62_m40 sample 5
      - met
      - schematic
    * - summing_loop_margin
@@ -224,7 +224,7 @@ The table gives every row of the specification and the project's own rows from t
      - schematic
    * - trim_step
      - at most 190
-     - 150.08 uV
+     - 150.09 uV
      - ss_1v62_95
      - met
      - extracted core
@@ -236,7 +236,7 @@ The table gives every row of the specification and the project's own rows from t
      - model and schematic
    * - decision_noise
      - at most 0.6
-     - 0.4683 steps
+     - 0.4667 steps
      - ss_1v62_95
      - met
      - extracted core
@@ -248,67 +248,67 @@ The table gives every row of the specification and the project's own rows from t
      - extracted core
    * - output_cm_input_range
      - at most 15
-     - 11.05284 mV
+     - 10.91291 mV
      - ff_1v98_m40 vicm=0.4 sample 12
      - met
      - schematic
    * - output_cm_input_range_3sigma
      - at most 15
-     - 12.56185 mV
-     - ss_1v62_m40 vicm=0.6, 3sigma of 20 samples
+     - 12.3897 mV
+     - ff_1v98_m40 vicm=0.4, 3sigma of 20 samples
      - met
      - schematic
    * - output_cm_tail
      - at most 15
-     - 13.819 mV
-     - ff_1v98_m40 vicm=0.4 sample 156
+     - 13.13069 mV
+     - ff_1v98_m40 vicm=0.4 sample 110
      - met
      - schematic
    * - output_cm_tail_3sigma
      - at most 15
-     - 13.94202 mV
+     - 14.07847 mV
      - ff_1v98_m40 vicm=0.4, 3sigma of 200 samples
      - met
      - schematic
    * - output_cm_drawn
      - at most 15
-     - 5.835557 mV
-     - ss_1v62_m40 vicm=0.5
+     - 5.783355 mV
+     - ff_1v98_m40 vicm=0.4
      - met
      - extracted core
    * - untrimmed_offset
      - no limit
-     - 2880.8 uV
+     - 2568.4 uV
      - tt_1v80_27 sample 1
      - stretch, measured
      - schematic
    * - thd_stretch
      - at most -70
-     - -79.4407 dBc
+     - -79.4578 dBc
      - ss_1v62_95 vicm=0.4
      - stretch, met
      - extracted core
    * - noise_stretch
      - at most 130
-     - 156.81 nV/rtHz
+     - 154.78 nV/rtHz
      - ss_1v62_95
      - stretch, missed
      - extracted core
    * - conversion_mean
      - no limit
-     - -47.0534 dB
+     - -47.09823 dB
      - tt_1v80_27, mean of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_sigma
      - no limit
-     - 7.012712 dB
+     - 7.078244 dB
      - tt_1v80_27, sigma of 16 samples
      - stretch, measured
      - extracted core
    * - conversion_worst
      - no limit
-     - -46.0892 dB
+     - -46.1704 dB
      - tt_1v80_27 sample 1
      - stretch, measured
      - extracted core
@@ -319,7 +319,7 @@ The table gives every row of the specification and the project's own rows from t
      - stretch, measured
      - layout
 
-Every row is met at every corner. The offset after calibration is 8.7 to 72.0 uV over the 24 samples of the four corners, and 1.7 to 95.2 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -66.0 to -31.7 uV by its full calibration at the nominal sample of the four corners. The output common mode stays within 9.9 mV of vref over the tone at 0.5 V, and within 11.1 mV at 0.4 and 0.6 V, in every one of 20 mismatch samples a corner (schematic, mean plus three sigma at most 12.6 mV). Over 200 mismatch samples at ff_1v98_m40 and 0.4 V it stays within 13.8 mV, with a mean plus three sigma of 13.9 mV, and the extracted core's nominal sample stays within 5.8 mV at 0.4, 0.5 and 0.6 V. Over 200 samples at ss_1v62_m40 and 0.4 V, a run outside CI, one sample reaches 16.55 mV, past the 15 mV limit, with a mean plus three sigma of 14.27 mV (signoff sim of 2026-12-28 from 01:11 UTC on commit 33250b1); this is open. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -65.4 to -37.9 dB.
+Every row is met at every corner. The offset after calibration is 7.5 to 86.3 uV over the 24 samples of the four corners, and 3.8 to 117.1 uV with the code held after 5 K and 0.1 V of drift. The whole-circuit bench, whose inputs are held 2 mV apart until the tone, is left with -66.1 to -31.7 uV by its full calibration at the nominal sample of the four corners. The output common mode stays within 9.53 mV of vref over the tone at 0.5 V, and within 10.91 mV at 0.4 and 0.6 V, in every one of 20 mismatch samples a corner (schematic, mean plus three sigma at most 12.39 mV). Over 200 mismatch samples at ff_1v98_m40 and 0.4 V it stays within 13.13 mV, with a mean plus three sigma of 14.08 mV, and the extracted core's nominal sample stays within 5.79 mV at 0.4, 0.5 and 0.6 V. Over 200 samples at ss_1v62_m40 and 0.4 V, a run outside CI, it stays within 12.29 mV, with a mean plus three sigma of 12.08 mV (make cm-tail of 2026-12-28 from 16:28 UTC on commit 53bd719, schematic). Start-up after en or a supply ramp takes at most 10.7 us. THD and noise meet their limits at every corner, and noise misses the 130 nV/rtHz stretch figure at the hot slow corner. conversion_worst has no limit, so the table gives its first sample; its 16 values run from -65.9 to -37.9 dB.
 
 Statistics
 ----------
@@ -336,13 +336,13 @@ Conversion gain from differential to common-mode output, over fixed-seed mismatc
      - Mean (dB)
      - Sigma (dB)
      - Worst (dB)
-   * - CI run, 2026-12-27 19:27 UTC (conversion bench)
+   * - CI run, 2026-12-28 16:36 UTC (conversion bench)
      - extracted core
      - tt_1v80_27
      - 16
-     - -46.50
-     - 7.72
-     - -36.7
+     - -47.10
+     - 7.08
+     - -37.9
    * - mismatch record, 2026-12-26 (doc/mismatch.rst)
      - schematic
      - tt_1v80_27
@@ -405,7 +405,7 @@ The curves are drawn by doc/curves.py. The loop, spectrum and common-mode curves
 
 .. figure:: curves/dm_loop.png
 
-   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 0.98 MHz, phase margin 84.1 degrees.
+   Differential loop gain and phase, extracted core, tt_1v80_27: unity-gain frequency 0.98 MHz, phase margin 84.0 degrees.
 
 .. figure:: curves/cm_loop.png
 

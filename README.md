@@ -25,24 +25,24 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-28 started at 02:12 UTC on commit cf6acab (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 32 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after cf6acab change only documents and the curves. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-28 started at 16:36 UTC on commit acfc83c (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 32 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after acfc83c change only documents and the curves. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
 | function_typical | at most 0 | 0 | tt_1v80_27 | met | schematic |
 | function | at most 0 | 0 | tt_1v80_27 | met | schematic |
-| power | at most 300 | 276.898 uW | tt_1v80_27 | met | schematic |
-| offset | at most 250 | 72.003 uV | ss_1v62_m40 sample 5 | met | schematic |
-| trim_span | at least 24 | 31.393 mV | ff_1v98_m40 | met | extracted core |
+| power | at most 300 | 280.537 uW | tt_1v80_27 | met | schematic |
+| offset | at most 250 | 86.335 uV | ss_1v62_m40 sample 5 | met | schematic |
+| trim_span | at least 24 | 31.394 mV | ff_1v98_m40 | met | extracted core |
 | trim_monotonic | at least 0 | 0.49002 LSB | ff_1v98_m40 sample 8 | met | schematic |
 | comparator_noise | at most 1 | 0.1506 steps | ff_1v98_m40 | met | extracted core |
-| gain | at least 3.84, at most 4.16 | 3.91714 | ff_1v98_m40 vicm=0.4 | met | extracted core |
-| thd | at most -60 | -79.4407 dBc | ss_1v62_95 vicm=0.4 | met | extracted core |
-| noise | at most 180 | 156.81 nV/rtHz | ss_1v62_95 | met | extracted core |
-| output_cm | at most 15 | 9.901133 mV | ss_1v62_m40 sample 5 | met | schematic |
-| cm_ugf_ratio | at least 0.7 | 1.744 | ss_1v62_m40 | met | extracted core |
-| dm_phase_margin | at least 55 | 81.46 deg | ff_1v98_m40 vicm=0.4 | met | extracted core |
-| cm_phase_margin | at least 55 | 63.69 deg | ff_1v98_m40 | met | extracted core |
+| gain | at least 3.84, at most 4.16 | 3.917269 | ff_1v98_m40 vicm=0.4 | met | extracted core |
+| thd | at most -60 | -79.4578 dBc | ss_1v62_95 vicm=0.4 | met | extracted core |
+| noise | at most 180 | 154.78 nV/rtHz | ss_1v62_95 | met | extracted core |
+| output_cm | at most 15 | 9.531785 mV | ss_1v62_m40 sample 5 | met | schematic |
+| cm_ugf_ratio | at least 0.7 | 1.745 | ss_1v62_m40 | met | extracted core |
+| dm_phase_margin | at least 55 | 81.43 deg | ff_1v98_m40 vicm=0.4 | met | extracted core |
+| cm_phase_margin | at least 55 | 63.62 deg | ff_1v98_m40 | met | extracted core |
 | startup | at most 20 | 10.7 us | ss_1v62_m40 | met | extracted core |
 | model_agreement | at most 1 | 0 codes | tt_1v80_27 | met | model and schematic |
 | logic_bench | at most 0 | 0 | tt_1v80_27 | met | RTL and model |
@@ -50,64 +50,64 @@ The figures below are the worst of each row in the clean-clone CI run of 2026-12
 | flow_setup | at least 0 | 192.24 ns | tt_1v80_27 | met | routed logic |
 | flow_hold | at least 0 | 0.192 ns | tt_1v80_27 | met | routed logic |
 | flow_violations | at most 0 | 0 | tt_1v80_27 | met | routed logic |
-| offset_held | at most 250 | 95.182 uV | ss_1v62_m40 sample 6 | met | schematic |
+| offset_held | at most 250 | 117.1 uV | ss_1v62_m40 sample 5 | met | schematic |
 | summing_loop_margin | at least 55 | 68.37 deg | ss_1v62_m40 | met | schematic |
-| trim_step | at most 190 | 150.08 uV | ss_1v62_95 | met | extracted core |
+| trim_step | at most 190 | 150.09 uV | ss_1v62_95 | met | extracted core |
 | model_trim_step | at most 190 | 142.4 uV | tt_1v80_27 | met | model and schematic |
-| decision_noise | at most 0.6 | 0.4683 steps | ss_1v62_95 | met | extracted core |
+| decision_noise | at most 0.6 | 0.4667 steps | ss_1v62_95 | met | extracted core |
 | lowpass_settling | at most 0.5 | 0.245536 steps | ss_1v62_95 | met | extracted core |
-| output_cm_input_range | at most 15 | 11.05284 mV | ff_1v98_m40 vicm=0.4 sample 12 | met | schematic |
-| output_cm_input_range_3sigma | at most 15 | 12.56185 mV | ss_1v62_m40 vicm=0.6, 3sigma of 20 samples | met | schematic |
-| output_cm_tail | at most 15 | 13.819 mV | ff_1v98_m40 vicm=0.4 sample 156 | met | schematic |
-| output_cm_tail_3sigma | at most 15 | 13.94202 mV | ff_1v98_m40 vicm=0.4, 3sigma of 200 samples | met | schematic |
-| output_cm_drawn | at most 15 | 5.835557 mV | ss_1v62_m40 vicm=0.5 | met | extracted core |
-| untrimmed_offset | no limit | 2880.8 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
-| thd_stretch | at most -70 | -79.4407 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
-| noise_stretch | at most 130 | 156.81 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
-| conversion_mean | no limit | -47.0534 dB | tt_1v80_27, mean of 16 samples | stretch, measured | extracted core |
-| conversion_sigma | no limit | 7.012712 dB | tt_1v80_27, sigma of 16 samples | stretch, measured | extracted core |
-| conversion_worst | no limit | -46.0892 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
+| output_cm_input_range | at most 15 | 10.91291 mV | ff_1v98_m40 vicm=0.4 sample 12 | met | schematic |
+| output_cm_input_range_3sigma | at most 15 | 12.3897 mV | ff_1v98_m40 vicm=0.4, 3sigma of 20 samples | met | schematic |
+| output_cm_tail | at most 15 | 13.13069 mV | ff_1v98_m40 vicm=0.4 sample 110 | met | schematic |
+| output_cm_tail_3sigma | at most 15 | 14.07847 mV | ff_1v98_m40 vicm=0.4, 3sigma of 200 samples | met | schematic |
+| output_cm_drawn | at most 15 | 5.783355 mV | ff_1v98_m40 vicm=0.4 | met | extracted core |
+| untrimmed_offset | no limit | 2568.4 uV | tt_1v80_27 sample 1 | stretch, measured | schematic |
+| thd_stretch | at most -70 | -79.4578 dBc | ss_1v62_95 vicm=0.4 | stretch, met | extracted core |
+| noise_stretch | at most 130 | 154.78 nV/rtHz | ss_1v62_95 | stretch, missed | extracted core |
+| conversion_mean | no limit | -47.09823 dB | tt_1v80_27, mean of 16 samples | stretch, measured | extracted core |
+| conversion_sigma | no limit | 7.078244 dB | tt_1v80_27, sigma of 16 samples | stretch, measured | extracted core |
+| conversion_worst | no limit | -46.1704 dB | tt_1v80_27 sample 1 | stretch, measured | extracted core |
 | core_area | no limit | 351352.7 um2 | the bounding box of sda_core | stretch, measured | layout |
 
-The offset row's 24 values lie between 8.7 and 72.0 uV, and offset_held's between 1.7 and 95.2 uV; the untrimmed offsets lie between 1.34 and 3.89 mV. The tb's full calibration leaves -40.1, -62.6, -66.0 and -31.7 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb.offset_uv, nominal sample, with its inputs held 2 mV apart). At the crossings of 1.62 and 1.98 V with -40 and 95 C that the locked corners leave out, the output common mode over the tone stays within 6.0 mV on the schematic and 6.4 mV on the extracted core at the nominal sample, worst at ss_1v98_m40 and 0.6 V (signoff/crossings.toml in the same run). Over 20 mismatch samples at 0.4 and 0.6 V at those nine crossings it stays within 10.5 mV on the schematic, worst at ff_1v98_95 and 0.4 V, with a mean plus three sigma of at most 13.5 mV, at ss_1v98_m40 and 0.6 V (a signoff sim of the cm bench of 2026-12-28 from 01:50 UTC on commit 33250b1 with a configuration of those crossings that is not kept in the project and not run in CI, 168.2 CPU minutes on this machine). Over 200 mismatch samples at ss_1v62_m40 and 0.4 V, a run outside CI, the mean plus three sigma is 14.27 mV, but sample 80 reads 16.55 mV, past the limit (signoff sim of 2026-12-28 from 01:11 UTC on commit 33250b1, schematic; signoff/pending, output_cm_tail_slow_cold). At ff_1v98_m40 and 0.4 V the extracted core's static output common mode (cm_drawn.static_error_mv, -1.62 mV) agrees with the schematic's (-1.57 mV) within 0.06 mV at the nominal sample (cm_drawn run of 2026-12-28 at 01:05 UTC and a copy of the cm deck); the other corners were not compared again after the change of the cmctl diode.
+The offset row's 24 values lie between 7.5 and 86.3 uV, and offset_held's between 3.8 and 117.1 uV; the untrimmed offsets lie between 1.04 and 3.80 mV. The tb's full calibration leaves -40.1, -62.6, -66.1 and -31.7 uV at tt_1v80_27, ss_1v62_95, ss_1v62_m40 and ff_1v98_m40 (tb.offset_uv, nominal sample, with its inputs held 2 mV apart). Start-up takes 10.04 to 10.7 us over the four corners. At the crossings of 1.62 and 1.98 V with -40 and 95 C that the locked corners leave out, the output common mode over the tone stays within 5.63 mV on the schematic and 5.55 mV on the extracted core at the nominal sample, worst at ff_1v98_95 and 0.4 V (signoff/crossings.toml in the same run). Over 20 mismatch samples at 0.4 and 0.6 V at those nine crossings it stayed within 10.5 mV on the schematic, worst at ff_1v98_95 and 0.4 V, with a mean plus three sigma of at most 13.5 mV, at ss_1v98_m40 and 0.6 V (a signoff sim of the cm bench of 2026-12-28 from 01:50 UTC on commit 33250b1, before the trim DAC's sinks changed, with a configuration of those crossings that is not kept in the project and not run in CI, 168.2 CPU minutes on this machine); it was not run again on this circuit. Over 200 mismatch samples at ss_1v62_m40 and 0.4 V, a run outside CI, the worst sample reads 12.29 mV and the mean plus three sigma 12.08 mV (make cm-tail on commit 53bd719, 2026-12-28 from 16:28 UTC, schematic, doc/cm_tail.rst). At ff_1v98_m40 and 0.4 V the extracted core's static output common mode (cm_drawn.static_error_mv, -1.62 mV) agreed with the schematic's (-1.57 mV) within 0.06 mV at the nominal sample (cm_drawn run of 2026-12-28 at 01:05 UTC and a copy of the cm deck, before the trim DAC's sinks changed); the other corners were not compared again after the change of the cmctl diode.
 
 ## CI time
 
-The CI run above took 112 minutes on this machine (8 cores of an Intel Xeon at 2.0 GHz): about 5.1 minutes to install, build and run the unit tests and controller checks, 9.1 for signoff/crossings.toml, 2.0 for signoff/sda_core.toml, 83.9 for the benches of signoff/sokdiagamp.toml and 12.2 for its planted faults, with nothing else running. The clean-clone CI run of 6c7064e took 48 minutes and 264.6 CPU minutes on 8 cores of an AMD EPYC, and the landing of that work took 65 minutes on the submitting machine; this machine runs the same cm deck about twice as slowly (19 s a run against 9.6 s). The CI budget of sokdiagamp architecture (section Budgets) is at most 400 CPU minutes of benches and 70 minutes on 8 cores with the tb converged; the specification aims at 30 minutes (signoff/pending, ci_time). CPU minutes of each bench, from `python3 doc/tables.py cpu RUN` (each run is one single-threaded ngspice or script, so its wall time with no more runs than cores is its CPU time; a corner's minutes add up its mismatch samples and input common modes):
+The CI run above took 42 minutes on this machine (8 cores of an AMD EPYC): about 2.2 minutes to install, build and run the unit tests and controller checks, 3.2 for signoff/crossings.toml, 1.1 for signoff/sda_core.toml, 30.9 for the benches of signoff/sokdiagamp.toml and 4.5 for its planted faults, with nothing else running. The landing of 7679d79 took 40 minutes on the submitting machine before its startup row failed. The CI budget of sokdiagamp architecture (section Budgets) is at most 400 CPU minutes of benches and 70 minutes on 8 cores with the tb converged; the specification aims at 30 minutes (signoff/pending, ci_time). CPU minutes of each bench, from `python3 doc/tables.py cpu RUN` (each run is one single-threaded ngspice or script, so its wall time with no more runs than cores is its CPU time; a corner's minutes add up its mismatch samples and input common modes):
 
 | Bench | ff_1v98_m40 | ss_1v62_95 | ss_1v62_m40 | tt_1v80_27 | Total |
 |---|---|---|---|---|---|
-| cal | 66.61 (6 runs) | 62.99 (6 runs) | 64.93 (6 runs) | 63.02 (6 runs) | 257.54 |
-| cm | 88.01 (228 runs) | 13.85 (48 runs) | 17.05 (48 runs) | 15.48 (48 runs) | 134.38 |
-| cm_drawn | 4.31 (3 runs) | 4.17 (3 runs) | 5.31 (3 runs) | 5.18 (3 runs) | 18.97 |
-| comp | 1.65 | 1.33 | 1.77 | 1.64 | 6.39 |
-| conversion |  |  |  | 3.71 (16 runs) | 3.71 |
-| dac | 3.14 (8 runs) | 43.24 (8 runs) | 3.79 (8 runs) | 29.38 (8 runs) | 79.54 |
-| flow |  |  |  | 4.33 | 4.33 |
-| gain | 1.78 (2 runs) | 0.64 (2 runs) | 2.01 (2 runs) | 1.48 (2 runs) | 5.91 |
-| logic |  |  |  | 0.58 | 0.58 |
-| loops | 4.27 (3 runs) | 2.48 (3 runs) | 4.05 (3 runs) | 3.97 (3 runs) | 14.77 |
-| model | 11.80 | 9.63 | 11.29 | 11.58 | 44.31 |
-| noise | 0.72 | 0.48 | 0.90 | 0.62 | 2.72 |
+| cal | 21.28 (6 runs) | 19.05 (6 runs) | 17.89 (6 runs) | 21.47 (6 runs) | 79.68 |
+| cm | 32.72 (228 runs) | 6.68 (48 runs) | 7.37 (48 runs) | 7.20 (48 runs) | 53.97 |
+| cm_drawn | 1.67 (3 runs) | 1.62 (3 runs) | 1.92 (3 runs) | 1.70 (3 runs) | 6.91 |
+| comp | 0.76 | 0.60 | 0.75 | 0.70 | 2.81 |
+| conversion |  |  |  | 1.36 (16 runs) | 1.36 |
+| dac | 1.36 (8 runs) | 20.70 (8 runs) | 1.80 (8 runs) | 14.39 (8 runs) | 38.25 |
+| flow |  |  |  | 2.27 | 2.27 |
+| gain | 0.49 (2 runs) | 0.18 (2 runs) | 0.60 (2 runs) | 0.56 (2 runs) | 1.84 |
+| logic |  |  |  | 0.28 | 0.28 |
+| loops | 1.26 (3 runs) | 0.93 (3 runs) | 1.35 (3 runs) | 1.35 (3 runs) | 4.89 |
+| model | 4.48 | 3.79 | 4.34 | 4.15 | 16.76 |
+| noise | 0.40 | 0.29 | 0.47 | 0.31 | 1.47 |
 | reset |  |  |  | 0.00 | 0.00 |
-| startup | 3.43 | 3.22 | 3.18 | 3.33 | 13.16 |
-| tb | 11.92 | 10.38 | 11.06 | 11.11 | 44.47 |
-| thd | 8.29 (2 runs) | 6.59 (2 runs) | 8.45 (2 runs) | 7.73 (2 runs) | 31.06 |
-| trim | 0.65 | 0.25 | 0.73 | 0.71 | 2.34 |
-| all |  |  |  |  | 664.2 |
+| startup | 1.40 | 1.22 | 1.21 | 1.36 | 5.19 |
+| tb | 4.20 | 3.51 | 3.74 | 3.83 | 15.28 |
+| thd | 3.77 (2 runs) | 2.35 (2 runs) | 3.30 (2 runs) | 2.93 (2 runs) | 12.34 |
+| trim | 0.14 | 0.10 | 0.25 | 0.19 | 0.68 |
+| all |  |  |  |  | 244.0 |
 
 The planted faults, from `python3 doc/tables.py faults RUN`: the benches and corners that each reruns, their minutes, and the fault's whole time with its patch and build (faults run side by side):
 
 | Fault | Reruns | CPU minutes of its benches | Whole minutes, with its build |
 |---|---|---|---|
-| average_rounded_down | logic at tt_1v80_27 | 0.58 | 0.61 |
-| bias_startup_open | startup at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 23.47 | 12.14 |
-| comparator_stuck | tb at tt_1v80_27 | 5.73 | 5.75 |
-| dac_unit_length | trim at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 2.78 | 1.78 |
-| dac_unit_length_model | model at tt_1v80_27 | 10.25 | 10.64 |
-| rin_drawn_length | gain at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 9.41 | 5.78 |
+| average_rounded_down | logic at tt_1v80_27 | 0.27 | 0.28 |
+| bias_startup_open | startup at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 8.53 | 4.46 |
+| comparator_stuck | tb at tt_1v80_27 | 1.80 | 1.81 |
+| dac_unit_length | trim at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 1.26 | 0.82 |
+| dac_unit_length_model | model at tt_1v80_27 | 4.16 | 4.35 |
+| rin_drawn_length | gain at ff_1v98_m40, ss_1v62_95, ss_1v62_m40, tt_1v80_27 | 2.86 | 1.83 |
 
-Against the clean-clone CI run of 6c7064e, rows output_cm_tail and output_cm_tail_3sigma add 180 cm runs at ff_1v98_m40 (the 200 samples at 0.4 V, of which output_cm_input_range shares 20), about 70 of the cm bench's 88.0 CPU minutes there. On this machine the run took 664.2 CPU minutes of benches and 112 minutes, past the architecture's budget of 400 CPU minutes and 70 minutes and near the landing's 120-minute cut-off (signoff/pending, ci_time). The dac bench's DC sweeps at 4 of its 32 samples still converge only by gmin stepping at every code (doc/failures.rst, DC sweeps of the trim DAC that need gmin stepping).
+Rows output_cm_tail and output_cm_tail_3sigma run 180 more cm samples at ff_1v98_m40 than the 20 that output_cm_input_range shares with them, about 26 of the cm bench's 32.7 CPU minutes there. The run took 244.0 CPU minutes of benches and 42 minutes, within the architecture's budget of 400 CPU minutes and 70 minutes and past the specification's aim of 30 minutes (signoff/pending, ci_time). The clean-clone CI run of cf6acab, with the same benches, took 664.2 CPU minutes and 112 minutes on 8 cores of an Intel Xeon at 2.0 GHz, which runs the cm deck about twice as slowly. The dac bench's DC sweeps at 4 of its 32 samples still converge only by gmin stepping at every code (doc/failures.rst, DC sweeps of the trim DAC that need gmin stepping).
 
 Against the CI run of 771c0ac (655 CPU minutes and 106 minutes on 8 cores of a 2.0 GHz Xeon), two changes cut the time. The comp bench's transient carries the lowpass, swap and StrongARM alone, and the amplifier's noise and trim step come from a deck of the extracted core. The bench clock and enable come from 100 ohm with 1 ns transitions into the routed controller's pin capacitance, in place of kit buffers that drove only the co-simulation's input bridge. The tb, which now calibrates at the cal bench's settings, and the model bench's calibration share that fixture. Where a calibration's time points lie and why a quarter of them are rejected is in doc/failures.rst (Calibration time spent where no decision is made).
 
@@ -196,7 +196,7 @@ The terms of the mismatch are below: for each transistor the transfer from 1 mV 
 
 sda_core is drawn as one layout by layout/sda_core.tcl, a Magic script that places the kit's own device procedures for every transistor and res_high_po segment in regular rows and joins them with straight metal. A table at its top holds every device's size and connections as in the schematics, and a list below it gives the rows, so a new size or a new device is an edit of a line or two. The input pair is common-centroid, in the order MINP, MINN, MINN, MINP of ten fingers each, in a well on its common source, with a quarter of the tail source on each side. MTOPP and MTOPN are split in halves that cross over two rows. Each side's controlled sink is split in thirds between two of the four parts of its fixed sink (9, 9, 9 and 10 fingers), whose other two parts share the next row with a quarter of the follower's sink, and the summing-node capacitor sits beside the cmctl diode. The detector pairs are interdigitated part by part, and their tails in quarters over two rows a side, the sense and reference tails alternating in opposite order in the two rows. The feedback strings are res_high_po units of w 1.41: Rin five parallel strings of ten 413.87 um units a side, Rg three strings of nine 422 um units and Rf eight 422 um units in series. They share one row, in which each side's Rin and Rg units are interleaved unit by unit with the other side's twins in ABBA order, with two dummies on vss at each end. Rf's units sit in four identical n-wells in ABBA order, each tied to the output that its string drives and closed by a dummy at each end, so that the body capacitance along Rf is driven from the output instead of loading the OTA inputs. The DM phase margin that this frees pays for the wider units, whose side-to-side mismatch moves the offset by 12.9 uV sigma per 0.1 V of input common mode (`make cm-term` of 2026-12-26, schematic, with the mismatch that the simulated models draw; 22.1 uV with the coefficients of the kit's reference models). Each output carries about 1.5 pF, most of it to vss through the wells of its Rf string (the table of wiring capacitance below), which halves the DM unity-gain frequency. The degeneration resistors are drawn as two segments of 16.5 um in series, and the reference devices' load as two of 20 um. The w 1.41 resistors RSUM and RMIRROR sit side by side in one n-well on vdd, tied by its own guard ring, between two dummies on vdd. Every terminal rises on metal3 to a metal2 track in the channel above its row, and the nets that leave their channel run on metal3 trunks along the left edge, where every port is labelled. layout/sda_core.png is drawn from the GDS by layout/picture.py (`make picture`).
 
-The core alone, from `signoff run signoff/sda_core.toml` in the clean-clone CI run above (2026-12-28 from 02:26 to 02:29 UTC on commit cf6acab), which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS). Every figure below is of the extracted layout, read from the run's report and, for the wires, from its extracted netlist:
+The core alone, from `signoff run signoff/sda_core.toml` in the clean-clone CI run above (2026-12-28 from 16:42 to 16:43 UTC on commit acfc83c), which ended in SIGNOFF PASS and caught both planted faults (pair_well_on_supply and rin_segment_length, each by LVS). Every figure below is of the extracted layout, read from the run's report and, for the wires, from its extracted netlist:
 
 | Check | Result |
 |---|---|
@@ -204,7 +204,7 @@ The core alone, from `signoff run signoff/sda_core.toml` in the clean-clone CI r
 | LVS | 218 devices and 15 ports match |
 | Area | 351352.7 um2 by the bounding box |
 | Wiring capacitance | 11240 fF in all, counting coupling, in 707 capacitors; no wire resistance is extracted |
-| core_gain, extracted | 3.9171 to 3.9586 over the four corners at vicm 0.4 and 0.6 V, worst at ff_1v98_m40 vicm 0.4; met at every corner, with no mismatch simulated |
+| core_gain, extracted | 3.9173 to 3.9587 over the four corners at vicm 0.4 and 0.6 V, worst at ff_1v98_m40 vicm 0.4; met at every corner, with no mismatch simulated |
 
 The wiring capacitance of the nets that set the loops, generated by `make wire-caps CORE_RUN=build/signoff/sda_core` from the same run:
 
