@@ -85,11 +85,11 @@ def cell(sheet, bit, units, x, y):
 def sink(sheet, x, y):
     sheet.text("folding-node sink, I_DAC/2 from each side", x - 60, y - 120, 0.3)
     sheet.fet("p", "Msink_reference", x, y, UNIT_W, UNIT_L, SINK_UNITS, "vbdac", "sink_gate", "vdd", "vdd",
-              f"mult={SINK_UNITS} of the DAC unit, half its 511.5 units; same geometry so it tracks vbdac. a 1:1 "
-              "mirror, so the sink gate follows vbdac at start-up")
+              f"mult={SINK_UNITS} of the DAC unit, half its 511.5 units; same geometry so it tracks vbdac; "
+              "1:1 so the sink gate follows vbdac at start-up")
     sheet.fet("n", "Msink_diode", x, y + 140, SINK_W, SINK_L, DIODE_FINGERS, "sink_gate", "sink_gate", "vss", "vss",
-              f"{DIODE_FINGERS} fingers of 2/6, 96 um2, since its threshold shifts both sinks alike; "
-              "inversion level of the sinks, so their drains at the folding nodes stay saturated")
+              f"{DIODE_FINGERS} fingers of 2/6 (96 um2), since its threshold shifts both sinks alike; "
+              "this W/L keeps the sinks saturated at the folding nodes")
     sheet.fet("n", "Msink_positive", x, y + 260, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldp", "vss", "vss",
               f"same as the diode: {SINK_FINGERS // DIODE_FINGERS * SINK_UNITS} units, I_DAC/2 within 0.1 %")
     sheet.fet("n", "Msink_negative", x, y + 380, SINK_W, SINK_L, SINK_FINGERS, "sink_gate", "foldn", "vss", "vss",
