@@ -68,15 +68,21 @@ def sizes(text):
     return found
 
 
+def stepped(log, pattern, word):
+    """The fields of every line of the log that starts with word; a line that does not match the pattern is garbled."""
+    lines = [line for line in log.splitlines() if line.startswith(word + " ")]
+    found = pattern.findall(log)
+    if len(lines) != len(found):
+        raise ValueError(f"a {word} line is garbled: {next(line for line in lines if not pattern.match(line))}")
+    if not found:
+        raise ValueError(f"the log holds no {word} line")
+    return found
+
+
 def resistors(log):
     """(resistor path, transfer in mV per 1 %, head and body in ohm) of each resistor that the deck stepped."""
-    found = [(path, float(transfer), float(head), float(body)) for path, transfer, head, body in RESISTOR.findall(log)]
-    stepped = [line for line in log.splitlines() if line.startswith("resistor ")]
-    if len(stepped) != len(found):
-        raise ValueError(f"a resistor line is garbled: {next(line for line in stepped if not RESISTOR.match(line))}")
-    if not found:
-        raise ValueError("the log holds no resistor line")
-    return found
+    return [(path, float(transfer), float(head), float(body))
+            for path, transfer, head, body in stepped(log, RESISTOR, "resistor")]
 
 
 def resistor_terms(found, instance_cells, geometry, coefficient):
@@ -103,14 +109,8 @@ def resistor_terms(found, instance_cells, geometry, coefficient):
 
 def devices(log):
     """(device path, transfer in mV/mV, finger width and length in um, finger count) of each device that the deck stepped."""
-    found = [(path, float(transfer), float(width) * 1e6, float(length) * 1e6, int(round(float(count))))
-             for path, transfer, width, length, count in DEVICE.findall(log)]
-    stepped = [line for line in log.splitlines() if line.startswith("device ")]
-    if len(stepped) != len(found):
-        raise ValueError(f"a device line is garbled: {next(line for line in stepped if not DEVICE.match(line))}")
-    if not found:
-        raise ValueError("the log holds no device line")
-    return found
+    return [(path, float(transfer), float(width) * 1e6, float(length) * 1e6, int(round(float(count))))
+            for path, transfer, width, length, count in stepped(log, DEVICE, "device")]
 
 
 def terms(found, instance_cells, coefficient):
