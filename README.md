@@ -25,7 +25,7 @@ The stage is inverting, so outp - outn = -4 (inp - inn); gain figures are magnit
 
 ## Results
 
-The figures below are the worst of each row in the clean-clone CI run of 2026-12-28 started at 16:36 UTC on commit acfc83c (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 32 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after acfc83c change only documents, the curves and two comments in sda_trim_dac's schematic (its netlist is identical). Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
+The figures below are the worst of each row in the clean-clone CI run of 2026-12-28 started at 16:36 UTC on commit acfc83c (`.ci/run` under env -i with PATH="/usr/local/bin:$(getconf PATH)", so that the distribution's python3 comes first, and an empty HOME), generated from its report by `python3 doc/tables.py results RUN`. signoff/crossings.toml, signoff/sda_core.toml and signoff/sokdiagamp.toml each ended in SIGNOFF PASS: all 32 rows of signoff/sokdiagamp.toml were met and all 6 of its planted faults were caught, and all 4 rows of signoff/crossings.toml were met. The commits after acfc83c change only documents, the curves, two comments in sda_trim_dac's schematic (its netlist is identical) and the log parsing of bench/cm_terms.py, which is not a CI bench and prints the same table. Source says what each bench simulates: the extracted core, or the core from its schematic leaves with the drawn core's wire loads (schematic), with the other blocks as schematics.
 
 | Row | Limit | Figure | Worst at | Status | Source |
 |---|---|---|---|---|---|
